@@ -1,0 +1,154 @@
+Design review
+=============
+
+This table follows each finding of the plan's review, the cases of the second review of the plan, and the review of the filter cell as built. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+
+Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 26 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Level shifter sized at its strongest corner
+     - A pull-down sized to three times the pull-up at sf 0 C gave 0.1 times at fs 0 C, and the latch never flipped.
+     - serious
+     - The corner fs_cold is in the specification. The pull-down is sized there, the ratio is checked at every corner, the pull-up is weakened with a long channel, and the planted fault is set against fs_cold.
+     - Step 7: spec:shifter_edges at fs_cold and ss_cold, and the pull-down fault. Pending now.
+   * - Offset budget given to the comparator alone
+     - A slow unit of W = 0.5 um and L = 0.25 um gave 15 mV sigma of filter offset, against an upward difference peak of about +20 mV.
+     - serious
+     - The filter units, sinks and comparator share 5.5 mV sigma. The pseudo-resistor has at least 6 um2 of gate area, which sizing/lpf.tcl takes as its starting width (24 um at 0.25 um). The sink is 8 um2.
+     - The width rule in sizing/lpf.tcl. The filter offset was 2.88 mV sigma in the review's Monte Carlo run of 40 samples at tt (see below). The chain Monte Carlo of step 4 and spec:clock_edges_mismatch, pending.
+   * - The W rule could not be drawn as units
+     - A writer that sets only W, L and nf gives one wide device or ten fingers, which moved the fast output 188 mV and 38 mV from the slow one.
+     - serious
+     - The rule picks an integer count of at least one. The fast filter is the instance vector xfast[9:0] and the slow one xslow[0:0], and the schematic writer sets the vector's range.
+     - tests/xschem.test (count), tests/sizing.test 5.1 and 5.2 (the netlist's count against the rule's), the lpf bench's DC levels over the corners, and the DC-window test of step 3.
+   * - The clock started too late at power-up
+     - With both outputs at 0.5 V before the bias runs, the slow output falls at Iu / C, and the first useful difference came at 72 ms to 122 ms.
+     - serious
+     - flicker_lpf has the port start, which joins the slow output to the fast one through an nfet switch. flicker_bias drives it. The clock_start row ramps vdd from 0 V with the flicker present.
+     - study/lpf_start.sp shows the join. spec:clock_start in steps 3, 5 and 6, pending.
+   * - The W-rule fault might not fail what it must
+     - With the sink current held, width hardly moves the cut-off, so an inverted width could pass the row.
+     - serious
+     - The rule is the unit count, so the inverted rule gives the fast filter one unit. check-cutoff holds the prediction against the .ac run and against the datasheet target.
+     - The faults inverted_w_rule (spec:lpf_fast_cutoff) and inverted_w_rule_check (make check-cutoff) in signoff/flicker_clock.toml.
+   * - The first step held about ten deliverables
+     - The tool core, sizing, a bias reference, two layouts, the bench, CI and a fault in one step.
+     - serious
+     - The plan has nine steps, and the first takes only the filter cell with its sink gate as a port.
+     - This step built only flicker_lpf.
+   * - The sink loses control at fs 70 C
+     - The drop across the pseudo-resistor is smallest there.
+     - minor
+     - sizing/lpf.tcl measures the drop at fs_hot and ff_hot and refuses a unit whose drop at fs_hot is under 2 Vt. The plan's rule of 1.5 pA per square is not kept (see the filter cell review below).
+     - sizing/lpf.tcl, printed by make size.
+   * - The accumulation capacitor falls with its voltage
+     - From 4.4 pF at 0.5 V to 2.3 pF at 0.05 V for 600 um2.
+     - minor
+     - The cut-off model takes the capacitance at the output's DC level at tt.
+     - sizing/lpf.tcl. tests/sizing.test 6.1 holds the measured capacitance at 0.5 V to the plan's 735 fF for 100 um2.
+   * - The comparator's pfet pair has little headroom at sf_cold
+     - 13 nA at 0.8 V for W = 14 um and L = 0.5 um.
+     - minor
+     - L of 0.25 um or less, or pfet_01v8_lvt, with 0.1 V across the tail at sf_cold.
+     - Step 4.
+   * - A wider unit does not raise the lowest output at sf 0 C
+     - A 0.4 V drop rule cannot be met by width.
+     - minor
+     - The rule is a sink drain of at least 4 Vt at sf_cold from a .op run, and sizing/lpf.tcl widens the unit until it holds.
+     - sizing/lpf.tcl (0.102 V against 0.094 V in the sizing run).
+   * - Thin inverter and wide pull-down leak at ff 70 C
+     - 5 nA per um at L = 0.15 um, 0.12 nA per um for the pull-down.
+     - minor
+     - The inverter uses L of 1 um or more, and the pull-up is weakened instead of widening the pull-down.
+     - Step 7.
+   * - The 15 mV stretch row will probably fail
+     - The upward peak scales to about 6 mV.
+     - minor
+     - None. It is a stretch row, measured and printed. The review of the filter cell found an upward peak of +7.9 mV to +8.5 mV at 15 mV.
+     - Step 5, clock_edges_shallow.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 28 20
+
+   * - Case
+     - What was run or read
+     - Outcome
+     - Covered by
+   * - 1. A false edge at power-up passes clock_start
+     - Not run: the divider and the clock bench are not built. The case holds for the plan, whose clock_start took the first crossing of clk.
+     - Not built yet. The clock bench will take first_edge_ms as the first edge after which every flicker period gives one clock edge, and start the eight-cycle count of edge_errors at that edge.
+     - The pending rows of clock_start and clock_edges.
+   * - 2. The cut-off rows can be met with the bench's bias
+     - Read. The lpf bench feeds nbias from its own 6 pA reference, so the rows say nothing of the bias that the detector will make.
+     - Not built yet. The cut-off rows are met now on the bench's bias. Once flicker_bias exists, the lpf bench and check-cutoff take nbias from it with all the detector's loads.
+     - The pending row of detector_current, step 3.
+   * - 3. Start-up help ends when the bias settles
+     - study/lpf_start.sp at tt: with the help released at 2 ms, the slow output was 182 mV above its final level at 40 ms to 50 ms, and slow minus fast was still 11.5 mV at 150 ms to 200 ms against 7.3 mV when the join was held to 40 ms.
+     - The case held. flicker_lpf has the port start now. Releasing it is flicker_bias's job, and the review of the filter cell found that the release time matters (below).
+     - The pending row of clock_start, step 3.
+   * - 4. The schematic writer can't write the unit count
+     - Read and tested.
+     - Fixed. lib/gaiter/xschem.tcl sets the range of a named instance vector, and check-cutoff holds the netlist's unit count against the count that the rule chose.
+     - tests/xschem.test, tests/sizing.test 5.1 and 5.2.
+
+Review of the filter cell
+-------------------------
+
+The change under review was flicker_lpf as sized here: the unit of 24 um by 0.25 um over 4 fingers with its 2 um by 4 um sink at 6 pA, 21.69 um by 20 um capacitors, the start switch, and the plan's 1.5 pA per square rule set aside. The reviewer saw only the requirements and the change, and ran schematic-level decks with junction areas and the bench's bias. Those decks are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The first clock edge depends on when start is released
+     - Before power-up the unbiased outputs float to 0.27 V (sf_cold) to 0.49 V (fs_hot). With an ideal comparator tripping at +5 mV, releasing the join at ss_cold gave the first edge at 102 ms (release at 15 ms), 31.5 ms (30 ms) and 52.1 ms (43 ms). The window is about 31 ms to 42 ms, and offset narrows it.
+     - serious
+     - Left to flicker_bias, which times the release. The review's proposal is to pull fast low for the first 5 ms with a second long nfet and then join, which gave 21.9 ms at all six corners with release at 15 ms, and moved fast down 0.78 mV at ff_hot when off. It is not added to the cell in this step, because its timing and its offset belong to the bias design.
+     - The pending row of clock_start, step 3.
+   * - Slow and fast separate under flicker
+     - At 50 mV the mean of slow minus fast was +6.1 mV to +8.6 mV over tt, sf_cold, fs_hot and ff_hot, with upward peaks of +19.2 mV to +21.9 mV.
+     - minor
+     - None now. The plan's +20 mV peak already holds this. A slightly stronger slow sink would add margin at a cost to the 15 mV case.
+     - Steps 4 and 5, the clock rows.
+   * - The bench's reference is not saturated at ff_hot
+     - nbias is 61 mV there, 2.1 Vt, so each sink carries 6.56 pA instead of 6 pA. A sink with its gate at 0 V still carries 1.59 pA at ff_hot.
+     - minor
+     - flicker_bias must hold its reference device in saturation, and any gate-at-0 nfet on fast or slow must be long.
+     - Step 3.
+   * - Junction leakage at 70 C
+     - With the model's junction values the slow output sat 0.33 mV to 0.35 mV below fast at ff_hot and fs_hot, against 0.005 mV at tt. A schematic without junction areas shows none of it.
+     - minor
+     - Sign-off simulates the extracted netlist, which has the drawn junctions. check-cutoff uses the schematic netlist, whose cut-off the junctions do not move.
+     - spec:lpf_fast_cutoff and spec:lpf_slow_cutoff on the extracted netlist.
+   * - Sink control at fs_hot rests on a 2 Vt drop
+     - At fs_hot the fast cut-off was 58.8 Hz, 91.1 Hz and 165 Hz at 3 pA, 6 pA and 12 pA (drops of 1.35, 2.02 and 2.83 Vt).
+     - minor
+     - sizing/lpf.tcl now refuses a unit with less than 2 Vt of drop at fs_hot.
+     - sizing/lpf.tcl.
+   * - The plan's 1.5 pA per square cannot hold with the other bounds
+     - study/lpf_drop.sp at sf_cold, 6 um2 at L = 0.25 um: the output was 0.117 V, 0.096 V and 0.074 V at 3 pA, 6 pA and 12 pA, and -0.003 V at the 144 pA that the rule asks for. At L = 0.22 um the drop at fs_hot fell under one thermal voltage.
+     - minor
+     - The rule is replaced by the two measured bounds it stood for: 4 Vt at the sink drain at sf_cold and 2 Vt of drop at fs_hot.
+     - sizing/lpf.tcl.
+
+The review also ran cases that held. The off start switch carried 4e-20 A at ff_hot. The release step moved both outputs alike by under 0.25 mV. The filter offset was 2.88 mV sigma over 40 mismatch samples at tt and 2.96 mV over 20 at sf 0 C, against 2.80 mV from the kit's Pelgrom coefficients, which leaves about 4.7 mV sigma for the comparator. The cut-offs over the six corners were 87.1 Hz to 101.4 Hz and 9.6 Hz to 11.2 Hz with junction areas. The models hold no gate current, so the comparator's gate leakage was estimated only, at a few fA.

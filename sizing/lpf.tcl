@@ -1,0 +1,481 @@
+namespace eval lpf {
+    variable schematic xschem/flicker_lpf.sch
+    variable unit_schematic xschem/flicker_lpf_unit.sch
+    variable netlist build/netlist/flicker_lpf.spice
+    variable bench benches/lpf.sp
+    variable limits signoff/flicker_clock.limits.toml
+    variable record build/gaiter/lpf.prediction
+
+    # The drop across the pseudo-resistor falls steeply with its length. At
+    # 0.22 um it is under one thermal voltage at fs_hot, so leakage and not
+    # the sink sets the conductance; at 0.3 um the output at sf_cold sits
+    # below the sink's 4 Vt.
+    variable resistor_length 0.25
+    variable resistor_fingers 4
+    variable minimum_gate_area 6.0
+    variable minimum_drain_vt 4.0
+    variable minimum_drop_vt 2.0
+    variable widening 1.25
+    variable widening_steps 4
+
+    # the longest length that the pfet_01v8 model bins cover
+    variable capacitor_length 20
+
+    variable sweep_counts {1 2 5 10}
+    variable factor 1.5
+}
+
+proc lpf::thermal_voltage {celsius} {
+    expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}
+}
+
+# the W rule
+proc lpf::unit_count {wanted unit_hz} {
+    expr {max(1, round(double($wanted) / $unit_hz))}
+}
+
+proc lpf::predicted_cutoff {count unit_hz load_ratio} {
+    expr {$count * $unit_hz / (1.0 + $count * $load_ratio)}
+}
+
+proc lpf::within_factor {a b factor} {
+    foreach value [list $a $b] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "not a positive number: '$value'"
+        }
+    }
+    expr {max(double($a) / $b, double($b) / $a) <= $factor}
+}
+
+proc lpf::corner {name} {
+    variable limits
+    foreach corner [dict get [gaiter::toml::load $limits] corner] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "$limits: no corner named $name"
+}
+
+proc lpf::header {datasheet corner_name} {
+    global env
+    set corner [corner $corner_name]
+    set library [file join $env(PDK_ROOT) [dict get $datasheet PDK] libs.tech combined sky130.lib.spice]
+    return [join [list \
+        ".lib $library [dict get $corner process]" \
+        ".option gmin=1e-15 temp=[dict get $corner temp]"] \n]
+}
+
+proc lpf::unit_text {design} {
+    dict with design {
+        return [join [list \
+            ".subckt flicker_lpf_unit in out nbias vss" \
+            "xresistor out out in in sky130_fd_pr__pfet_01v8 w=$resistor_w l=$resistor_l nf=$resistor_nf" \
+            "xsink out nbias vss vss sky130_fd_pr__nfet_01v8 w=$sink_w l=$sink_l nf=$sink_nf" \
+            ".ends"] \n]
+    }
+}
+
+proc lpf::bias_text {design} {
+    dict with design {
+        return [join [list \
+            "iref 0 nbias dc $iu" \
+            "xreference nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=$sink_w l=$sink_l nf=$sink_nf" \
+            "vin in 0 dc $vin ac 1"] \n]
+    }
+}
+
+proc lpf::deck {title datasheet corner design body} {
+    join [list $title [header $datasheet $corner] [unit_text $design] [bias_text $design] $body .end] \n
+}
+
+# sink drain at sf_cold
+proc lpf::drain_voltage {datasheet design} {
+    set body [join {
+        "xunit in out nbias 0 flicker_lpf_unit"
+        ".control"
+        "op"
+        "let drain_v = v(out)"
+        "print drain_v"
+        ".endc"} \n]
+    set figures [gaiter::ngspice::run [deck "lpf unit at sf_cold" $datasheet sf_cold $design $body] \
+        -name lpf-drain -expect drain_v]
+    dict get $figures drain_v
+}
+
+# drop across the pseudo-resistor
+proc lpf::drop {datasheet corner design} {
+    set body [join {
+        "xunit in out nbias 0 flicker_lpf_unit"
+        ".control"
+        "op"
+        "let drop_v = v(in) - v(out)"
+        "print drop_v"
+        ".endc"} \n]
+    set figures [gaiter::ngspice::run [deck "lpf unit drop at $corner" $datasheet $corner $design $body] \
+        -name lpf-drop -expect drop_v]
+    dict get $figures drop_v
+}
+
+# capacitor at the output's level
+proc lpf::capacitance {datasheet design} {
+    dict with design {}
+    set body [join [list \
+        "xunit in out nbias 0 flicker_lpf_unit" \
+        "vlevel level 0 dc 0 ac 1" \
+        "xcapacitor 0 level 0 0 sky130_fd_pr__pfet_01v8 w=$capacitor_w l=$capacitor_l nf=1" \
+        ".control" \
+        "op" \
+        "let level_v = v(out)" \
+        "print level_v" \
+        "alter vlevel dc = \$&level_v" \
+        "ac lin 1 1 1" \
+        "let capacitance_f = abs(imag(i(vlevel))) / (2 * pi)" \
+        "print capacitance_f" \
+        ".endc"] \n]
+    gaiter::ngspice::run [deck "lpf capacitor at the output level" $datasheet tt $design $body] \
+        -name lpf-capacitor -expect {level_v capacitance_f}
+}
+
+# cut-off of count units on one capacitor
+proc lpf::cutoff {datasheet design count} {
+    dict with design {}
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lines "xunit$index in out nbias 0 flicker_lpf_unit"
+    }
+    lappend lines \
+        "xcapacitor 0 out 0 0 sky130_fd_pr__pfet_01v8 w=$capacitor_w l=$capacitor_l nf=1" \
+        ".control" \
+        "ac dec 50 0.01 100k" \
+        "let gain = db(v(out) / v(out)\[0\])" \
+        "meas ac cutoff_hz when gain=-3.0103" \
+        ".endc"
+    set figures [gaiter::ngspice::run [deck "lpf with $count units" $datasheet tt $design [join $lines \n]] \
+        -name lpf-cutoff -expect cutoff_hz]
+    dict get $figures cutoff_hz
+}
+
+# fit of cut-off against unit count
+#   fc(N) = N a / (1 + N r), so 1/fc = (1/a) (1/N) + r/a
+proc lpf::fit {counts cutoffs} {
+    set points [llength $counts]
+    if {$points < 3 || $points != [llength $cutoffs]} {
+        error "the fit needs three or more unit counts with a cut-off each"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach count $counts cutoff $cutoffs {
+        set x [expr {1.0 / $count}]
+        set y [expr {1.0 / $cutoff}]
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($points * $sxy - $sx * $sy) / ($points * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $slope * $sx) / $points}]
+    if {$slope <= 0} {
+        error "the cut-off does not rise with the unit count ([join $cutoffs {, }] Hz), so leakage or gmin sets it"
+    }
+    set unit_hz [expr {1.0 / $slope}]
+    set load_ratio [expr {$intercept / $slope}]
+
+    # the cut-off must follow the units
+    set first [lindex $cutoffs 0]
+    set last [lindex $cutoffs end]
+    set span [expr {double([lindex $counts end]) / [lindex $counts 0]}]
+    if {$last / $first < $span / 2} {
+        error "the cut-off moved only from $first Hz to $last Hz over [lindex $counts 0] to [lindex $counts end] units"
+    }
+    set worst 0.0
+    foreach count $counts cutoff $cutoffs {
+        set model [predicted_cutoff $count $unit_hz $load_ratio]
+        set worst [expr {max($worst, abs($model / $cutoff - 1))}]
+    }
+    if {$worst > 0.05} {
+        error "the unit-count fit misses a run by [format %.1f [expr {100 * $worst}]] %"
+    }
+    dict create unit_hz $unit_hz load_ratio $load_ratio fit_error $worst
+}
+
+proc lpf::design {datasheet} {
+    variable unit_schematic
+    variable resistor_length
+    variable resistor_fingers
+    variable minimum_gate_area
+    variable minimum_drain_vt
+    variable widening
+    variable widening_steps
+    variable minimum_drop_vt
+    variable capacitor_length
+    variable sweep_counts
+
+    set runs_before [gaiter::ngspice::count]
+    set sink [dict get [gaiter::xschem::read_sizes $unit_schematic] sink]
+    set wanted_fast [gaiter::datasheet::limit $datasheet lpf_fast_cutoff fc_fast_hz typical]
+    set wanted_slow [gaiter::datasheet::limit $datasheet lpf_slow_cutoff fc_slow_hz typical]
+    set iu [gaiter::datasheet::condition $datasheet lpf_fast_cutoff iu]
+    set vin [gaiter::datasheet::condition $datasheet lpf_fast_cutoff vin]
+    set width [format %g [expr {ceil(100 * $minimum_gate_area / $resistor_length) / 100}]]
+    set design [dict create \
+        iu $iu vin $vin \
+        resistor_w $width resistor_l $resistor_length resistor_nf $resistor_fingers \
+        sink_w [dict get $sink W] sink_l [dict get $sink L] sink_nf [dict get $sink nf] \
+        capacitor_w 20 capacitor_l $capacitor_length]
+
+    # widen until the sink drain clears 4 Vt at sf_cold
+    set cold [dict get [corner sf_cold] temp]
+    set least [expr {$minimum_drain_vt * [thermal_voltage $cold]}]
+    for {set step 0} {1} {incr step} {
+        set drain [drain_voltage $datasheet $design]
+        if {$drain >= $least} {
+            break
+        }
+        if {$step == $widening_steps} {
+            error "the sink drain at sf_cold stays at [format %.3f $drain] V after $step widenings, under 4 Vt ([format %.3f $least] V)"
+        }
+        dict set design resistor_w [format %g [expr {ceil(100 * $widening * [dict get $design resistor_w]) / 100}]]
+    }
+
+    # slope factor and unit load from the count sweep
+    set measured [capacitance $datasheet $design]
+    set density [expr {[dict get $measured capacitance_f] / ([dict get $design capacitor_w] * $capacitor_length)}]
+    set cutoffs {}
+    foreach count $sweep_counts {
+        lappend cutoffs [cutoff $datasheet $design $count]
+    }
+    set fit [fit $sweep_counts $cutoffs]
+    set sweep_capacitance [dict get $measured capacitance_f]
+    set thermal [thermal_voltage [dict get [corner tt] temp]]
+    set slope_factor [expr {$iu / (2 * acos(-1) * $thermal * $sweep_capacitance * [dict get $fit unit_hz])}]
+    set unit_load [expr {[dict get $fit load_ratio] * $sweep_capacitance}]
+
+    # capacitor for one unit at the slow target
+    set wanted_capacitance [expr {$iu / (2 * acos(-1) * $slope_factor * $thermal * $wanted_slow) - $unit_load}]
+    set capacitor_w [format %g [expr {ceil(100 * $wanted_capacitance / ($density * $capacitor_length)) / 100}]]
+    dict set design capacitor_w $capacitor_w
+    set capacitance [expr {$density * $capacitor_w * $capacitor_length}]
+    set unit_hz [expr {$iu / (2 * acos(-1) * $slope_factor * $thermal * $capacitance)}]
+    set load_ratio [expr {$unit_load / $capacitance}]
+
+    set count_fast [unit_count $wanted_fast $unit_hz]
+    set count_slow [unit_count $wanted_slow $unit_hz]
+
+    # sink control where the pfet is fastest; at 1.35 Vt the cut-off
+    # followed only 0.6 of a change in Iu
+    set drops {}
+    foreach name {fs_hot ff_hot} {
+        set volts [drop $datasheet $name $design]
+        dict set drops $name [expr {$volts / [thermal_voltage [dict get [corner $name] temp]]}]
+    }
+    if {[dict get $drops fs_hot] < $minimum_drop_vt} {
+        error "the pseudo-resistor drops only [format %.2f [dict get $drops fs_hot]] Vt at fs_hot, under $minimum_drop_vt Vt, so leakage and not the sink sets its conductance"
+    }
+
+    dict create \
+        design $design \
+        count_fast $count_fast count_slow $count_slow \
+        fc_fast_hz [predicted_cutoff $count_fast $unit_hz $load_ratio] \
+        fc_slow_hz [predicted_cutoff $count_slow $unit_hz $load_ratio] \
+        wanted_fast_hz $wanted_fast wanted_slow_hz $wanted_slow \
+        unit_hz $unit_hz slope_factor $slope_factor unit_load_f $unit_load \
+        capacitor_f $capacitance level_v [dict get $measured level_v] \
+        sweep_counts $sweep_counts sweep_cutoffs_hz $cutoffs fit_error [dict get $fit fit_error] \
+        drain_sf_cold_v $drain drop_vt $drops \
+        runs [expr {[gaiter::ngspice::count] - $runs_before}]
+}
+
+proc lpf::sizes {result} {
+    set design [dict get $result design]
+    set capacitor [list W [dict get $design capacitor_w] L [dict get $design capacitor_l] nf 1]
+    dict create \
+        unit [dict create resistor [list W [dict get $design resistor_w] L [dict get $design resistor_l] nf [dict get $design resistor_nf]]] \
+        top [dict create \
+            xfast [list count [dict get $result count_fast]] \
+            xslow [list count [dict get $result count_slow]] \
+            capacitor_fast $capacitor \
+            capacitor_slow $capacitor]
+}
+
+proc lpf::report {result} {
+    set design [dict get $result design]
+    set lines {}
+    lappend lines [format "unit pseudo-resistor W = %g um, L = %g um, nf = %d; sink W = %g um, L = %g um; Iu = %g A" \
+        [dict get $design resistor_w] [dict get $design resistor_l] [dict get $design resistor_nf] \
+        [dict get $design sink_w] [dict get $design sink_l] [dict get $design iu]]
+    lappend lines [format "sink drain at sf_cold %.3f V; pseudo-resistor drop %.2f Vt at fs_hot and %.2f Vt at ff_hot" \
+        [dict get $result drain_sf_cold_v] [dict get $result drop_vt fs_hot] [dict get $result drop_vt ff_hot]]
+    lappend lines [format "count sweep %s units: %s Hz; fit within %.1f %%" \
+        [join [dict get $result sweep_counts] ,] \
+        [join [lmap value [dict get $result sweep_cutoffs_hz] {format %.2f $value}] ,] \
+        [expr {100 * [dict get $result fit_error]}]]
+    lappend lines [format "slope factor n = %.3f; unit load %.3g F; capacitor W = %g um, L = %g um, %.3g F at %.3f V" \
+        [dict get $result slope_factor] [dict get $result unit_load_f] \
+        [dict get $design capacitor_w] [dict get $design capacitor_l] \
+        [dict get $result capacitor_f] [dict get $result level_v]]
+    lappend lines [format "unit cut-off %.3f Hz; fast filter %d units, slow filter %d units" \
+        [dict get $result unit_hz] [dict get $result count_fast] [dict get $result count_slow]]
+    lappend lines [format "predicted fc_fast_hz = %.3f (target %g)" [dict get $result fc_fast_hz] [dict get $result wanted_fast_hz]]
+    lappend lines [format "predicted fc_slow_hz = %.3f (target %g)" [dict get $result fc_slow_hz] [dict get $result wanted_slow_hz]]
+    lappend lines "ngspice runs: [dict get $result runs]"
+    join $lines \n
+}
+
+proc lpf::predict {datasheet} {
+    report [design $datasheet]
+}
+
+proc lpf::size {datasheet} {
+    variable schematic
+    variable unit_schematic
+    variable record
+
+    set result [design $datasheet]
+    set sizes [sizes $result]
+    gaiter::xschem::write_sizes $unit_schematic [dict get $sizes unit]
+    gaiter::xschem::write_sizes $schematic [dict get $sizes top]
+    file mkdir [file dirname $record]
+    set channel [open $record.new w]
+    puts $channel $result
+    close $channel
+    file rename -force $record.new $record
+    report $result
+}
+
+proc lpf::read_record {} {
+    variable record
+    if {![file readable $record]} {
+        error "$record: no sizing record; run gaiter size first"
+    }
+    set channel [open $record]
+    set result [string trim [read $channel]]
+    close $channel
+    if {[catch {dict size $result}]} {
+        error "$record: not a sizing record"
+    }
+    foreach key {count_fast count_slow fc_fast_hz fc_slow_hz wanted_fast_hz wanted_slow_hz design} {
+        if {![dict exists $result $key]} {
+            error "$record: no $key"
+        }
+    }
+    return $result
+}
+
+proc lpf::netlist_counts {path} {
+    if {![file readable $path]} {
+        error "$path: no netlist; run make netlist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line -indices {^\.subckt flicker_lpf } $text start]} {
+        error "$path: no .subckt flicker_lpf"
+    }
+    set body [string range $text [lindex $start 0] end]
+    set body [string range $body 0 [string first "\n.ends" $body]]
+    set counts [dict create fast 0 slow 0]
+    foreach line [split $body \n] {
+        if {[regexp {^x(fast|slow)\[\d+\] } $line -> filter]} {
+            dict incr counts $filter
+        }
+    }
+    return $counts
+}
+
+proc lpf::bench_reference {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^xreference\s.*\sw=(\S+)\s+l=(\S+)} $text -> width length]} {
+        error "$path: no xreference line with w= and l="
+    }
+    if {![regexp -line {^\.param\s+iu\s*=\s*(\S+)} $text -> iu]} {
+        error "$path: no .param iu"
+    }
+    dict create W $width L $length iu $iu
+}
+
+proc lpf::spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk]?)$} $text -> mantissa suffix] && [string is double -strict $mantissa]} {
+        if {$suffix eq ""} {
+            return [expr {double($mantissa)}]
+        }
+        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "not a number: '$text'"
+}
+
+proc lpf::check {datasheet} {
+    variable schematic
+    variable unit_schematic
+    variable netlist
+    variable bench
+
+    set result [read_record]
+    set misses {}
+
+    # the rule's sizes are the ones drawn
+    set counts [netlist_counts $netlist]
+    foreach filter {fast slow} {
+        if {[dict get $counts $filter] != [dict get $result count_$filter]} {
+            lappend misses "$netlist has [dict get $counts $filter] $filter units, the W rule chose [dict get $result count_$filter]"
+        }
+    }
+    set wanted [sizes $result]
+    foreach {path part} [list $unit_schematic unit $schematic top] {
+        set drawn [gaiter::xschem::read_sizes $path]
+        dict for {instance values} [dict get $wanted $part] {
+            dict for {key value} $values {
+                set have [dict get $drawn $instance $key]
+                if {$have != $value} {
+                    lappend misses "$path: $instance $key is $have, the sizing chose $value"
+                }
+            }
+        }
+    }
+
+    # the bench's reference matches the sink
+    set reference [bench_reference $bench]
+    set sink [dict get [gaiter::xschem::read_sizes $unit_schematic] sink]
+    foreach key {W L} {
+        if {[dict get $reference $key] != [dict get $sink $key]} {
+            lappend misses "$bench: reference $key = [dict get $reference $key], the unit sink has [dict get $sink $key]"
+        }
+    }
+    set iu [gaiter::datasheet::condition $datasheet lpf_fast_cutoff iu]
+    if {abs([spice_number [dict get $reference iu]] / $iu - 1) > 1e-6} {
+        lappend misses "$bench: iu = [dict get $reference iu], the datasheet's condition is $iu"
+    }
+    if {[llength $misses]} {
+        error [join $misses \n]
+    }
+
+    # fresh .ac run of the bench
+    set channel [open $bench]
+    set lines [split [read $channel] \n]
+    close $channel
+    set text [join [list [lindex $lines 0] [header $datasheet tt] ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+    set figures [gaiter::ngspice::run $text -name check-cutoff -expect {fc_fast_hz fc_slow_hz}]
+    compare_cutoffs $result $figures
+}
+
+proc lpf::compare_cutoffs {result figures} {
+    variable factor
+    set table {}
+    set misses {}
+    foreach filter {fast slow} {
+        set predicted [dict get $result fc_${filter}_hz]
+        set simulated [dict get $figures fc_${filter}_hz]
+        set target [dict get $result wanted_${filter}_hz]
+        lappend table [format "fc_%s_hz predicted %.3f, .ac %.3f, target %g" $filter $predicted $simulated $target]
+        if {![within_factor $predicted $simulated $factor]} {
+            lappend misses "fc_${filter}_hz: predicted $predicted Hz and .ac $simulated Hz differ by more than $factor times"
+        }
+        if {![within_factor $predicted $target $factor]} {
+            lappend misses "fc_${filter}_hz: predicted $predicted Hz and target $target Hz differ by more than $factor times"
+        }
+    }
+    if {[llength $misses]} {
+        error [join [concat $table $misses] \n]
+    }
+    join $table \n
+}
