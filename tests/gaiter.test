@@ -1,0 +1,45 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set tests [file dirname [file normalize [info script]]]
+set project [file dirname $tests]
+set command [file join $project bin gaiter]
+
+# exit status and standard error of one call
+proc gaiter {args} {
+    set status 0
+    if {[catch {exec tclsh $::command {*}$args} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set status "no exit status"
+        }
+    }
+    list $status $output
+}
+
+proc stamp {path} {
+    file mtime [file join $::project $path]
+}
+
+test gaiter-1.1 {an unknown verb prints the usage} -body {
+    gaiter resize cace/flicker_detector.yaml sizing/lpf.tcl
+} -match glob -result {2 {usage: gaiter size|predict|check-cutoff*}}
+
+test gaiter-1.2 {a missing datasheet fails and writes nothing} -body {
+    set before [list [stamp xschem/flicker_lpf.sch] [stamp xschem/flicker_lpf_unit.sch]]
+    set outcome [gaiter size [file join $tests cases missing.yaml] sizing/lpf.tcl]
+    list {*}$outcome [expr {$before eq [list [stamp xschem/flicker_lpf.sch] [stamp xschem/flicker_lpf_unit.sch]]}]
+} -match glob -result {1 {gaiter size: *missing.yaml: *} 1}
+
+test gaiter-1.3 {a datasheet for a kit not on this machine fails} -body {
+    set source [open [file join $project cace flicker_detector.yaml]]
+    set text [string map {"PDK: sky130A" "PDK: nokit"} [read $source]]
+    close $source
+    gaiter size [makeFile $text nokit.yaml] sizing/lpf.tcl
+} -match glob -result {1 {gaiter size: *nokit.yaml: *nokit*}}
+
+test gaiter-1.4 {a missing sizing rule fails} -body {
+    gaiter predict cace/flicker_detector.yaml sizing/nothing.tcl
+} -result {1 {gaiter predict: sizing/nothing.tcl: no such sizing rule}}
+
+cleanupTests
