@@ -49,7 +49,11 @@ proc lpf::within_factor {a b factor} {
 
 proc lpf::corner {name} {
     variable limits
-    foreach corner [dict get [gaiter::toml::load $limits] corner] {
+    variable corners
+    if {![info exists corners]} {
+        set corners [dict get [gaiter::toml::load $limits] corner]
+    }
+    foreach corner $corners {
         if {[dict get $corner name] eq $name} {
             return $corner
         }
@@ -89,32 +93,18 @@ proc lpf::deck {title datasheet corner design body} {
     join [list $title [header $datasheet $corner] [unit_text $design] [bias_text $design] $body .end] \n
 }
 
-# sink drain at sf_cold
-proc lpf::drain_voltage {datasheet design} {
-    set body [join {
-        "xunit in out nbias 0 flicker_lpf_unit"
-        ".control"
-        "op"
-        "let drain_v = v(out)"
-        "print drain_v"
-        ".endc"} \n]
-    set figures [gaiter::ngspice::run [deck "lpf unit at sf_cold" $datasheet sf_cold $design $body] \
-        -name lpf-drain -expect drain_v]
-    dict get $figures drain_v
-}
-
-# drop across the pseudo-resistor
-proc lpf::drop {datasheet corner design} {
-    set body [join {
-        "xunit in out nbias 0 flicker_lpf_unit"
-        ".control"
-        "op"
-        "let drop_v = v(in) - v(out)"
-        "print drop_v"
-        ".endc"} \n]
-    set figures [gaiter::ngspice::run [deck "lpf unit drop at $corner" $datasheet $corner $design $body] \
-        -name lpf-drop -expect drop_v]
-    dict get $figures drop_v
+# one figure of a unit's operating point
+proc lpf::operating_point {datasheet corner design figure expression} {
+    set body [join [list \
+        "xunit in out nbias 0 flicker_lpf_unit" \
+        ".control" \
+        "op" \
+        "let $figure = $expression" \
+        "print $figure" \
+        ".endc"] \n]
+    set figures [gaiter::ngspice::run [deck "lpf unit $figure at $corner" $datasheet $corner $design $body] \
+        -name lpf-$figure -expect $figure]
+    dict get $figures $figure
 }
 
 # capacitor at the output's level
@@ -225,7 +215,7 @@ proc lpf::design {datasheet} {
     set cold [dict get [corner sf_cold] temp]
     set least [expr {$minimum_drain_vt * [thermal_voltage $cold]}]
     for {set step 0} {1} {incr step} {
-        set drain [drain_voltage $datasheet $design]
+        set drain [operating_point $datasheet sf_cold $design drain_v v(out)]
         if {$drain >= $least} {
             break
         }
@@ -263,7 +253,7 @@ proc lpf::design {datasheet} {
     # followed only 0.6 of a change in Iu
     set drops {}
     foreach name {fs_hot ff_hot} {
-        set volts [drop $datasheet $name $design]
+        set volts [operating_point $datasheet $name $design drop_v {v(in) - v(out)}]
         dict set drops $name [expr {$volts / [thermal_voltage [dict get [corner $name] temp]]}]
     }
     if {[dict get $drops fs_hot] < $minimum_drop_vt} {
@@ -340,14 +330,19 @@ proc lpf::size {datasheet} {
     report $result
 }
 
+proc lpf::contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc lpf::read_record {} {
     variable record
     if {![file readable $record]} {
         error "$record: no sizing record; run gaiter size first"
     }
-    set channel [open $record]
-    set result [string trim [read $channel]]
-    close $channel
+    set result [string trim [contents $record]]
     if {[catch {dict size $result}]} {
         error "$record: not a sizing record"
     }
@@ -363,9 +358,7 @@ proc lpf::netlist_counts {path} {
     if {![file readable $path]} {
         error "$path: no netlist; run make netlist"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [contents $path]
     if {![regexp -line -indices {^\.subckt flicker_lpf } $text start]} {
         error "$path: no .subckt flicker_lpf"
     }
@@ -381,9 +374,7 @@ proc lpf::netlist_counts {path} {
 }
 
 proc lpf::bench_reference {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [contents $path]
     if {![regexp -line {^xreference\s.*\sw=(\S+)\s+l=(\S+)} $text -> width length]} {
         error "$path: no xreference line with w= and l="
     }
@@ -450,9 +441,7 @@ proc lpf::check {datasheet} {
     }
 
     # fresh .ac run of the bench
-    set channel [open $bench]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [contents $bench] \n]
     set text [join [list [lindex $lines 0] [header $datasheet tt] ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
     set figures [gaiter::ngspice::run $text -name check-cutoff -expect {fc_fast_hz fc_slow_hz}]
     compare_cutoffs $result $figures
