@@ -5,38 +5,51 @@ export PDK_ROOT PDK
 XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x -r --tcl 'set undo_type memory; set lvs_netlist 1'
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all size netlist layout check-cutoff corners signoff test
+.SECONDEXPANSION:
+.PHONY: all size netlist layout check-cutoff check-bias corners mismatch signoff test
 
-all: size netlist layout check-cutoff signoff
+all: size netlist layout check-cutoff check-bias signoff
 
 size:
 	bin/gaiter size cace/flicker_detector.yaml sizing/lpf.tcl
+	bin/gaiter size cace/flicker_detector.yaml sizing/bias.tcl
 
-netlist: build/netlist/flicker_lpf.spice
+netlist: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 
 build/netlist/flicker_lpf.spice: xschem/flicker_lpf.sch xschem/flicker_lpf.sym xschem/flicker_lpf_unit.sch xschem/flicker_lpf_unit.sym xschem/xschemrc
+build/netlist/flicker_bias.spice: xschem/flicker_bias.sch xschem/flicker_bias.sym xschem/xschemrc
+
+build/netlist/%.spice:
 	mkdir -p build/netlist $(HOME)/.xschem
 	rm -f $@
-	$(XSCHEM) -o build/netlist -N flicker_lpf.spice xschem/flicker_lpf.sch
-	grep -q '^\.subckt flicker_lpf ' $@
+	$(XSCHEM) -o build/netlist -N $*.spice xschem/$*.sch
+	grep -q '^\.subckt $* ' $@
 
-layout: build/layout/flicker_lpf.gds
+layout: build/layout/flicker_lpf/flicker_lpf.gds build/layout/flicker_bias/flicker_bias.gds
 
-build/layout/flicker_lpf.gds: layout/flicker_lpf.tcl build/netlist/flicker_lpf.spice
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && NETLIST=../netlist/flicker_lpf.spice $(MAGIC) ../../layout/flicker_lpf.tcl </dev/null
+build/layout/%.gds: layout/$$(*F).tcl build/netlist/$$(*F).spice
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && NETLIST=../../netlist/$(*F).spice $(MAGIC) ../../../layout/$(*F).tcl </dev/null
 	test -s $@
 
-check-cutoff: build/netlist/flicker_lpf.spice
+check-cutoff: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 	bin/gaiter check-cutoff cace/flicker_detector.yaml sizing/lpf.tcl
+
+check-bias: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
+	bin/gaiter check cace/flicker_detector.yaml sizing/bias.tcl
 
 corners: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml bias --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+
+mismatch: layout
+	signoff sim signoff/flicker_clock.toml lpf --corner tt --samples 30
+	bin/mismatch
 
 signoff: layout
 	signoff run signoff/flicker_clock.toml
 
 test:
 	tclsh tests/run.tcl
-	$(MAKE) size netlist layout check-cutoff
+	$(MAKE) size netlist layout check-cutoff check-bias mismatch
 	signoff run signoff/flicker_clock.toml

@@ -143,7 +143,7 @@ parameters:
       corner:
         typical: tt
       iu:
-        description: current of each filter sink, from the bench's reference
+        description: current of each filter sink, the typical value of bias_sink_current
         unit: A
         typical: 6e-12
     tool:
@@ -167,13 +167,26 @@ parameters:
       corner:
         typical: tt
       iu:
-        description: current of each filter sink, from the bench's reference
+        description: current of each filter sink, the typical value of bias_sink_current
         unit: A
         typical: 6e-12
     tool:
       ngspice:
         template: lpf.sp
         variables: [fc_slow_hz]
+
+  bias_sink_current:
+    description: current of each filter sink from flicker_bias, after a vdd ramp from 0 V in 1 ms
+    display: Filter sink current
+    spec:
+      iu_pa:
+        unit: pA
+        typical:
+          value: 6
+    tool:
+      ngspice:
+        template: bias.sp
+        variables: [iu_pa]
 
   clock_edges_055:
     description: running straight from the 0.55 V light receiver supply (a stretch goal)

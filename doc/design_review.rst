@@ -152,3 +152,91 @@ The change under review was flicker_lpf as sized here: the unit of 24 um by 0.25
      - sizing/lpf.tcl.
 
 The review also ran cases that held. The off start switch carried 4e-20 A at ff_hot. The release step moved both outputs alike by under 0.25 mV. The filter offset was 2.88 mV sigma over 40 mismatch samples at tt and 2.96 mV over 20 at sf 0 C, against 2.80 mV from the kit's Pelgrom coefficients, which leaves about 4.7 mV sigma for the comparator. The cut-offs over the six corners were 87.1 Hz to 101.4 Hz and 9.6 Hz to 11.2 Hz with junction areas. The models hold no gate current, so the comparator's gate leakage was estimated only, at a few fA.
+
+Findings of the plan's review of bias and start-up
+--------------------------------------------------
+
+The plan's review of its section on bias and start-up had five serious findings. Findings 2, 3 and 4 belong to the bias cell built in this step, and findings 1 and 5 to the start sequence of the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Outcome
+     - Covered by
+   * - 1. The start timer did not track the filters
+     - Not built yet. start is held at vss by start_tie in this step.
+     - The t_ready row of the start bench of the next step, then spec:clock_start. Pending under clock_start.
+   * - 2. A diode-connected reference cannot meet a 4 Vt saturation rule
+     - Fixed as the plan says. nbias_diode is bounded by its copy error, 0.976 to 1.122 after extraction, and every other reference and mirror device keeps 4.14 Vt or more.
+     - The rows bias_copy and bias_margin of the bias bench.
+   * - 3. A 1.6 times spread of Iu eats the offset budget
+     - Not met. Iu moves from 0.675 to 1.521 times tt after extraction, wider than the 1.6 times of the finding. Three attempts are recorded in the flicker_bias description, section "The band of Iu", and the fallback of a larger filter unit is not applied because it would break bias_drop.
+     - The goals iu_low_ratio and iu_high_ratio, pending with their best figures. The chain Monte Carlo of the comparator step.
+   * - 4. The top of the Iu window breaks the sink-drain rule at sf_cold
+     - Met on the real bias, because Iu falls at sf_cold. The sink drain sat at 107.3 mV (4.56 Vt) with Iu = 4.53 pA after extraction.
+     - The row bias_sink_drain.
+   * - 5. The difference at release is nil by construction
+     - Not built yet.
+     - The start bench of the next step, with eight flicker phases and t_ready.
+
+Review of the bias cell
+-----------------------
+
+The change under review was flicker_bias as sized here, with flicker_lpf as its load and the join switch lengthened to 4 um. The reviewer saw only the requirements, the plan's section and its review, and the two schematic netlists, and ran its own decks on them with the project's simulator settings. Those decks are not in the repository. Its figures come from the schematic netlists. The layout was drawn while the review ran, from the same netlist, and the review saw none of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Iu leaves the 0.8 to 1.2 band
+     - Iu was 6.130 pA at tt and 0.636 (ss_cold) to 1.596 (ff_hot) times that at the other corners. The reference current moved 0.703 to 1.368 times, the divider 0.878 to 1.118 and the nbias copy 0.893 to 1.113. The control stack sat at its threshold (0.552 V against 0.563 V at tt).
+     - serious
+     - The review proposed a control stack further in strong inversion, or the plan's fallback. The first needs more gate voltage than 0.9 V leaves at ss_cold and longer stacks, and the fallback breaks bias_drop (the flicker_bias description, section "The band of Iu"). Left open.
+     - The goals iu_low_ratio and iu_high_ratio, pending.
+   * - Fingers drawn as nf move with the corner
+     - The kit scales the corner shift of the threshold by a device's total width, so the pfet divider stage moved 0.877 to 1.135 with nf and 0.998 to 1.008 with separate fingers. Iu with separate fingers still ran from 0.676 to 1.508 times tt.
+     - minor
+     - None in this step. The layout draws each finger as its own device, so sign-off sees the smaller error. The schematic keeps nf, and sizing and check-bias see the larger one.
+     - The extracted figures of the bias bench. Listed under the limits of the flicker_bias description.
+   * - The nbias copy error leaves little room at ff_hot
+     - Sink over diode finger was 1.134 at ff_hot and 0.981 at fs_hot on the schematic.
+     - minor
+     - None needed for the row. After extraction it was 1.122.
+     - The row bias_copy.
+   * - The start-up kick ends early
+     - The reference started at all six corners from 1 ms, 3 ms, 10 ms and 100 ms ramps, but after the kick the reference current fell to 0.089 nA at fs_cold before it grew again, and Iu was within 5 % only 3.9 ms to 7.2 ms after the ramp (21.6 ms for a 10 ms ramp at fs_cold). With the kick held off, the reference stayed off at tt, ss_cold, sf_cold and fs_cold.
+     - minor
+     - Left to the start sequence of the next step, whose timing depends on it. The review proposed a longer kick.
+     - The bias bench starts from a ramp at every corner, and the fault no_start_up fails bias_iu_typical.
+   * - Off devices on picoampere nodes
+     - At ff_hot the kick device drew 0.609 pA from pgate against a reference current of 4.9 nA, and a copy of the join carried 10.4 fA with 10 mV or 50 mV across.
+     - none
+     - None. Every such device is W = 0.42 um and L = 4 um.
+     - kick_leak_pa in the bias bench, and the sizing rule's leakage step.
+   * - Current from vdd
+     - 13.86 nA (sf_cold, 0.9 V) to 27.08 nA (fs_hot, 1.1 V) on the schematic, and 28.47 nA for fs at 85 C and 1.1 V.
+     - minor
+     - None. A fix that raises the reference at the cold corners must keep the hot ones under 30 nA.
+     - The row bias_current.
+   * - Headroom and supply dependence
+     - Every device kept 4 Vt. ndivide_out had the least, 4.52 Vt at sf_cold. Iu at tt was 5.722 pA, 6.130 pA and 6.476 pA at 0.9 V, 1.0 V and 1.1 V, since the three mirror outputs have 0.54 V, 0.44 V and 0.31 V across them.
+     - minor
+     - None in this step. The review proposed a pfet_01v8_lvt second divider stage and matched mirror drains.
+     - The rows bias_margin and bias_current, and the crossings in doc/corners.rst.
+   * - A supply step of 0.1 V at tt
+     - Steps between 0.9 V, 1.0 V and 1.1 V in 1 us moved the reference current between 3.475 nA and 4.368 nA, and Iu came back within 1 % about 1 ms later. The kick node moved by 61 mV and did not turn the kick on.
+     - none
+     - None.
+     - The start bench of the next step repeats this case.
+   * - Simulator settings
+     - Without ngbehavior=hsa, nf devices are binned on their total width and Iu at tt read 11.9 pA.
+     - minor
+     - gaiter's runner and study/run write the setting. signoff's runs at tt gave 6.12 pA, in line with the setting.
+     - tests/ngspice.test for the runner.

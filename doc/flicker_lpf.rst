@@ -30,7 +30,7 @@ Ports
      - slow filter output
    * - nbias
      - input
-     - gate of the sinks, from a diode-connected nfet of the sink's size carrying Iu
+     - gate of the sinks, from flicker_bias
    * - start
      - input
      - high joins slow to fast; held at vss in normal operation
@@ -73,7 +73,7 @@ The sizes are written by ``make size`` and drawn from the netlist by layout/flic
    * - join
      - nfet_01v8
      - 0.42
-     - 1
+     - 4
      - 1
      - 1
 
@@ -90,7 +90,7 @@ sizing/lpf.tcl chooses the unit and the counts in eight ngspice runs. The bias c
 6. The W rule sets each filter's unit count to the wanted cut-off over the unit cut-off Iu / (2 pi n Vt C), rounded and at least one.
 7. Two .op runs check that the pseudo-resistor drops at least 2 Vt at fs_hot, so that the sink and not leakage sets its conductance, and report the drop at ff_hot.
 
-``make check-cutoff`` holds each predicted cut-off against a fresh .ac run of the lpf bench and against the datasheet target, each within a factor of 1.5. It also fails when the netlist's unit counts or the schematic's sizes differ from the sizing record, or when the bench's reference device or current differs from the unit sink and the datasheet.
+``make check-cutoff`` holds each predicted cut-off against a fresh .ac run of the lpf bench and against the datasheet target, each within a factor of 1.5. It runs the bench on the schematic netlists of both cells, so the cut-off follows the bias of flicker_bias. It also fails when the netlist's unit counts or the schematic's sizes differ from the sizing record, or when the bench holds an ideal current source or no flicker_bias.
 
 Results
 -------
@@ -116,11 +116,11 @@ Results
    * - predicted cut-offs, fast and slow
      - 92.2 Hz, 10.0 Hz
      - ``make size``
-   * - .ac cut-offs on the schematic, tt
-     - 91.9 Hz, 10.0 Hz
+   * - .ac cut-offs on the schematic with flicker_bias, tt
+     - 93.96 Hz, 10.07 Hz
      - ``make check-cutoff``
-   * - cut-offs after extraction, tt
-     - 86.4 Hz, 9.87 Hz
+   * - cut-offs after extraction with flicker_bias, tt
+     - 89.7 Hz, 9.94 Hz
      - ``signoff run`` in ``make test``
    * - bounding box
      - 2239 um2
@@ -129,46 +129,53 @@ Results
      - 209 fF
      - ``signoff run`` in ``make test``
 
-``make corners`` runs the lpf bench once on the extracted netlist at all six corners.
+``make corners`` runs the lpf bench once on the extracted cells at all six corners, with Iu from flicker_bias.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Iu (pA)
      - fast DC (V)
      - slow DC (V)
      - fast cut-off (Hz)
      - slow cut-off (Hz)
    * - tt
-     - 0.2478
-     - 0.2478
-     - 86.4
-     - 9.87
+     - 6.12
+     - 0.2476
+     - 0.2476
+     - 89.7
+     - 9.94
    * - ss_cold
-     - 0.1321
-     - 0.1321
-     - 98.1
-     - 11.29
+     - 4.13
+     - 0.1428
+     - 0.1428
+     - 70.1
+     - 7.79
    * - ff_hot
-     - 0.4161
-     - 0.4158
-     - 78.6
-     - 9.02
+     - 9.31
+     - 0.4046
+     - 0.4043
+     - 108.7
+     - 12.10
    * - sf_cold
-     - 0.0996
-     - 0.0996
-     - 97.6
-     - 11.27
+     - 4.53
+     - 0.1073
+     - 0.1073
+     - 77.2
+     - 8.59
    * - fs_hot
-     - 0.4446
-     - 0.4443
-     - 87.0
-     - 9.95
+     - 8.34
+     - 0.4364
+     - 0.4362
+     - 107.7
+     - 11.98
    * - fs_cold
-     - 0.2238
-     - 0.2238
-     - 94.7
-     - 10.81
+     - 5.11
+     - 0.2285
+     - 0.2285
+     - 83.4
+     - 9.23
 
 The cut-off rows of the specification hold at tt only. The other corners are shown because the clock rows will hold the detector there.
 
@@ -182,6 +189,6 @@ When the join is released matters. In the review of this cell, the first useful 
 Limits of this step
 -------------------
 
-The filter is measured with the bench's own bias: an ideal 6 pA source into a diode-connected nfet of the sink's size. flicker_bias is not built yet. Once it is, the lpf bench and check-cutoff take nbias from it with all the detector's loads, and its reference device must stay saturated, which the bench's diode is not at ff_hot (61 mV).
+The filter runs on flicker_bias, whose Iu moves from 0.675 to 1.52 times its value at tt over the corners (the flicker_bias description). The cut-offs follow it, as the table above shows. The plan's fallback of a larger unit is not applied, for the reason given there.
 
-The slow unit stands at the end of the row of units, and the row has no dummy units at its ends. The mismatch of the filters is measured with the comparator in the chain Monte Carlo of a later step.
+The slow unit stands at the end of the row of units, and the row has no dummy units at its ends. The mismatch of the filters is measured with the comparator in the chain Monte Carlo of a later step. The join switch is 4 um long, since it is off in normal operation and hangs on the filter nodes.

@@ -373,26 +373,16 @@ proc lpf::netlist_counts {path} {
     return $counts
 }
 
-proc lpf::bench_reference {path} {
+# The bench runs the filters on flicker_bias with no ideal source, so
+# that the cut-off follows the bias that the detector makes.
+proc lpf::bench_bias {path} {
     set text [contents $path]
-    if {![regexp -line {^xreference\s.*\sw=(\S+)\s+l=(\S+)} $text -> width length]} {
-        error "$path: no xreference line with w= and l="
+    if {![regexp -line {^x\S+\s.*\sflicker_bias\s*$} $text]} {
+        error "$path: no instance of flicker_bias"
     }
-    if {![regexp -line {^\.param\s+iu\s*=\s*(\S+)} $text -> iu]} {
-        error "$path: no .param iu"
+    if {[regexp -line -nocase {^[ig]\S*\s.*$} $text line]} {
+        error "$path: an ideal current source: [string trim $line]"
     }
-    dict create W $width L $length iu $iu
-}
-
-proc lpf::spice_number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk]?)$} $text -> mantissa suffix] && [string is double -strict $mantissa]} {
-        if {$suffix eq ""} {
-            return [expr {double($mantissa)}]
-        }
-        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
-    }
-    error "not a number: '$text'"
 }
 
 proc lpf::check {datasheet} {
@@ -424,25 +414,19 @@ proc lpf::check {datasheet} {
         }
     }
 
-    # the bench's reference matches the sink
-    set reference [bench_reference $bench]
-    set sink [dict get [gaiter::xschem::read_sizes $unit_schematic] sink]
-    foreach key {W L} {
-        if {[dict get $reference $key] != [dict get $sink $key]} {
-            lappend misses "$bench: reference $key = [dict get $reference $key], the unit sink has [dict get $sink $key]"
-        }
-    }
-    set iu [gaiter::datasheet::condition $datasheet lpf_fast_cutoff iu]
-    if {abs([spice_number [dict get $reference iu]] / $iu - 1) > 1e-6} {
-        lappend misses "$bench: iu = [dict get $reference iu], the datasheet's condition is $iu"
-    }
     if {[llength $misses]} {
         error [join $misses \n]
     }
+    bench_bias $bench
 
-    # fresh .ac run of the bench
+    # fresh .ac run of the bench on the schematic netlists
+    set bias_netlist [file join [file dirname $netlist] flicker_bias.spice]
+    if {![file readable $bias_netlist]} {
+        error "$bias_netlist: no netlist; run make netlist"
+    }
     set lines [split [contents $bench] \n]
-    set text [join [list [lindex $lines 0] [header $datasheet tt] ".include [file normalize $netlist]" {*}[lrange $lines 1 end]] \n]
+    set text [join [list [lindex $lines 0] [header $datasheet tt] ".param vdd=[dict get [corner tt] vdd]" \
+        ".include [file normalize $netlist]" ".include [file normalize $bias_netlist]" {*}[lrange $lines 1 end]] \n]
     set figures [gaiter::ngspice::run $text -name check-cutoff -expect {fc_fast_hz fc_slow_hz}]
     compare_cutoffs $result $figures
 }

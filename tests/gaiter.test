@@ -23,7 +23,7 @@ proc stamp {path} {
 
 test gaiter-1.1 {an unknown verb prints the usage} -body {
     gaiter resize cace/flicker_detector.yaml sizing/lpf.tcl
-} -match glob -result {2 {usage: gaiter size|predict|check-cutoff*}}
+} -match glob -result {2 {usage: gaiter size|predict|check|check-cutoff*}}
 
 test gaiter-1.2 {a missing datasheet fails and writes nothing} -body {
     set before [list [stamp xschem/flicker_lpf.sch] [stamp xschem/flicker_lpf_unit.sch]]
@@ -41,5 +41,14 @@ test gaiter-1.3 {a datasheet for a kit not on this machine fails} -body {
 test gaiter-1.4 {a missing sizing rule fails} -body {
     gaiter predict cace/flicker_detector.yaml sizing/nothing.tcl
 } -result {1 {gaiter predict: sizing/nothing.tcl: no such sizing rule}}
+
+test gaiter-1.5 {a bias rule given a datasheet without its parameters fails before it runs} -body {
+    set source [open [file join $project cace flicker_detector.yaml]]
+    set text [regsub {\n  bias_sink_current:.*?\n(  clock_edges_055:)} [read $source] "\n\\1"]
+    close $source
+    set before [stamp xschem/flicker_bias.sch]
+    set outcome [gaiter size [makeFile $text nobias.yaml] sizing/bias.tcl]
+    list {*}$outcome [expr {$before == [stamp xschem/flicker_bias.sch]}]
+} -result {1 {gaiter size: parameter bias_sink_current, figure iu_pa has no typical limit} 1}
 
 cleanupTests

@@ -157,17 +157,17 @@ test sizing-5.3 {a schematic size other than the rule's fails} -body {
     lpf::check $datasheet
 } -returnCodes error -match glob -result {*capacitor_fast W is *, the sizing chose 30*}
 
-test sizing-5.4 {a bench reference other than the sink fails} -body {
+test sizing-5.4 {a bench with an ideal current source fails} -body {
     workspace
-    edit $lpf::bench "w=2 l=4" "w=2 l=2"
+    edit $lpf::bench "vin in 0 dc 0.5 ac 1" "vin in 0 dc 0.5 ac 1\niref 0 nbias dc 6p"
     lpf::check $datasheet
-} -returnCodes error -match glob -result {*reference L = 2, the unit sink has 4*}
+} -returnCodes error -match glob -result {*an ideal current source: iref 0 nbias dc 6p}
 
-test sizing-5.5 {a bench current other than the datasheet's fails} -body {
+test sizing-5.5 {a bench without flicker_bias fails} -body {
     workspace
-    edit $lpf::bench ".param iu=6p" ".param iu=12p"
+    edit $lpf::bench "nbias pbias start flicker_bias" "nbias pbias start other_bias"
     lpf::check $datasheet
-} -returnCodes error -match glob -result {*iu = 12p, the datasheet's condition is 6e-12*}
+} -returnCodes error -match glob -result {*no instance of flicker_bias}
 
 test sizing-5.6 {no sizing record fails} -body {
     workspace

@@ -35,7 +35,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=join
-L=1
+L=4
 W=0.42
 nf=1
 mult=1

@@ -1,5 +1,7 @@
 namespace eval gaiter::xschem {
-    namespace export write_sizes read_sizes
+    namespace export write_sizes read_sizes netlist
+
+    variable rcfile [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] xschem xschemrc]
 }
 
 proc gaiter::xschem::Fail {message} {
@@ -282,6 +284,29 @@ proc gaiter::xschem::write_sizes {sch sizes} {
         file delete -force $temporary
         Fail "$sch: cannot write the file: $message"
     }
+}
+
+# Netlists a schematic into folder/CELL.spice the way the Makefile does.
+proc gaiter::xschem::netlist {sch folder} {
+    variable rcfile
+    set cell [file rootname [file tail $sch]]
+    set path [file join $folder $cell.spice]
+    file mkdir $folder
+    file delete -force $path
+    if {[info exists ::env(HOME)] && $::env(HOME) ne ""} {
+        file mkdir [file join $::env(HOME) .xschem]
+    }
+    if {[catch {
+        exec xschem --rcfile $rcfile -n -s -q -x -r --tcl {set undo_type memory; set lvs_netlist 1} \
+            -o [file normalize $folder] -N $cell.spice [file normalize $sch] >& [file join $folder $cell.xschem.log]
+    } message]} {
+        Fail "$sch: xschem did not netlist it: $message"
+    }
+    set text [Read $path]
+    if {![regexp -line "^\\.subckt $cell " $text]} {
+        Fail "$path: no .subckt $cell"
+    }
+    return $path
 }
 
 package provide gaiter::xschem 0.1

@@ -1,0 +1,297 @@
+flicker_bias
+============
+
+Design
+------
+
+flicker_bias makes the gate voltage nbias of the filter sinks, so that each sink of flicker_lpf carries the unit current Iu of about 6 pA, and the gate voltage pbias of the comparator's pfet tail. It runs from vdd and has no resistor and no ideal element.
+
+The reference is a self-biased current source whose current follows the specific current of an nfet rather than its threshold. A diode (one nfet_01v8 finger of W = 2 um, L = 20 um) and a pair of eight such fingers in weak inversion carry equal currents, which the pfet_01v8_lvt mirror mirror_a, mirror_b and mirror_c sets. The pair's sources therefore sit at a voltage near Vt ln 8 on the node source. A stack of ten nfet_01v8 units (triode) carries the same current down from source in triode, and a stack of fifteen equal units (control) sets their common gate cgate as a diode. With both stacks drawn from one unit, the ratio of their inversion levels is fixed by the unit counts, so the current is a multiple of the unit's specific current and the nfet threshold cancels to first order.
+
+A divider brings the reference current of about 3.9 nA down to the filters. copy, a fourth unit of the reference mirror, feeds ndivide (eight fingers), whose output finger ndivide_out carries one eighth. That current feeds pdivide (eight pfet_01v8 fingers), whose output finger pdivide_out carries one eighth again into nbias_diode. Each finger of nbias_diode has the size of a filter sink, so a sink carries the current of one finger, and the number of fingers sets Iu. pbias_copy, a copy of the diode, feeds pbias_diode, one unit of the reference mirror, so that a pfet_01v8_lvt of W = 1 um and L = 20 um on pbias carries the reference current.
+
+The reference also has a state with no current. The start-up holds the node kick near vdd through the capacitor kick_cap while vdd ramps up, and kick (an nfet of W = 0.42 um, L = 4 um) pulls pgate low, which turns on every branch. Once the reference runs, kick_sense, a copy of the diode, discharges kick and the start-up device turns off. The capacitor's own n-well is tied to kick.
+
+The port start drives the join switch of flicker_lpf. In this step start_tie, an nfet with its gate on vdd, holds start at vss, so the join is always off. The start sequence that releases the filters at power-up replaces it in the next step.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1 V rail, 0.9 V to 1.1 V
+   * - vss
+     - supply
+     - ground and substrate
+   * - nbias
+     - output
+     - gate of the filter sinks, the diode voltage of nbias_diode
+   * - pbias
+     - output
+     - gate of the comparator's pfet_01v8_lvt tail; a unit of W = 1 um, L = 20 um carries the reference current
+   * - start
+     - output
+     - join signal of flicker_lpf, held at vss in this step
+
+Devices
+-------
+
+xschem/generate_flicker_bias.tcl types out the schematic. ``make size`` writes the fingers of nbias_diode and the length of kick, and layout/flicker_bias.tcl draws every device from the netlist's sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Role
+   * - mirror_a, mirror_b, mirror_c, copy, pbias_diode
+     - pfet_01v8_lvt
+     - 1
+     - 20
+     - 1
+     - reference mirror, its copy to the divider and the pbias diode
+   * - diode, kick_sense, pbias_copy
+     - nfet_01v8
+     - 2
+     - 20
+     - 1
+     - weak-inversion diode and its copies
+   * - pair
+     - nfet_01v8
+     - 16
+     - 20
+     - 8
+     - weak-inversion pair of ratio 8
+   * - triode_0 to triode_9, control_0 to control_14
+     - nfet_01v8
+     - 0.5
+     - 20
+     - 1 each
+     - triode stack and diode stack of one unit
+   * - ndivide, ndivide_out
+     - nfet_01v8
+     - 16, 2
+     - 4
+     - 8, 1
+     - first divider stage, 1/8
+   * - pdivide, pdivide_out
+     - pfet_01v8
+     - 8, 1
+     - 20
+     - 8, 1
+     - second divider stage, 1/8
+   * - nbias_diode
+     - nfet_01v8
+     - 20
+     - 4
+     - 10
+     - nbias, fingers of the sink's size
+   * - kick_cap
+     - pfet_01v8
+     - 5
+     - 5
+     - 1
+     - start-up capacitor from vdd to kick
+   * - kick, start_tie
+     - nfet_01v8
+     - 0.42
+     - 4
+     - 1
+     - start-up device on pgate, and the tie of start
+
+The stack unit is 0.5 um wide because the nfet_01v8 model of W = 0.42 um and L = 20 um stops at ss with "Pclm is not positive". The pfet stage of the divider is pfet_01v8 and not lvt. In a trial with pfet_01v8_lvt there, its diode sat only 70 mV below vdd at ff_hot, where leakage and not the mirror set the current.
+
+Sizing
+------
+
+sizing/bias.tcl netlists the cells into a scratch folder and sizes the bias in eight ngspice runs.
+
+1. The divider ratios are read from the schematic: each stage is one unit, and its ratio is the input's fingers over the output's. A stage drawn from two units is refused.
+2. One .op run at tt gives the reference current I, the current of copy.
+3. The number of fingers of nbias_diode is k = I / (8 x 8 x Iu), rounded and at least one, with Iu the typical value of bias_sink_current in the datasheet. The prediction of Iu is I / (64 k).
+4. One .op run at ff_hot holds the leakage of kick, with pgate's voltage across it and its gate at 0 V, under 1 % of the reference current. It is lengthened from 4 um to 8 um and 16 um until it is.
+5. Six .op runs give the drain-source voltage of every reference and mirror device over Vt at each corner, and refuse a design under 4 Vt. The triode stack, which is a resistor by design, and nbias_diode, whose drain is its gate, are not in this list.
+
+``make check-bias`` holds the predicted Iu against a fresh run of the bias bench at tt on the schematic netlists, within a factor of 1.5, and fails when the schematic's sizes differ from the sizing record.
+
+Bench
+-----
+
+benches/bias.sp runs flicker_bias and flicker_lpf with the filter sinks as the load on nbias, and the comparator's tail on pbias on its own supply. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V, and every figure is read 200 ms later, so the reference must start by itself. The bench prints the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - iu_pa
+     - current from the input over the 11 units
+   * - reference_pa, copy_ratio
+     - current of one finger of nbias_diode, from a replica with nbias on its gate and drain, and Iu over it
+   * - margin_vt
+     - least drain-source voltage of the reference and mirror devices over Vt
+   * - drain_vt, drop_vt
+     - the lower filter output, and the input minus the higher one, over Vt
+   * - idd_na, tail_na
+     - current of flicker_bias from vdd, and of the comparator tail
+   * - kick_leak_pa
+     - leakage of a copy of kick with pgate's voltage across it
+   * - source_mv
+     - voltage of the node source
+
+Results
+-------
+
+All figures are from the extracted cells in the ``signoff run`` of ``make test``, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iu (pA)
+     - Iu / tt
+     - copy ratio
+     - margin (Vt)
+     - idd (nA)
+     - output (V)
+   * - tt
+     - 6.117
+     - 1
+     - 1.016
+     - 11.4
+     - 19.8
+     - 0.2476
+   * - ss_cold
+     - 4.130
+     - 0.675
+     - 0.980
+     - 5.68
+     - 14.4
+     - 0.1428
+   * - ff_hot
+     - 9.304
+     - 1.521
+     - 1.122
+     - 8.83
+     - 26.9
+     - 0.4046
+   * - sf_cold
+     - 4.529
+     - 0.740
+     - 0.976
+     - 4.14
+     - 16.0
+     - 0.1073
+   * - fs_hot
+     - 8.337
+     - 1.363
+     - 1.090
+     - 7.61
+     - 25.0
+     - 0.4364
+   * - fs_cold
+     - 5.110
+     - 0.835
+     - 0.996
+     - 7.42
+     - 17.4
+     - 0.2285
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bound
+     - Figure
+     - Status
+   * - bias_iu_typical
+     - 4.6 pA to 9.0 pA at tt
+     - 6.117 pA
+     - met
+   * - iu_low_ratio, iu_high_ratio (goals)
+     - 0.8 to 1.2 times tt
+     - 0.675 (ss_cold), 1.521 (ff_hot)
+     - not met, pending
+   * - bias_copy
+     - 0.85 to 1.15
+     - 0.976 to 1.122
+     - met
+   * - bias_margin
+     - 4 Vt or more
+     - 4.14 Vt (sf_cold, ndivide_out)
+     - met
+   * - bias_sink_drain
+     - 4 Vt or more at sf_cold
+     - 4.56 Vt (107.3 mV)
+     - met
+   * - bias_drop
+     - 2 Vt or more at fs_hot
+     - 2.15 Vt
+     - met
+   * - bias_current
+     - 30 nA or less at 0.9 V and 1.1 V
+     - 26.9 nA (ff_hot, 1.1 V)
+     - met
+   * - bounding box
+     -
+     - 2069 um2
+     - 
+   * - extracted wiring capacitance
+     -
+     - 200 fF
+     -
+
+The cut-offs on this bias at tt after extraction were 89.7 Hz and 9.94 Hz. The sizing run predicted 6.036 pA and ``make check-bias`` ran the bench at 6.130 pA on the schematic.
+
+The band of Iu
+--------------
+
+Iu is held to 0.8 to 1.2 times its value at tt at every corner by the goals iu_low_ratio and iu_high_ratio. This design gives 0.675 to 1.521 and the band is listed in signoff/pending. Three designs were tried, each measured at the six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Current against tt
+   * - nfet_01v8 core with the stacks at the edge of moderate inversion (units of W = 0.42 um, five and four in series), pfet_01v8_lvt mirror of L = 8 um
+     - study/bias_nfet_core.sp, reference current
+     - 0.38 (sf_cold) to 1.89 (fs_hot); no operating point at ss_cold, where the unit's model stops
+   * - the same core in pfet_01v8_lvt, with an nfet_01v8 mirror
+     - study/bias_pfet_core.sp, reference current
+     - 0.43 (fs_cold) to 1.60 (fs_hot)
+   * - this design, with stacks of fifteen and ten units of W = 0.5 um and a pair of L = 20 um
+     - benches/bias.sp, Iu on the extracted cells
+     - 0.675 (ss_cold) to 1.521 (ff_hot)
+
+The analysis behind them is this. The current of this kind of reference follows mu Cox Vt squared, which with the nfet_01v8 model's mobility exponent of about -1.8 should vary by only a few percent over 0 C to 70 C. In trial runs that are not in the repository, with ideal mirrors, it rose 1.2 to 1.36 times from 0 C to 70 C at tt, and the rise shrank only as the stacks went further into strong inversion, where the control stack's gate needs more headroom than 0.9 V leaves at ss_cold and the current needs still longer stacks. In the same trials the PTAT voltage of the pair moved by about 3 mV between sf and fs at 27 C, since the model's subthreshold slope and body effect do not match, and the current moved about 5 % for each mV of it. The review of this design found the reference current at 0.70 to 1.37 times tt on the schematic netlists, with the divider and the nbias diode adding 0.88 to 1.12 more from the drain voltages of their outputs.
+
+The plan's fallback, about 2.2 times the gate area of the filter unit, is not applied. The pseudo-resistor dominates the filter offset (2.39 mV of threshold sigma against 1.17 mV from the sink, see below), so the fallback means a pseudo-resistor of about 53 um at L = 0.25 um. That lowers the drop at fs_hot by about n ln 2.2, or 1 Vt, from the 2.15 Vt measured here, and so would break bias_drop. A longer pseudo-resistor raises the drop but lowers the output at sf_cold, and the filter rule would have to size both against the real bias at each corner. This is left open.
+
+Start-up
+--------
+
+In the bench the reference starts at all six corners from a 1 ms ramp. In the review's runs on the schematic netlists with the start-up device held off, the reference stayed off at tt, ss_cold, sf_cold and fs_cold, and started from leakage alone at ff_hot and fs_hot. The planted fault no_start_up takes the start-up device's drain off pgate in the schematic and the layout, and its entry fails bias_iu_typical at tt, which the faults check of ``make test`` confirmed.
+
+The review of this design found that kick turns off before the reference has settled, and the reference current then dips to 0.09 nA at fs_cold before it recovers, so Iu settled within 5 % only 3.9 ms to 7.2 ms after the ramp. The start sequence of the next step has to allow for this.
+
+Mismatch
+--------
+
+``make mismatch`` runs the lpf bench on the extracted cells over 30 mismatch samples at tt and compares the sigma of slow minus fast with a Pelgrom hand calculation (lib/gaiter/pelgrom.tcl). The kit's threshold coefficients are 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, which give 2.39 mV for the pseudo-resistor and 1.31 mV for the sink. With slope factors of 1.298 and 1.457 from an .op run, the hand calculation gives 2.79 mV for ten fast units and one slow, and the 30 samples gave 2.84 mV, a ratio of 1.02.
+
+The same samples moved Iu from 3.0 pA to 9.2 pA (sigma 1.67 pA), and the fast cut-off from 44 Hz to 136 Hz. The divider's small units and the reference core set this, and no row holds it yet.
+
+Limits of this step
+-------------------
+
+The band of Iu is not met. The schematic draws the mirror fingers as nf, while the layout draws each finger as its own device. In the kit the corner shift of the threshold scales with a device's total width, so the schematic netlist's divider ratio moves 0.88 to 1.12 times over the corners, and the extracted one far less. Sizing and ``make check-bias`` use the schematic. The start sequence is not built, and start is held at vss.

@@ -1,0 +1,568 @@
+# netlist sizes
+# Returns a dict from instance name to a dict of model, w, l and nf.
+proc netlist_devices {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set devices [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+flicker_bias\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x(\S+)\s} $line -> instance]} {
+            continue
+        }
+        if {![regexp {sky130_fd_pr__(\S+)} $line -> model]} {
+            error "$path: no kit model on x$instance"
+        }
+        set size [dict create model $model]
+        foreach token [lrange $line 1 end] {
+            if {[regexp -nocase {^(w|l|nf)=([0-9.eE+-]+)u?$} $token -> name value]} {
+                dict set size [string tolower $name] $value
+            }
+        }
+        foreach name {w l nf} {
+            if {![dict exists $size $name]} {
+                error "$path: no $name on x$instance"
+            }
+        }
+        dict set devices [string tolower $instance] $size
+    }
+    return $devices
+}
+
+proc stack_count {devices name} {
+    set count 0
+    while {[dict exists $devices ${name}_$count]} {
+        incr count
+    }
+    if {$count == 0} {
+        error "no ${name}_0 in the netlist"
+    }
+    return $count
+}
+
+# drawing primitives
+proc on_grid {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# A via1 cut needs 0.085 um of metal on one pair of sides, so each metal
+# is stretched along the wire that it joins.
+proc via1 {x y {lower vertical} {upper horizontal}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach layer {m1 m2} direction [list $lower $upper] {
+        if {$direction eq "vertical"} {
+            rect $layer [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        } else {
+            rect $layer [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+        }
+    }
+}
+
+# via2 with its metal2 stretched along a horizontal wire
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc segment {layer x1 y1 x2 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x2 + $half}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y2 + $half}]
+    }
+}
+
+proc port_label {name layer x y} {
+    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
+        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+
+# device generator
+# Each finger is its own one-finger cell with no guard ring, so that fingers
+# of one gate stack into a column under a common poly sheet. The generator
+# places a new cell by its bounding box, so the channel and the poly
+# contact are read back from the cell itself.
+proc device {name model width length args} {
+    box 0 0 0 0
+    set options [dict merge {guard 0 topc 0 botc 0} $args]
+    magic::gencell sky130::sky130_fd_pr__$model $name \
+        w $width l $length nf 1 m 1 {*}$options
+    set cell [instance list celldef $name]
+    set frame [cellname list property $cell FIXED_BBOX]
+    select cell $name
+    lassign [box values] parent_x parent_y
+    select clear
+
+    load $cell
+    select top cell
+    lassign [box values] local_x local_y
+    select clear
+    select area [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $model]
+    set channel [select bbox]
+    set contact {}
+    if {[dict get $options topc] || [dict get $options botc]} {
+        select clear
+        select area polycont
+        set contact [select bbox]
+    }
+    select clear
+    load $::top_cell
+
+    # instance offset and extents in um
+    set dx [expr {($parent_x - $local_x) * 0.005}]
+    set dy [expr {($parent_y - $local_y) * 0.005}]
+    lassign $channel x1 y1 x2 y2
+    set bottom [expr {$y1 * 0.005}]
+    set top [expr {$y2 * 0.005}]
+    set above 0.13
+    set below 0.13
+    set pad {}
+    if {[llength $contact] == 4} {
+        set contact_low [expr {[lindex $contact 1] * 0.005}]
+        set contact_high [expr {[lindex $contact 3] * 0.005}]
+        set pad [expr {($contact_low + $contact_high) / 2.0}]
+        if {$pad > $top} {
+            set above [expr {$contact_high + 0.08 - $top}]
+        } else {
+            set below [expr {$bottom - $contact_low + 0.08}]
+        }
+    }
+    set ring {}
+    if {[llength $frame] == 4} {
+        lassign $frame ring_left ring_bottom ring_right ring_top
+        set ring [list [expr {$ring_bottom * 0.005 - $bottom}] [expr {$ring_top * 0.005 - $top}]]
+    }
+    dict create name $name model $model width $width length $length \
+        x [expr {$dx + ($x1 + $x2) * 0.0025}] bottom [expr {$dy + $bottom}] \
+        top [expr {$dy + $top}] pad [expr {$pad eq "" ? "" : $dy + $pad}] \
+        above $above below $below ring $ring
+}
+
+# Moves a device so that its gate centre is at x and its diffusion starts
+# at bottom.
+proc put {device x bottom} {
+    set dx [expr {round(($x - [dict get $device x]) * 200)}]
+    set dy [expr {round(($bottom - [dict get $device bottom]) * 200)}]
+    select cell [dict get $device name]
+    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
+    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
+    select clear
+    set shift [expr {$dy * 0.005}]
+    foreach key {x bottom top pad} {
+        set value [dict get $device $key]
+        if {$value ne ""} {
+            dict set device $key [expr {$key eq "x" ? $value + $dx * 0.005 : $value + $shift}]
+        }
+    }
+    dict set device centre [expr {([dict get $device bottom] + [dict get $device top]) / 2.0}]
+    set reach [expr {[dict get $device length] / 2.0 + 0.145}]
+    dict set device left [expr {[dict get $device x] - $reach}]
+    dict set device right [expr {[dict get $device x] + $reach}]
+    return $device
+}
+
+# comb
+# A comb is a column of one-finger devices of one length, gate over gate.
+# Each group shares one poly sheet and one poly contact at its top or
+# bottom end. Fingers of a group are 0.28 um apart, a grid step over the
+# diffusion spacing, and groups 0.22 um, a step over the poly spacing, with
+# 0.4 um more where the threshold implant changes. Returns the fingers by
+# name and the lines of the tap ring around them.
+proc comb {x line groups} {
+    set fingers [dict create]
+    set floor [expr {$line + 0.345}]
+    set previous_model ""
+    foreach group $groups {
+        set model [dict get $group model]
+        set length [dict get $group length]
+        set pad [dict get $group pad]
+        set units [dict get $group units]
+        if {$previous_model ne "" && $previous_model ne $model} {
+            set floor [expr {$floor + 0.4}]
+        }
+        set count [expr {[llength $units] / 2}]
+        set index 0
+        set last {}
+        foreach {name width} $units {
+            set options {topc 0 botc 0}
+            if {$pad eq "bottom" && $index == 0} {
+                set options {topc 0 botc 1}
+            } elseif {$pad eq "top" && $index == $count - 1} {
+                set options {topc 1 botc 0}
+            }
+            set finger [device $name $model $width $length {*}$options]
+            if {$index == 0} {
+                set bottom [expr {$floor + [dict get $finger below]}]
+            } else {
+                set bottom [expr {[dict get $last top] + 0.28}]
+            }
+            set finger [put $finger $x [on_grid $bottom]]
+            if {$index > 0} {
+                rect poly [expr {$x - $length / 2.0}] [dict get $last top] \
+                    [expr {$x + $length / 2.0}] [dict get $finger bottom]
+            }
+            dict set fingers $name $finger
+            set last $finger
+            incr index
+        }
+        set floor [expr {[dict get $last top] + [dict get $last above] + 0.22}]
+        set previous_model $model
+    }
+    set length [dict get [lindex $groups 0] length]
+    dict create fingers $fingers \
+        left [expr {$x - $length / 2.0 - 0.715}] right [expr {$x + $length / 2.0 + 0.715}] \
+        bottom $line top [on_grid [expr {$floor - 0.22 + 0.345}]]
+}
+
+proc finger {comb name} {
+    dict get [dict get $comb fingers] $name
+}
+
+# tap rings
+# Bars of 0.17 um diffusion, contact and local interconnect on the ring
+# lines, as the kit's guard rings are drawn, with metal1 on the sides
+# named. Rings that share a side are painted together, all diffusion
+# first, since diffusion painted over a contact would erase it.
+proc rings {tap specs} {
+    foreach phase {diffusion contact} {
+        foreach {comb metal} $specs {
+            set left [dict get $comb left]
+            set right [dict get $comb right]
+            set bottom [dict get $comb bottom]
+            set top [dict get $comb top]
+            set bars [dict create \
+                left [list $left $bottom $left $top] right [list $right $bottom $right $top] \
+                bottom [list $left $bottom $right $bottom] top [list $left $top $right $top]]
+            dict for {side bar} $bars {
+                lassign $bar x1 y1 x2 y2
+                if {$phase eq "diffusion"} {
+                    rect ${tap}diff [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+                    rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+                    continue
+                }
+                if {$x1 == $x2} {
+                    set contact [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]]
+                } else {
+                    set contact [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]]
+                }
+                rect ${tap}diffcont {*}$contact
+                if {$side in $metal} {
+                    rect viali {*}$contact
+                    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
+                }
+            }
+        }
+    }
+}
+
+# finger wiring
+# Pins sit on a source or drain strip, clear of the poly contact's metal
+# when the finger carries one.
+proc pin_y {finger} {
+    set pad [dict get $finger pad]
+    if {$pad eq ""} {
+        return [dict get $finger centre]
+    } elseif {$pad > [dict get $finger top]} {
+        return [expr {[dict get $finger bottom] + 0.18}]
+    }
+    expr {[dict get $finger top] - 0.18}
+}
+
+# strip joined along a run of fingers
+proc bar {comb side names} {
+    set first [finger $comb [lindex $names 0]]
+    set last [finger $comb [lindex $names end]]
+    set x [dict get $first $side]
+    rect m1 [expr {$x - 0.115}] [dict get $first bottom] [expr {$x + 0.115}] [dict get $last top]
+}
+
+# strips of two fingers joined across the gap between them
+proc jumper {comb side lower upper} {
+    set lower [finger $comb $lower]
+    set upper [finger $comb $upper]
+    set x [dict get $lower $side]
+    rect m1 [expr {$x - 0.115}] [dict get $lower centre] [expr {$x + 0.115}] [dict get $upper centre]
+}
+
+# strip to the ring's metal
+proc tie {comb side name} {
+    set finger [finger $comb $name]
+    set x [dict get $finger $side]
+    set y [dict get $finger centre]
+    set half [expr {min([dict get $finger width] / 2.0, 0.115)}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - $half}] [dict get $comb $side] [expr {$y + $half}]
+}
+
+# strip to the finger's own poly contact, for a diode
+proc diode {comb side name} {
+    set finger [finger $comb $name]
+    set x [dict get $finger $side]
+    set inner [expr {$side eq "left" ? $x + 0.245 : $x - 0.245}]
+    rect m1 $x [expr {[dict get $finger pad] - 0.115}] $inner [expr {[dict get $finger pad] + 0.115}]
+    rect m1 [expr {$x - 0.115}] [dict get $finger pad] [expr {$x + 0.115}] [dict get $finger centre]
+}
+
+# routing
+# Nets between combs run on vertical metal3 tracks, each pin reaching its
+# track on a horizontal metal2 stub from a via1 on the pin. The stubs of
+# every net are recorded so that clashes stop the script.
+set stubs {}
+
+proc route {net track pins} {
+    global stubs
+    set low ""
+    set high ""
+    foreach pin $pins {
+        lassign $pin x y lower
+        set y [on_grid $y]
+        via1 $x $y [expr {$lower eq "" ? "vertical" : $lower}]
+        segment m2 $x $y $track $y
+        via2 $track $y
+        set left [expr {min($x, $track) - 0.185}]
+        set right [expr {max($x, $track) + 0.185}]
+        foreach stub $stubs {
+            lassign $stub other other_left other_y other_right
+            if {$other ne $net && abs($other_y - $y) < 0.42 && $left < $other_right + 0.14 && $other_left < $right + 0.14} {
+                error "$net stub at $y clashes with $other at $other_y"
+            }
+        }
+        lappend stubs [list $net $left $y $right]
+        set low [expr {$low eq "" ? $y : min($low, $y)}]
+        set high [expr {$high eq "" ? $y : max($high, $y)}]
+    }
+    if {$high - $low < 0.8} {
+        set high [expr {$low + 0.8}]
+    }
+    segment m3 $track [expr {$low - 0.17}] $track [expr {$high + 0.17}] 0.34
+}
+
+proc pin {comb name side} {
+    set finger [finger $comb $name]
+    list [dict get $finger $side] [pin_y $finger]
+}
+
+proc pad_pin {comb name x} {
+    list $x [dict get [finger $comb $name] pad] horizontal
+}
+
+proc strip_pin {comb name side} {
+    set finger [finger $comb $name]
+    list [dict get $finger $side] [dict get $finger centre]
+}
+
+# finger groups
+# A device of nf fingers becomes nf one-finger cells, NAME_0 upward.
+proc finger_names {devices name} {
+    set fingers [dict get $devices $name nf]
+    if {$fingers == 1} {
+        return [list $name]
+    }
+    set names {}
+    for {set index 0} {$index < $fingers} {incr index} {
+        lappend names ${name}_$index
+    }
+    return $names
+}
+
+proc group {devices pad names} {
+    set units {}
+    foreach name $names {
+        set size [dict get $devices $name]
+        set width [on_grid [expr {double([dict get $size w]) / [dict get $size nf]}]]
+        foreach finger [finger_names $devices $name] {
+            lappend units $finger $width
+        }
+    }
+    set size [dict get $devices [lindex $names 0]]
+    dict create model [dict get $size model] length [dict get $size l] pad $pad units $units
+}
+
+# layout
+set devices [netlist_devices $env(NETLIST)]
+set triodes [stack_count $devices triode]
+set controls [stack_count $devices control]
+
+set top_cell flicker_bias
+load flicker_bias -force
+units internal
+snap internal
+box 0 0 0 0
+
+# nfet column
+# The ngate group's diode sits on its poly contact at the bottom. The
+# stacks run from triode_0 above the pair's sources to control_0 under
+# the cgate contact at the top.
+set stack {}
+for {set index 0} {$index < $triodes} {incr index} {
+    lappend stack triode_$index
+}
+for {set index [expr {$controls - 1}]} {$index >= 0} {incr index -1} {
+    lappend stack control_$index
+}
+set nfets [comb 0 0 [list \
+    [group $devices bottom {diode kick_sense pbias_copy pair}] \
+    [group $devices top $stack]]]
+rings psub [list $nfets {left right top bottom}]
+
+set pair [finger_names $devices pair]
+bar $nfets left $pair
+bar $nfets right $pair
+jumper $nfets left [lindex $pair end] triode_0
+foreach name {diode kick_sense pbias_copy} {
+    tie $nfets left $name
+}
+diode $nfets right diode
+
+# Node j of the stack joins fingers j-1 and j, on the left for even j and
+# on the right for odd j. Node 0 is source, the node under the last triode
+# is vss and the last node is cgate.
+set nodes [llength $stack]
+for {set node 1} {$node < $nodes} {incr node} {
+    set side [expr {$node % 2 == 0 ? "left" : "right"}]
+    jumper $nfets $side [lindex $stack [expr {$node - 1}]] [lindex $stack $node]
+    if {$node == $triodes} {
+        tie $nfets $side [lindex $stack $node]
+    }
+}
+set cgate_side [expr {$nodes % 2 == 0 ? "left" : "right"}]
+diode $nfets $cgate_side [lindex $stack end]
+
+# divider column
+# The nbias diode and the ndivide group stand side by side under the pfets
+# on a shared vss rail, drains outward. The ndivide group's comb also holds
+# kick and start_tie, each on its own poly contact. The gap between the
+# columns' rings carries two metal3 tracks.
+set column_gap 1.165
+set nbias_x [on_grid [expr {[dict get $nfets right] + $column_gap + 0.715 + [dict get $devices nbias_diode l] / 2.0}]]
+set nbias [comb $nbias_x 0 [list [group $devices top nbias_diode]]]
+set divide_x [on_grid [expr {[dict get $nbias right] + 0.715 + [dict get $devices ndivide l] / 2.0}]]
+set divide [comb $divide_x 0 [list \
+    [group $devices bottom {ndivide ndivide_out}] \
+    [group $devices top kick] \
+    [group $devices top start_tie]]]
+set divider_top [expr {max([dict get $nbias top], [dict get $divide top])}]
+dict set nbias top $divider_top
+dict set divide top $divider_top
+rings psub [list $nbias {left right top bottom} $divide {left right bottom}]
+
+set nbias_names [finger_names $devices nbias_diode]
+bar $nbias left $nbias_names
+diode $nbias left [lindex $nbias_names end]
+foreach name $nbias_names {
+    tie $nbias right $name
+}
+set ndivide [finger_names $devices ndivide]
+bar $divide right $ndivide
+diode $divide right [lindex $ndivide 0]
+foreach name [concat $ndivide ndivide_out kick start_tie] {
+    tie $divide left $name
+}
+
+# pfet column
+# Drains face the nfet column and the sources tie to the vdd ring on the
+# far side. pdivide's contact is at the bottom, under its own drains.
+set pfet_line [on_grid [expr {$divider_top + 0.85}]]
+set pfet_x [on_grid [expr {[dict get $nbias left] + 0.715 + [dict get $devices mirror_a l] / 2.0}]]
+set pdivide [finger_names $devices pdivide]
+set mirrors {mirror_a mirror_c copy mirror_b}
+set pfets [comb $pfet_x $pfet_line [list \
+    [group $devices bottom [concat pdivide pdivide_out]] \
+    [group $devices bottom pbias_diode] \
+    [group $devices top $mirrors]]]
+rings nsub [list $pfets {left right top bottom}]
+rect nwell [expr {[dict get $pfets left] - 0.265}] [expr {$pfet_line - 0.265}] \
+    [expr {[dict get $pfets right] + 0.265}] [expr {[dict get $pfets top] + 0.265}]
+
+bar $pfets left $pdivide
+diode $pfets left [lindex $pdivide 0]
+diode $pfets left pbias_diode
+diode $pfets left mirror_b
+foreach name [concat $pdivide pdivide_out pbias_diode $mirrors] {
+    tie $pfets right $name
+}
+
+# kick capacitor
+# Its own n-well sits at the top right of the divider column, 1.27 um
+# from the pfets' well, and its gate rises on metal1 to the vdd ring.
+set size [dict get $devices kick_cap]
+set kick_cap [device kick_cap [dict get $size model] [dict get $size w] [dict get $size l] \
+    guard 1 topc 1 botc 0 viagl 100 viagr 100]
+set ring_above [lindex [dict get $kick_cap ring] 1]
+set kick_x [on_grid [expr {[dict get $divide right] + 0.95 + 0.715 + [dict get $size l] / 2.0}]]
+set kick_cap [put $kick_cap $kick_x [on_grid [expr {$pfet_line - 1.8 - $ring_above - ([dict get $kick_cap top] - [dict get $kick_cap bottom])}]]]
+foreach side {left right} {
+    set x [dict get $kick_cap $side]
+    set ring_x [expr {$side eq "left" ? $x - 0.57 : $x + 0.57}]
+    rect m1 [expr {$x - 0.115}] [expr {[dict get $kick_cap centre] - 0.115}] $ring_x [expr {[dict get $kick_cap centre] + 0.115}]
+}
+segment m1 $kick_x [dict get $kick_cap pad] $kick_x $pfet_line 0.3
+
+# start_tie's gate rises to the vdd ring in the same way
+set start_tie [finger $divide start_tie]
+segment m1 $divide_x [dict get $start_tie pad] $divide_x $pfet_line 0.3
+
+# vss between the columns' rings
+segment m1 [dict get $nfets right] 0 [dict get $nbias left] 0 0.23
+
+# nets between the combs
+# Tracks run in the gap between the columns and over both columns. A pin
+# on a joined strip is taken where no other stub passes.
+set gap_left [expr {[dict get $nfets right] + 0.135}]
+set gap_right [expr {[dict get $pfets left] - 0.235}]
+set pair_top [lindex $pair end]
+route ngate $gap_left [list [pin $nfets diode right] [pin $pfets mirror_a left]]
+route cgate $gap_left [list [pad_pin $nfets [lindex $stack end] [expr {[dict get $nfets right] - 1.2}]] \
+    [pin $pfets mirror_c left]]
+route pgate $gap_right [list [strip_pin $nfets $pair_top right] [pin $pfets mirror_b left] \
+    [pin $divide kick right]]
+route pbias [expr {[dict get $nfets right] - 0.8}] [list [pin $nfets pbias_copy right] \
+    [pin $pfets pbias_diode left]]
+route nbias [expr {[dict get $pfets left] + 1.3}] [list \
+    [strip_pin $nbias [lindex $nbias_names [expr {[llength $nbias_names] / 2}]] left] \
+    [pin $pfets pdivide_out left]]
+route ndivide [expr {[dict get $pfets left] + 2.1}] [list \
+    [strip_pin $divide [lindex $ndivide [expr {[llength $ndivide] / 2 - 1}]] right] \
+    [pin $pfets copy left]]
+route pdivide [expr {[dict get $pfets left] + 2.8}] [list [pin $divide ndivide_out right] \
+    [strip_pin $pfets [lindex $pdivide 0] left]]
+route kick [expr {([dict get $divide right] + [dict get $kick_cap left]) / 2.0 + 0.1}] [list \
+    [pin $nfets kick_sense right] [pad_pin $divide kick [expr {$divide_x + 1.5}]] \
+    [list [dict get $kick_cap left] [dict get $kick_cap centre]]]
+
+# ports
+set finger [finger $nfets pbias_copy]
+port_label pbias m1 [dict get $finger right] [dict get $finger centre]
+port_label nbias m1 $nbias_x [dict get [finger $nbias [lindex $nbias_names end]] pad]
+set finger [finger $divide start_tie]
+port_label start m1 [dict get $finger right] [pin_y $finger]
+port_label vdd m1 [dict get $pfets right] [expr {($pfet_line + [dict get $pfets top]) / 2.0}]
+port_label vss m1 [dict get $nfets left] [expr {[dict get $nfets top] / 2.0}]
+
+# write out
+select top cell
+lassign [box values] llx lly urx ury
+puts [format "flicker_bias: %d triode and %d control units, %.3f x %.3f um" $triodes $controls \
+    [expr {($urx - $llx) * 0.005}] [expr {($ury - $lly) * 0.005}]]
+writeall force flicker_bias {*}[cellname list children flicker_bias]
+gds write flicker_bias
+quit -noprompt

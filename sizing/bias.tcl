@@ -1,0 +1,327 @@
+source [file join [file dirname [file normalize [info script]]] lpf.tcl]
+
+namespace eval bias {
+    variable schematic xschem/flicker_bias.sch
+    variable lpf_schematic xschem/flicker_lpf.sch
+    variable unit_schematic xschem/flicker_lpf_unit.sch
+    variable bench benches/bias.sp
+    variable record build/gaiter/bias.prediction
+    variable scratch build/gaiter/bias
+
+    variable minimum_margin_vt 4.0
+    variable corners {tt ss_cold ff_hot sf_cold fs_hot fs_cold}
+
+    # The start-up device is off once the reference runs and hangs on
+    # pgate, so its leakage at ff_hot must stay a small share of the
+    # branch current. These are the lengths it may take.
+    variable leakage_share 0.01
+    variable kick_lengths {4 8 16}
+
+    variable factor 1.5
+
+    # drain-source voltages of the reference and mirror devices
+    variable margins {
+        mirror_a    {v(vdd) - v(xbias.ngate)}
+        mirror_b    {v(vdd) - v(xbias.pgate)}
+        mirror_c    {v(vdd) - v(xbias.cgate)}
+        diode       {v(xbias.ngate)}
+        pair        {v(xbias.pgate) - v(xbias.source)}
+        control     {v(xbias.cgate)}
+        copy        {v(vdd) - v(xbias.ndivide)}
+        ndivide     {v(xbias.ndivide)}
+        ndivide_out {v(xbias.pdivide)}
+        pdivide     {v(vdd) - v(xbias.pdivide)}
+        pdivide_out {v(vdd) - v(nbias)}
+        pbias_copy  {v(pbias)}
+        pbias_diode {v(vdd) - v(pbias)}
+    }
+}
+
+# Iu = I / (n p k): the reference current divided in the nfet and pfet
+# mirrors and shared by the k fingers of the nbias diode
+proc bias::diode_fingers {reference n_ratio p_ratio wanted} {
+    foreach value [list $reference $n_ratio $p_ratio $wanted] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "not a positive number: '$value'"
+        }
+    }
+    expr {max(1, round($reference / ($n_ratio * $p_ratio * $wanted)))}
+}
+
+proc bias::predicted_iu {reference n_ratio p_ratio fingers} {
+    expr {$reference / ($n_ratio * $p_ratio * $fingers)}
+}
+
+# ratio of a mirror drawn from one unit, with its fingers as the units
+proc bias::mirror_ratio {sizes input output} {
+    foreach name [list $input $output] {
+        if {![dict exists $sizes $name]} {
+            error "no instance $name in the bias schematic"
+        }
+        foreach key {W L nf} {
+            if {![dict exists $sizes $name $key]} {
+                error "instance $name has no $key"
+            }
+        }
+    }
+    set in [dict get $sizes $input]
+    set out [dict get $sizes $output]
+    set in_finger [expr {double([dict get $in W]) / [dict get $in nf]}]
+    set out_finger [expr {double([dict get $out W]) / [dict get $out nf]}]
+    if {[dict get $in L] != [dict get $out L] || abs($in_finger / $out_finger - 1) > 1e-6} {
+        error "$input and $output are not drawn from one unit"
+    }
+    expr {double([dict get $in nf]) / [dict get $out nf]}
+}
+
+proc bias::deck {datasheet title corner netlists body} {
+    set vdd [dict get [lpf::corner $corner] vdd]
+    set lines [list $title [lpf::header $datasheet $corner] ".param vdd=$vdd"]
+    foreach path $netlists {
+        lappend lines ".include [file normalize $path]"
+    }
+    join [concat $lines [list $body .end]] \n
+}
+
+# The circuit of the bias bench at its operating point: both cells and
+# the in source, with the reference started by a node set.
+proc bias::operating_text {extra} {
+    join [list \
+        "vdd vdd 0 dc {vdd}" \
+        "vin in 0 dc 0.5" \
+        "xbias vdd 0 nbias pbias start flicker_bias" \
+        "xdut in fast slow nbias start 0 flicker_lpf" \
+        ".nodeset v(xbias.pgate)=0.5 v(xbias.ngate)=0.45" \
+        {*}$extra] \n
+}
+
+proc bias::corner_point {datasheet netlists corner kick} {
+    variable margins
+    set lines {".control" "op"}
+    set expect {iu_pa idd_na reference_na}
+    foreach {name expression} $margins {
+        lappend lines "let ${name}_v = $expression"
+        lappend expect ${name}_v
+    }
+    lappend lines \
+        "let iu_pa = -i(vin) / 11 * 1e12" \
+        "let idd_na = -i(vdd) * 1e9" \
+        "let reference_na = abs(@m.xbias.xcopy.msky130_fd_pr__pfet_01v8_lvt\[id\]) * 1e9" \
+        "print [lrange $expect 0 2]" \
+        "print [lrange $expect 3 end]"
+    if {$kick ne ""} {
+        lappend lines "let kick_leak_pa = -i(ekick) * 1e12" "print kick_leak_pa"
+        lappend expect kick_leak_pa
+    }
+    lappend lines ".endc"
+    set extra {}
+    if {$kick ne ""} {
+        lassign $kick width length
+        set extra [list "ekick kick_drain 0 xbias.pgate 0 1" \
+            "xkick kick_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length"]
+    }
+    set body [join [list [operating_text $extra] {*}$lines] \n]
+    gaiter::ngspice::run [deck $datasheet "flicker_bias at $corner" $corner $netlists $body] \
+        -name bias-$corner -expect $expect
+}
+
+proc bias::design {datasheet} {
+    variable schematic
+    variable lpf_schematic
+    variable unit_schematic
+    variable scratch
+    variable minimum_margin_vt
+    variable corners
+    variable leakage_share
+    variable kick_lengths
+    variable margins
+
+    set runs_before [gaiter::ngspice::count]
+    set wanted [expr {[gaiter::datasheet::limit $datasheet bias_sink_current iu_pa typical] * 1e-12}]
+    set sizes [gaiter::xschem::read_sizes $schematic]
+    set sink [dict get [gaiter::xschem::read_sizes $unit_schematic] sink]
+    set n_ratio [mirror_ratio $sizes ndivide ndivide_out]
+    set p_ratio [mirror_ratio $sizes pdivide pdivide_out]
+    if {[mirror_ratio $sizes mirror_b copy] != 1} {
+        error "copy is not one unit of the reference mirror"
+    }
+
+    # the cells in a scratch folder
+    file delete -force $scratch
+    file mkdir $scratch
+    set copy [file join $scratch [file tail $schematic]]
+    file copy $schematic $copy
+    set lpf_netlist [gaiter::xschem::netlist $lpf_schematic $scratch]
+    set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
+
+    # reference current at tt
+    set body [join [list [operating_text {}] ".control" "op" \
+        "let reference_na = @m.xbias.xcopy.msky130_fd_pr__pfet_01v8_lvt\[id\] * 1e9" \
+        "let source_mv = v(xbias.source) * 1000" \
+        "print reference_na source_mv" ".endc"] \n]
+    set figures [gaiter::ngspice::run [deck $datasheet "flicker_bias reference at tt" tt $netlists $body] \
+        -name bias-reference -expect {reference_na source_mv}]
+    set reference [expr {abs([dict get $figures reference_na]) * 1e-9}]
+
+    # nbias diode: fingers of the sink's size
+    set fingers [diode_fingers $reference $n_ratio $p_ratio $wanted]
+    set finger_w [expr {double([dict get $sink W]) / [dict get $sink nf]}]
+    set diode [dict create W [format %g [expr {$fingers * $finger_w}]] L [dict get $sink L] nf $fingers]
+    gaiter::xschem::write_sizes $copy [dict create nbias_diode $diode]
+    set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
+
+    # start-up device: the shortest length whose leakage at ff_hot is small
+    set kick [dict get $sizes kick]
+    foreach length $kick_lengths {
+        set hot [corner_point $datasheet $netlists ff_hot [list [dict get $kick W] $length]]
+        set leakage [expr {[dict get $hot kick_leak_pa] * 1e-12}]
+        set branch [expr {[dict get $hot reference_na] * 1e-9}]
+        if {$leakage <= $leakage_share * $branch} {
+            break
+        }
+        if {$length == [lindex $kick_lengths end]} {
+            error "the start-up device leaks [format %.3g $leakage] A at ff_hot at L = $length um, over [expr {100 * $leakage_share}] % of the reference current"
+        }
+    }
+    dict set kick L $length
+    gaiter::xschem::write_sizes $copy [dict create kick $kick]
+    set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
+
+    # saturation margins and sink current at every corner
+    set points [dict create]
+    set least [dict create vt 1e9 device "" corner ""]
+    foreach corner $corners {
+        set point [corner_point $datasheet $netlists $corner ""]
+        set thermal [lpf::thermal_voltage [dict get [lpf::corner $corner] temp]]
+        foreach {name expression} $margins {
+            set vt [expr {[dict get $point ${name}_v] / $thermal}]
+            if {$vt < [dict get $least vt]} {
+                set least [dict create vt $vt device $name corner $corner]
+            }
+        }
+        dict set points $corner [dict create iu_pa [dict get $point iu_pa] idd_na [dict get $point idd_na]]
+    }
+    if {[dict get $least vt] < $minimum_margin_vt} {
+        error [format "%s has only %.2f Vt across it at %s, under %g Vt" \
+            [dict get $least device] [dict get $least vt] [dict get $least corner] $minimum_margin_vt]
+    }
+
+    # PTAT voltage of the pair against weak inversion
+    set pair [dict get $sizes pair]
+    set diode_unit [dict get $sizes diode]
+    set pair_ratio [expr {double([dict get $pair nf]) / [dict get $diode_unit nf]}]
+    set weak_mv [expr {1000 * [lpf::thermal_voltage [dict get [lpf::corner tt] temp]] * log($pair_ratio)}]
+
+    dict create \
+        wanted_iu $wanted reference_a $reference \
+        n_ratio $n_ratio p_ratio $p_ratio fingers $fingers \
+        iu_a [predicted_iu $reference $n_ratio $p_ratio $fingers] \
+        diode $diode kick $kick kick_leak_a $leakage \
+        source_mv [dict get $figures source_mv] weak_source_mv $weak_mv \
+        least_margin $least points $points \
+        runs [expr {[gaiter::ngspice::count] - $runs_before}]
+}
+
+proc bias::sizes {result} {
+    dict create nbias_diode [dict get $result diode] kick [dict get $result kick]
+}
+
+proc bias::report {result} {
+    set lines {}
+    lappend lines [format "reference current %.3f nA at tt; PTAT voltage %.1f mV against %.1f mV in weak inversion" \
+        [expr {1e9 * [dict get $result reference_a]}] [dict get $result source_mv] [dict get $result weak_source_mv]]
+    lappend lines [format "divider 1/%g in the nfet mirror, 1/%g in the pfet mirror; nbias diode %d fingers of W = %g um, L = %g um" \
+        [dict get $result n_ratio] [dict get $result p_ratio] [dict get $result fingers] \
+        [expr {double([dict get $result diode W]) / [dict get $result fingers]}] [dict get $result diode L]]
+    lappend lines [format "start-up device L = %g um, leakage %.3g pA at ff_hot" \
+        [dict get $result kick L] [expr {1e12 * [dict get $result kick_leak_a]}]]
+    lappend lines [format "least margin %.2f Vt (%s at %s)" \
+        [dict get $result least_margin vt] [dict get $result least_margin device] [dict get $result least_margin corner]]
+    dict for {corner point} [dict get $result points] {
+        lappend lines [format "%-8s Iu %.3f pA, %.2f nA from vdd" $corner [dict get $point iu_pa] [dict get $point idd_na]]
+    }
+    lappend lines [format "predicted iu_pa = %.3f (target %g)" \
+        [expr {1e12 * [dict get $result iu_a]}] [expr {1e12 * [dict get $result wanted_iu]}]]
+    lappend lines "ngspice runs: [dict get $result runs]"
+    join $lines \n
+}
+
+proc bias::predict {datasheet} {
+    report [design $datasheet]
+}
+
+proc bias::size {datasheet} {
+    variable schematic
+    variable record
+
+    set result [design $datasheet]
+    gaiter::xschem::write_sizes $schematic [sizes $result]
+    file mkdir [file dirname $record]
+    set channel [open $record.new w]
+    puts $channel $result
+    close $channel
+    file rename -force $record.new $record
+    report $result
+}
+
+proc bias::read_record {} {
+    variable record
+    if {![file readable $record]} {
+        error "$record: no sizing record; run gaiter size first"
+    }
+    set result [string trim [lpf::contents $record]]
+    if {[catch {dict size $result}]} {
+        error "$record: not a sizing record"
+    }
+    foreach key {iu_a diode kick} {
+        if {![dict exists $result $key]} {
+            error "$record: no $key"
+        }
+    }
+    return $result
+}
+
+proc bias::compare_iu {predicted simulated} {
+    variable factor
+    set line [format "iu_pa predicted %.3f, bench %.3f" [expr {1e12 * $predicted}] [expr {1e12 * $simulated}]]
+    if {![lpf::within_factor $predicted $simulated $factor]} {
+        error "$line\niu_pa: predicted [expr {1e12 * $predicted}] pA and bench [expr {1e12 * $simulated}] pA differ by more than $factor times"
+    }
+    return $line
+}
+
+proc bias::check {datasheet} {
+    variable schematic
+    variable bench
+
+    set result [read_record]
+    set misses {}
+
+    # the rule's sizes are the ones drawn
+    set drawn [gaiter::xschem::read_sizes $schematic]
+    dict for {instance values} [sizes $result] {
+        dict for {key value} $values {
+            set have [dict get $drawn $instance $key]
+            if {$have != $value} {
+                lappend misses "$schematic: $instance $key is $have, the sizing chose $value"
+            }
+        }
+    }
+    if {[llength $misses]} {
+        error [join $misses \n]
+    }
+
+    # fresh run of the bias bench at tt on the schematic netlists
+    set netlists [list $lpf::netlist [file join [file dirname $lpf::netlist] flicker_bias.spice]]
+    foreach path $netlists {
+        if {![file readable $path]} {
+            error "$path: no netlist; run make netlist"
+        }
+    }
+    set lines [split [lpf::contents $bench] \n]
+    set body [join [lrange $lines 1 end] \n]
+    regsub {\n\.end\s*$} $body {} body
+    set figures [gaiter::ngspice::run [deck $datasheet [lindex $lines 0] tt $netlists $body] \
+        -name check-bias -expect iu_pa]
+    compare_iu [dict get $result iu_a] [expr {[dict get $figures iu_pa] * 1e-12}]
+}

@@ -1,0 +1,135 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set tests [file dirname [file normalize [info script]]]
+set project [file dirname $tests]
+foreach part {datasheet toml ngspice xschem} {
+    source [file join $project lib gaiter $part.tcl]
+}
+source [file join $project sizing bias.tcl]
+set lpf::limits [file join $project signoff flicker_clock.limits.toml]
+set datasheet [gaiter::datasheet::load [file join $project cace flicker_detector.yaml]]
+
+proc write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+proc edit {path from to} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    write $path [string map [list $from $to] $text]
+}
+
+# the bias schematic, the bench and a record of the sizes drawn
+proc workspace {} {
+    set folder [makeDirectory bias-[incr ::workspaces]]
+    file copy -force [file join $::project xschem flicker_bias.sch] $folder
+    file copy -force [file join $::project benches bias.sp] $folder
+    set bias::schematic [file join $folder flicker_bias.sch]
+    set bias::bench [file join $folder bias.sp]
+    set bias::record [file join $folder bias.prediction]
+    set drawn [gaiter::xschem::read_sizes $bias::schematic]
+    set diode [dict get $drawn nbias_diode]
+    set kick [dict get $drawn kick]
+    write $bias::record [dict create iu_a 6e-12 \
+        diode [dict create W [dict get $diode W] L [dict get $diode L] nf [dict get $diode nf]] \
+        kick [dict create W [dict get $kick W] L [dict get $kick L]]]
+    return $folder
+}
+set workspaces 0
+
+# the divider equation
+test bias-1.1 {the diode fingers are the reference over the divider and the wanted current} -body {
+    list [bias::diode_fingers 3.84e-9 8 8 6e-12] [bias::diode_fingers 3.84e-9 8 8 12e-12] \
+        [bias::diode_fingers 3.84e-9 4 8 6e-12]
+} -result {10 5 20}
+
+test bias-1.2 {the diode has at least one finger} -body {
+    bias::diode_fingers 1e-12 8 8 6e-12
+} -result 1
+
+test bias-1.3 {a garbled reference current fails} -body {
+    bias::diode_fingers nan 8 8 6e-12
+} -returnCodes error -result {not a positive number: 'nan'}
+
+test bias-1.4 {the prediction divides the reference by both mirrors and the fingers} -body {
+    format %.4g [bias::predicted_iu 3.84e-9 8 8 10]
+} -result 6e-12
+
+# mirror ratios read from the schematic
+test bias-2.1 {the drawn mirrors divide by 8 each} -body {
+    workspace
+    set sizes [gaiter::xschem::read_sizes $bias::schematic]
+    list [bias::mirror_ratio $sizes ndivide ndivide_out] [bias::mirror_ratio $sizes pdivide pdivide_out]
+} -result {8.0 8.0}
+
+test bias-2.2 {a mirror drawn from two units fails} -body {
+    bias::mirror_ratio {in {W 16 L 4 nf 8} out {W 3 L 4 nf 1}} in out
+} -returnCodes error -result {in and out are not drawn from one unit}
+
+test bias-2.3 {a mirror of two lengths fails} -body {
+    bias::mirror_ratio {in {W 16 L 4 nf 8} out {W 2 L 8 nf 1}} in out
+} -returnCodes error -result {in and out are not drawn from one unit}
+
+test bias-2.4 {a missing mirror device fails} -body {
+    bias::mirror_ratio {in {W 16 L 4 nf 8}} in out
+} -returnCodes error -result {no instance out in the bias schematic}
+
+# prediction against the bench, each way past the factor
+test bias-3.1 {1.49 times either way agrees} -body {
+    list [bias::compare_iu 6e-12 [expr {6e-12 * 1.49}]] [bias::compare_iu [expr {6e-12 * 1.49}] 6e-12]
+} -result {{iu_pa predicted 6.000, bench 8.940} {iu_pa predicted 8.940, bench 6.000}}
+
+test bias-3.2 {a bench 1.51 times over the prediction fails} -body {
+    bias::compare_iu 6e-12 [expr {6e-12 * 1.51}]
+} -returnCodes error -match glob -result {*differ by more than 1.5 times}
+
+test bias-3.3 {a bench 1.51 times under the prediction fails} -body {
+    bias::compare_iu 6e-12 [expr {6e-12 / 1.51}]
+} -returnCodes error -match glob -result {*differ by more than 1.5 times}
+
+test bias-3.4 {a bench current of zero fails} -body {
+    bias::compare_iu 6e-12 0.0
+} -returnCodes error -result {not a positive number: '0.0'}
+
+# what the check holds before and while it simulates
+test bias-4.1 {no sizing record fails} -body {
+    workspace
+    file delete $bias::record
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*no sizing record; run gaiter size first}
+
+test bias-4.2 {a garbled sizing record fails} -body {
+    workspace
+    write $bias::record "iu_a 6e-12 \{unbalanced"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*not a sizing record}
+
+test bias-4.3 {a record without the prediction fails} -body {
+    workspace
+    write $bias::record "diode {W 20 L 4 nf 10} kick {W 0.42 L 4}"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*no iu_a}
+
+test bias-4.4 {a drawn diode other than the rule's fails} -body {
+    workspace
+    edit $bias::record "nf 10" "nf 9"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*nbias_diode nf is 10, the sizing chose 9}
+
+test bias-4.5 {a bench that prints a garbled figure fails} -body {
+    workspace
+    edit $bias::bench "print iu_pa reference_pa" "echo iu_pa = garbled\nprint reference_pa"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*iu_pa = garbled: garbled is not a number*}
+
+test bias-4.6 {a bench that leaves out the figure fails} -body {
+    workspace
+    edit $bias::bench "print iu_pa reference_pa" "print reference_pa"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*iu_pa was not printed*}
+
+cleanupTests

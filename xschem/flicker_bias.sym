@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -50 -60 50 -60 {}
+L 4 50 -60 50 60 {}
+L 4 50 60 -50 60 {}
+L 4 -50 60 -50 -60 {}
+L 4 -70 -40 -50 -40 {}
+L 4 -70 40 -50 40 {}
+L 4 50 -40 70 -40 {}
+L 4 50 -20 70 -20 {}
+L 4 50 0 70 0 {}
+B 5 -72.5 -42.5 -67.5 -37.5 {name=vdd dir=inout}
+B 5 -72.5 37.5 -67.5 42.5 {name=vss dir=inout}
+B 5 67.5 -42.5 72.5 -37.5 {name=nbias dir=inout}
+B 5 67.5 -22.5 72.5 -17.5 {name=pbias dir=inout}
+B 5 67.5 -2.5 72.5 2.5 {name=start dir=inout}
+T {vdd} -45 -45 0 0 0.15 0.15 {}
+T {vss} -45 35 0 0 0.15 0.15 {}
+T {nbias} 45 -45 0 1 0.15 0.15 {}
+T {pbias} 45 -25 0 1 0.15 0.15 {}
+T {start} 45 -5 0 1 0.15 0.15 {}
+T {@symname} 0 65 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}

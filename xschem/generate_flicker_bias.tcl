@@ -1,0 +1,78 @@
+#!/usr/bin/env tclsh
+# Types out xschem/flicker_bias.sch, a regular schematic of 45 devices.
+# gaiter size then writes the sizes that sizing/bias.tcl chooses.
+
+set devices {
+    mirror_a    pfet_01v8_lvt ngate  pgate  vdd    vdd  1    20 1
+    mirror_b    pfet_01v8_lvt pgate  pgate  vdd    vdd  1    20 1
+    mirror_c    pfet_01v8_lvt cgate  pgate  vdd    vdd  1    20 1
+    diode       nfet_01v8     ngate  ngate  vss    vss  2    20 1
+    pair        nfet_01v8     pgate  ngate  source vss  16   20 8
+    kick_sense  nfet_01v8     kick   ngate  vss    vss  2    20 1
+    kick_cap    pfet_01v8     kick   vdd    kick   kick 5    5  1
+    kick        nfet_01v8     pgate  kick   vss    vss  0.42 4  1
+    copy        pfet_01v8_lvt ndivide pgate vdd    vdd  1    20 1
+    ndivide     nfet_01v8     ndivide ndivide vss  vss  16   4  8
+    ndivide_out nfet_01v8     pdivide ndivide vss  vss  2    4  1
+    pdivide     pfet_01v8     pdivide pdivide vdd  vdd  8    20 8
+    pdivide_out pfet_01v8     nbias  pdivide vdd   vdd  1    20 1
+    nbias_diode nfet_01v8     nbias  nbias  vss    vss  20   4  10
+    pbias_copy  nfet_01v8     pbias  ngate  vss    vss  2    20 1
+    pbias_diode pfet_01v8_lvt pbias  pbias  vdd    vdd  1    20 1
+    start_tie   nfet_01v8     start  vdd    vss    vss  0.42 4  1
+}
+
+# series stacks on cgate: the triode stack from source to vss, the
+# saturated one from cgate to vss
+proc stack {name count top} {
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        set drain [expr {$index == 0 ? $top : "${name}_$index"}]
+        set source [expr {$index == $count - 1 ? "vss" : "${name}_[expr {$index + 1}]"}]
+        lappend lines ${name}_$index nfet_01v8 $drain cgate $source vss 0.5 20 1
+    }
+    return $lines
+}
+lappend devices {*}[stack triode 10 source] {*}[stack control 15 cgate]
+
+set ports {vdd vss nbias pbias start}
+
+proc attributes {name model width length fingers} {
+    join [list "name=$name" "L=$length" "W=$width" "nf=$fingers" "mult=1" \
+        {ad="'int((nf+1)/2) * W/nf * 0.29'"} \
+        {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
+        {as="'int((nf+2)/2) * W/nf * 0.29'"} \
+        {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
+        {nrd="'0.29 / W'" nrs="'0.29 / W'"} \
+        "sa=0 sb=0 sd=0" "model=$model" "spiceprefix=X"] \n
+}
+
+set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}" \
+    "T {Typed out by xschem/generate_flicker_bias.tcl. make size writes the sizes.} -300 -300 0 0 0.3 0.3 {}"]
+set label 0
+set column 0
+set row 0
+foreach {name model drain gate source body width length fingers} $devices {
+    set x [expr {$column * 200}]
+    set y [expr {$row * 120}]
+    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {[attributes $name $model $width $length $fingers]}"
+
+    # pins: the drain is above the gate on an nfet and below it on a pfet
+    set top [expr {[string match n* $model] ? $drain : $source}]
+    set bottom [expr {[string match n* $model] ? $source : $drain}]
+    foreach {dx dy net flip} [list 20 -30 $top 1 20 30 $bottom 1 20 0 $body 1 -20 0 $gate 0] {
+        lappend lines "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l[incr label] sig_type=std_logic lab=$net}"
+    }
+    if {[incr row] == 8} {
+        set row 0
+        incr column
+    }
+}
+set y -150
+foreach port $ports {
+    lappend lines "C {devices/iopin.sym} -300 [incr y 30] 0 0 {name=p[incr pin] lab=$port}"
+}
+
+set channel [open [file join [file dirname [info script]] flicker_bias.sch] w]
+puts $channel [join $lines \n]
+close $channel
