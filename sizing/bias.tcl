@@ -256,29 +256,13 @@ proc bias::size {datasheet} {
 
     set result [design $datasheet]
     gaiter::xschem::write_sizes $schematic [sizes $result]
-    file mkdir [file dirname $record]
-    set channel [open $record.new w]
-    puts $channel $result
-    close $channel
-    file rename -force $record.new $record
+    lpf::save_record $record $result
     report $result
 }
 
 proc bias::read_record {} {
     variable record
-    if {![file readable $record]} {
-        error "$record: no sizing record; run gaiter size first"
-    }
-    set result [string trim [lpf::contents $record]]
-    if {[catch {dict size $result}]} {
-        error "$record: not a sizing record"
-    }
-    foreach key {iu_a diode kick} {
-        if {![dict exists $result $key]} {
-            error "$record: no $key"
-        }
-    }
-    return $result
+    lpf::load_record $record {iu_a diode kick}
 }
 
 proc bias::compare_iu {predicted simulated} {

@@ -322,11 +322,7 @@ proc lpf::size {datasheet} {
     set sizes [sizes $result]
     gaiter::xschem::write_sizes $unit_schematic [dict get $sizes unit]
     gaiter::xschem::write_sizes $schematic [dict get $sizes top]
-    file mkdir [file dirname $record]
-    set channel [open $record.new w]
-    puts $channel $result
-    close $channel
-    file rename -force $record.new $record
+    save_record $record $result
     report $result
 }
 
@@ -337,21 +333,35 @@ proc lpf::contents {path} {
     return $text
 }
 
-proc lpf::read_record {} {
-    variable record
-    if {![file readable $record]} {
-        error "$record: no sizing record; run gaiter size first"
+# A sizing record is the rule's result dict, written whole so that a
+# crash never leaves half of one.
+proc lpf::save_record {path result} {
+    file mkdir [file dirname $path]
+    set channel [open $path.new w]
+    puts $channel $result
+    close $channel
+    file rename -force $path.new $path
+}
+
+proc lpf::load_record {path keys} {
+    if {![file readable $path]} {
+        error "$path: no sizing record; run gaiter size first"
     }
-    set result [string trim [contents $record]]
+    set result [string trim [contents $path]]
     if {[catch {dict size $result}]} {
-        error "$record: not a sizing record"
+        error "$path: not a sizing record"
     }
-    foreach key {count_fast count_slow fc_fast_hz fc_slow_hz wanted_fast_hz wanted_slow_hz design} {
+    foreach key $keys {
         if {![dict exists $result $key]} {
-            error "$record: no $key"
+            error "$path: no $key"
         }
     }
     return $result
+}
+
+proc lpf::read_record {} {
+    variable record
+    load_record $record {count_fast count_slow fc_fast_hz fc_slow_hz wanted_fast_hz wanted_slow_hz design}
 }
 
 proc lpf::netlist_counts {path} {
