@@ -23,11 +23,14 @@ proc edit {path from to} {
     write $path [string map [list $from $to] $text]
 }
 
-# the bias schematic, the bench and a record of the sizes drawn
+# the bias schematic, the bench, both netlists and a record of the sizes drawn
 proc workspace {} {
     set folder [makeDirectory bias-[incr ::workspaces]]
     file copy -force [file join $::project xschem flicker_bias.sch] $folder
     file copy -force [file join $::project benches bias.sp] $folder
+    file copy -force [file join $::tests cases bias flicker_bias.spice] $folder
+    file copy -force [file join $::tests cases sizing flicker_lpf.spice] $folder
+    set lpf::netlist [file join $folder flicker_lpf.spice]
     set bias::schematic [file join $folder flicker_bias.sch]
     set bias::bench [file join $folder bias.sp]
     set bias::record [file join $folder bias.prediction]
