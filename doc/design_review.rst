@@ -229,7 +229,7 @@ The change under review was flicker_bias as sized here, with flicker_lpf as its 
      - Every device kept 4 Vt. ndivide_out had the least, 4.52 Vt at sf_cold. Iu at tt was 5.722 pA, 6.130 pA and 6.476 pA at 0.9 V, 1.0 V and 1.1 V, since the three mirror outputs have 0.54 V, 0.44 V and 0.31 V across them.
      - minor
      - None in this step. The review proposed a pfet_01v8_lvt second divider stage and matched mirror drains.
-     - The rows bias_margin and bias_current, and the crossings in doc/corners.rst.
+     - The rows bias_margin and bias_current, and the bias bench at the crossings (Crossings, section "Bias bench").
    * - A supply step of 0.1 V at tt
      - Steps between 0.9 V, 1.0 V and 1.1 V in 1 us moved the reference current between 3.475 nA and 4.368 nA, and Iu came back within 1 % about 1 ms later. The kick node moved by 61 mV and did not turn the kick on.
      - none
