@@ -184,7 +184,7 @@ Start-up
 
 Before the bias runs, both outputs float up towards the input. Once it runs, the slow output can fall only at Iu / C, about 2 V/s. study/lpf_start.sp shows the case at tt: with the join released 1 ms after the bias arrives, the slow output was still 182 mV above its final level 40 ms later, and with the join held to 40 ms it was within 10 mV.
 
-When the join is released matters. In the review of this cell, the first useful difference at ss_cold came at 102 ms for a release at 15 ms and at 31.5 ms for a release at 30 ms (doc/design_review.rst). The start signal therefore belongs to flicker_bias, which must release it only after the joined outputs have settled at every corner.
+When the join is released matters. In the review of this cell, the first useful difference at ss_cold came at 102 ms for a release at 15 ms and at 31.5 ms for a release at 30 ms (Design review, section "Review of the filter cell"). The start signal therefore belongs to flicker_bias, which must release it only after the joined outputs have settled at every corner.
 
 Limits of this step
 -------------------
