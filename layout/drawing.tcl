@@ -1,3 +1,19 @@
+# W, L and nf of one device line of a netlist
+proc line_sizes {path instance line} {
+    set size [dict create]
+    foreach token [lrange $line 1 end] {
+        if {[regexp -nocase {^(w|l|nf)=([0-9.eE+-]+)u?$} $token -> name value]} {
+            dict set size [string tolower $name] $value
+        }
+    }
+    foreach name {w l nf} {
+        if {![dict exists $size $name]} {
+            error "$path: no $name on x$instance"
+        }
+    }
+    return $size
+}
+
 # Magic has its own grid and wire commands, hence on_grid and segment.
 proc on_grid {value} {
     format %.3f [expr {round($value * 200.0) / 200.0}]

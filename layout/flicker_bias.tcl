@@ -25,17 +25,7 @@ proc netlist_devices {path} {
         if {![regexp {sky130_fd_pr__(\S+)} $line -> model]} {
             error "$path: no kit model on x$instance"
         }
-        set size [dict create model $model]
-        foreach token [lrange $line 1 end] {
-            if {[regexp -nocase {^(w|l|nf)=([0-9.eE+-]+)u?$} $token -> name value]} {
-                dict set size [string tolower $name] $value
-            }
-        }
-        foreach name {w l nf} {
-            if {![dict exists $size $name]} {
-                error "$path: no $name on x$instance"
-            }
-        }
+        set size [dict merge [dict create model $model] [line_sizes $path $instance $line]]
         dict set devices [string tolower $instance] $size
     }
     return $devices

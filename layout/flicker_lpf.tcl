@@ -32,17 +32,7 @@ proc netlist_sizes {path} {
             flicker_lpf,capacitor_slow capacitor_slow
             flicker_lpf,join join
         } $cell,$instance]
-        set size [dict create]
-        foreach token [lrange $line 1 end] {
-            if {[regexp -nocase {^(w|l|nf)=([0-9.eE+-]+)u?$} $token -> name value]} {
-                dict set size [string tolower $name] $value
-            }
-        }
-        foreach name {w l nf} {
-            if {![dict exists $size $name]} {
-                error "$path: no $name on x$instance"
-            }
-        }
+        set size [line_sizes $path $instance $line]
         dict set sizes $key $size
     }
 

@@ -167,10 +167,10 @@ proc bias::design {datasheet} {
     set fingers [diode_fingers $reference $n_ratio $p_ratio $wanted]
     set finger_w [expr {double([dict get $sink W]) / [dict get $sink nf]}]
     set diode [dict create W [format %g [expr {$fingers * $finger_w}]] L [dict get $sink L] nf $fingers]
-    gaiter::xschem::write_sizes $copy [dict create nbias_diode $diode]
-    set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
 
     # start-up device: the shortest length whose leakage at ff_hot is small
+    # The copy of kick in the deck carries the leakage, so the cell's own
+    # sizes do not matter to this step.
     set kick [dict get $sizes kick]
     foreach length $kick_lengths {
         set hot [corner_point $datasheet $netlists ff_hot [list [dict get $kick W] $length]]
@@ -184,7 +184,7 @@ proc bias::design {datasheet} {
         }
     }
     dict set kick L $length
-    gaiter::xschem::write_sizes $copy [dict create kick $kick]
+    gaiter::xschem::write_sizes $copy [dict create nbias_diode $diode kick $kick]
     set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
 
     # saturation margins and sink current at every corner
@@ -295,17 +295,7 @@ proc bias::check {datasheet} {
         error [join $misses \n]
     }
 
-    # fresh run of the bias bench at tt on the schematic netlists
-    set netlists [list $lpf::netlist [file join [file dirname $lpf::netlist] flicker_bias.spice]]
-    foreach path $netlists {
-        if {![file readable $path]} {
-            error "$path: no netlist; run make netlist"
-        }
-    }
-    set lines [split [lpf::contents $bench] \n]
-    set body [join [lrange $lines 1 end] \n]
-    regsub {\n\.end\s*$} $body {} body
-    set figures [gaiter::ngspice::run [deck $datasheet [lindex $lines 0] tt $netlists $body] \
-        -name check-bias -expect iu_pa]
+    # fresh run of the bias bench
+    set figures [gaiter::ngspice::run [lpf::bench_text $datasheet $bench] -name check-bias -expect iu_pa]
     compare_iu [dict get $result iu_a] [expr {[dict get $figures iu_pa] * 1e-12}]
 }

@@ -429,16 +429,24 @@ proc lpf::check {datasheet} {
     }
     bench_bias $bench
 
-    # fresh .ac run of the bench on the schematic netlists
-    set bias_netlist [file join [file dirname $netlist] flicker_bias.spice]
-    if {![file readable $bias_netlist]} {
-        error "$bias_netlist: no netlist; run make netlist"
+    # fresh .ac run of the bench
+    set figures [gaiter::ngspice::run [bench_text $datasheet $bench] -name check-cutoff -expect {fc_fast_hz fc_slow_hz}]
+    compare_cutoffs $result $figures
+}
+
+# A bench at tt on the schematic netlists of the filter and its bias.
+proc lpf::bench_text {datasheet bench} {
+    variable netlist
+    set includes {}
+    foreach path [list $netlist [file join [file dirname $netlist] flicker_bias.spice]] {
+        if {![file readable $path]} {
+            error "$path: no netlist; run make netlist"
+        }
+        lappend includes ".include [file normalize $path]"
     }
     set lines [split [contents $bench] \n]
-    set text [join [list [lindex $lines 0] [header $datasheet tt] ".param vdd=[dict get [corner tt] vdd]" \
-        ".include [file normalize $netlist]" ".include [file normalize $bias_netlist]" {*}[lrange $lines 1 end]] \n]
-    set figures [gaiter::ngspice::run $text -name check-cutoff -expect {fc_fast_hz fc_slow_hz}]
-    compare_cutoffs $result $figures
+    join [list [lindex $lines 0] [header $datasheet tt] ".param vdd=[dict get [corner tt] vdd]" \
+        {*}$includes {*}[lrange $lines 1 end]] \n
 }
 
 proc lpf::compare_cutoffs {result figures} {
