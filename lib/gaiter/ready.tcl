@@ -1,0 +1,242 @@
+namespace eval gaiter::ready {
+    namespace export read_waveform periods changes tally count ready_time measure
+
+    # Half the least hysteresis (5 mV) of the comparator that follows the
+    # filters, so that a difference that only wiggles inside the band, as
+    # when the two outputs are joined by a switch, is not counted as a
+    # change of sign.
+    variable band_edge 2.5e-3
+
+    # a number as ngspice writes it, or as written by hand
+    variable decimal {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # least period starts in a run, and least settled periods at its end
+    variable least_starts 3
+    variable least_stretch 3
+}
+
+proc gaiter::ready::Fail {message} {
+    return -code error -errorcode {GAITER READY} $message
+}
+
+proc gaiter::ready::IsNumber {text} {
+    variable decimal
+    regexp "^$decimal\$" $text
+}
+
+# the fault of a row that is not four finite numbers
+proc gaiter::ready::Row {path line_number line columns} {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != [llength $columns]} {
+        Fail "$path: line $line_number: [llength $fields] fields, not [llength $columns]"
+    }
+    foreach field $fields column $columns {
+        if {![IsNumber $field] || abs([scan $field %e]) == Inf} {
+            Fail "$path: line $line_number: $column \"$field\" is not a number"
+        }
+    }
+    Fail "$path: line $line_number: \"$line\" cannot be read"
+}
+
+proc gaiter::ready::Read {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        Fail "$path: cannot read the file: $message"
+    }
+    return $text
+}
+
+# the time at which a straight line between two samples meets the level
+proc gaiter::ready::Cross {time0 value0 time1 value1 level} {
+    expr {$time0 + ($time1 - $time0) * ($level - $value0) / double($value1 - $value0)}
+}
+
+proc gaiter::ready::Milliseconds {seconds} {
+    format %.4f [expr {$seconds * 1e3}]
+}
+
+# the columns of a file that ngspice writes with wr_singlescale,
+# wr_vecnames and wrdata v(in) v(fast) v(slow)
+proc gaiter::ready::read_waveform {path} {
+    variable decimal
+
+    set text [Read $path]
+    if {[string trim $text] eq ""} {
+        Fail "$path: the file is empty"
+    }
+    set lines [split $text \n]
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+
+    # header
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {time in fast slow}
+    set named [expr {[llength $names] == [llength $columns]}]
+    foreach name $names column $columns {
+        if {$name ne $column && $name ne "v($column)"} {
+            set named 0
+        }
+    }
+    if {!$named} {
+        Fail "$path: line 1: the header \"[join $names]\" does not name the four columns time, in, fast and slow"
+    }
+
+    # rows
+    set row "^\\s*($decimal)\\s+$decimal\\s+$decimal\\s+$decimal\\s*\$"
+    set times {}
+    set inputs {}
+    set fasts {}
+    set slows {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        if {![regexp $row $line -> field]} {
+            Row $path $line_number $line $columns
+        }
+
+        # scan reads 010 as ten, where expr would read it as octal
+        lassign [scan $line %e%e%e%e] time input fast slow
+        if {max(abs($time), abs($input), abs($fast), abs($slow)) == Inf} {
+            Row $path $line_number $line $columns
+        }
+
+        if {$line_number > 2 && $time < [lindex $times end]} {
+            Fail "$path: line $line_number: the time goes backwards, from $previous to $field s"
+        }
+        set previous $field
+        lappend times $time
+        lappend inputs $input
+        lappend fasts $fast
+        lappend slows $slow
+    }
+    if {$line_number < 2} {
+        Fail "$path: no rows after the header"
+    }
+    dict create time $times in $inputs fast $fasts slow $slows
+}
+
+# starts of the flicker periods, where the input rises through its midpoint
+proc gaiter::ready::periods {times input} {
+    set middle [expr {([tcl::mathfunc::max {*}$input] + [tcl::mathfunc::min {*}$input]) / 2.0}]
+    set starts {}
+    for {set index 1} {$index < [llength $input]} {incr index} {
+        set before [lindex $input $index-1]
+        set after [lindex $input $index]
+        if {$before < $middle && $after >= $middle} {
+            lappend starts [Cross [lindex $times $index-1] $before [lindex $times $index] $after $middle]
+        }
+    }
+    return $starts
+}
+
+# Times of the changes of sign of the difference, with the dead band. A
+# change is dated at the last zero crossing before the band edge.
+proc gaiter::ready::changes {times difference} {
+    variable band_edge
+
+    set side 0
+    set rising ""
+    set falling ""
+    set changes {}
+    for {set index 0} {$index < [llength $difference]} {incr index} {
+        set value [lindex $difference $index]
+
+        # last zero crossing each way
+        if {$index > 0} {
+            set before [lindex $difference $index-1]
+            if {$before <= 0 && $value > 0} {
+                set rising [Cross [lindex $times $index-1] $before [lindex $times $index] $value 0.0]
+            } elseif {$before >= 0 && $value < 0} {
+                set falling [Cross [lindex $times $index-1] $before [lindex $times $index] $value 0.0]
+            }
+        }
+
+        # band edges
+        if {$value >= $band_edge} {
+            if {$side < 0} {
+                lappend changes $rising
+            }
+            set side 1
+        } elseif {$value <= -$band_edge} {
+            if {$side > 0} {
+                lappend changes $falling
+            }
+            set side -1
+        }
+    }
+    return $changes
+}
+
+# the changes in each full period, as a list of {start {change ...}}
+proc gaiter::ready::tally {starts changes} {
+    set periods {}
+    set index 0
+    foreach start [lrange $starts 0 end-1] end [lrange $starts 1 end] {
+        while {$index < [llength $changes] && [lindex $changes $index] < $start} {
+            incr index
+        }
+        set held {}
+        while {$index < [llength $changes] && [lindex $changes $index] < $end} {
+            lappend held [lindex $changes $index]
+            incr index
+        }
+        lappend periods [list $start $held]
+    }
+    return $periods
+}
+
+# the changes of sign in each full flicker period of a waveform
+proc gaiter::ready::count {waveform} {
+    variable least_starts
+
+    set times [dict get $waveform time]
+    set starts [periods $times [dict get $waveform in]]
+    if {[llength $starts] < $least_starts} {
+        Fail "in rises through its midpoint [llength $starts] times, fewer than $least_starts, so there are too few flicker periods"
+    }
+    set difference [lmap fast [dict get $waveform fast] slow [dict get $waveform slow] {
+        expr {$fast - $slow}
+    }]
+    tally $starts [changes $times $difference]
+}
+
+# t_ready in seconds
+proc gaiter::ready::ready_time {waveform} {
+    variable least_stretch
+
+    set periods [count $waveform]
+
+    # the final stretch
+    lassign [lindex $periods end] start held
+    if {[llength $held] != 2} {
+        Fail "the difference does not settle: the last full period, from [Milliseconds $start] ms, holds [llength $held] sign changes, not 2"
+    }
+    set first [llength $periods]
+    while {$first > 0 && [llength [lindex $periods $first-1 1]] == 2} {
+        incr first -1
+    }
+    set stretch [expr {[llength $periods] - $first}]
+    lassign [lindex $periods $first] start held
+    if {$stretch < $least_stretch} {
+        Fail "the run is too short to tell: the difference settles only for the last $stretch full periods, from [Milliseconds $start] ms, fewer than $least_stretch"
+    }
+
+    # This can be up to half a period later than the first good change,
+    # which errs late on purpose.
+    lindex $held 0
+}
+
+# t_ready in seconds from a file, or a failure that names the file
+proc gaiter::ready::measure {path} {
+    set waveform [read_waveform $path]
+    if {[catch {ready_time $waveform} result]} {
+        Fail "$path: $result"
+    }
+    return $result
+}
+
+package provide gaiter::ready 0.1
