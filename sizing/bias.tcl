@@ -5,6 +5,7 @@ namespace eval bias {
     variable lpf_schematic xschem/flicker_lpf.sch
     variable unit_schematic xschem/flicker_lpf_unit.sch
     variable bench benches/bias.sp
+    variable start_bench benches/bias_start.sp
     variable record build/gaiter/bias.prediction
     variable scratch build/gaiter/bias
 
@@ -18,6 +19,16 @@ namespace eval bias {
     variable kick_lengths {4 8 16}
 
     variable factor 1.5
+
+    # The joined filter outputs come down from the input's level at the
+    # slew rate of the boosted sinks. The boost lasts at least this many
+    # times that slew time at every corner, and the timer capacitor's
+    # width is rounded up to the step.
+    variable input_v 0.5
+    variable boost_margin 1.5
+    variable timer_step 0.5
+    variable timer_passes 4
+    variable release_limit_ms 25
 
     # drain-source voltages of the reference and mirror devices
     variable margins {
@@ -88,7 +99,7 @@ proc bias::deck {datasheet title corner netlists body} {
 proc bias::operating_text {extra} {
     join [list \
         "vdd vdd 0 dc {vdd}" \
-        "vin in 0 dc 0.5" \
+        "vin in 0 dc $::bias::input_v" \
         "xbias vdd 0 nbias pbias start flicker_bias" \
         "xdut in fast slow nbias start 0 flicker_lpf" \
         ".nodeset v(xbias.pgate)=0.5 v(xbias.ngate)=0.45" \
@@ -113,16 +124,75 @@ proc bias::corner_point {datasheet netlists corner kick} {
         lappend lines "let kick_leak_pa = -i(ekick) * 1e12" "print kick_leak_pa"
         lappend expect kick_leak_pa
     }
-    lappend lines ".endc"
-    set extra {}
+
+    # level of the outputs and their capacitance, from a current into each
+    lappend lines \
+        "let fast_v = v(fast)" \
+        "print fast_v" \
+        "ac lin 1 1k 1k" \
+        "let fast_f = imag(1 / v(fast)) / (2 * pi * 1k)" \
+        "let slow_f = imag(1 / v(slow)) / (2 * pi * 1k)" \
+        "print fast_f slow_f" \
+        ".endc"
+    lappend expect fast_v fast_f slow_f
+    set extra [list "ifast 0 fast dc 0 ac 1" "islow 0 slow dc 0 ac 1"]
     if {$kick ne ""} {
         lassign $kick width length
-        set extra [list "ekick kick_drain 0 xbias.pgate 0 1" \
-            "xkick kick_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length"]
+        lappend extra "ekick kick_drain 0 xbias.pgate 0 1" \
+            "xkick kick_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=$width l=$length"
     }
     set body [join [list [operating_text $extra] {*}$lines] \n]
     gaiter::ngspice::run [deck $datasheet "flicker_bias at $corner" $corner $netlists $body] \
         -name bias-$corner -expect $expect
+}
+
+# The start sequence of the bias cell alone after a vdd ramp. The boost
+# counts from the time nbias first reaches its final level, when the
+# sinks carry Iu.
+proc bias::timer_point {datasheet netlist corner} {
+    set body [join [list \
+        "vdd vdd 0 pwl(0 0 1m {vdd})" \
+        "xbias vdd 0 nbias pbias start flicker_bias" \
+        ".control" \
+        "tran 20u 40m uic" \
+        "let start_level = v(start) - 0.5 * v(vdd)" \
+        "let boost_level = v(xbias.boost_n) - 0.5 * v(vdd)" \
+        "let sink_level = v(nbias) - v(nbias)\[length(time) - 1\]" \
+        "meas tran sinks_s when sink_level=0 rise=1" \
+        "meas tran boost_s when boost_level=0 rise=last" \
+        "meas tran release_s when start_level=0 fall=last" \
+        "let sinks_ms = sinks_s * 1000" \
+        "let boost_ms = boost_s * 1000" \
+        "let release_ms = release_s * 1000" \
+        "print sinks_ms boost_ms release_ms" \
+        ".endc"] \n]
+    gaiter::ngspice::run [deck $datasheet "flicker_bias start sequence at $corner" $corner [list $netlist] $body] \
+        -name timer-$corner -expect {sinks_ms boost_ms release_ms}
+}
+
+# Slew time of the joined outputs from the input's level down to their
+# own, with every sink at the boosted current.
+proc bias::slew_time {capacitance level units boost iu} {
+    foreach value [list $capacitance $units $boost $iu] {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "not a positive number: '$value'"
+        }
+    }
+    if {![string is double -strict $level] || $level >= $::bias::input_v} {
+        error "the outputs' level '$level' is not under the input's $::bias::input_v V"
+    }
+    expr {$capacitance * ($::bias::input_v - $level) / ($units * $boost * $iu)}
+}
+
+# the timer capacitor's width that makes the boost last the margin
+proc bias::timer_width {width least_ratio} {
+    variable boost_margin
+    variable timer_step
+    if {![string is double -strict $least_ratio] || !($least_ratio > 0 && $least_ratio < Inf)} {
+        error "not a positive ratio: '$least_ratio'"
+    }
+    set steps [expr {ceil($width * $boost_margin / $least_ratio / $timer_step - 1e-9)}]
+    format %g [expr {max(1, $steps) * $timer_step}]
 }
 
 proc bias::design {datasheet} {
@@ -135,6 +205,9 @@ proc bias::design {datasheet} {
     variable leakage_share
     variable kick_lengths
     variable margins
+    variable boost_margin
+    variable timer_passes
+    variable release_limit_ms
 
     set runs_before [gaiter::ngspice::count]
     set wanted [expr {[gaiter::datasheet::limit $datasheet bias_sink_current iu_pa typical] * 1e-12}]
@@ -163,10 +236,18 @@ proc bias::design {datasheet} {
         -name bias-reference -expect {reference_na source_mv}]
     set reference [expr {abs([dict get $figures reference_na]) * 1e-9}]
 
-    # nbias diode: fingers of the sink's size
+    # nbias diode: fingers of the sink's size, all but one switched out
+    # during the boost
     set fingers [diode_fingers $reference $n_ratio $p_ratio $wanted]
+    if {$fingers < 2} {
+        error "the nbias diode has $fingers finger, so the boost has nothing to switch out"
+    }
     set finger_w [expr {double([dict get $sink W]) / [dict get $sink nf]}]
-    set diode [dict create W [format %g [expr {$fingers * $finger_w}]] L [dict get $sink L] nf $fingers]
+    set unit [dict get $sizes nbias_diode]
+    if {[dict get $unit nf] != 1 || [dict get $unit W] != $finger_w || [dict get $unit L] != [dict get $sink L]} {
+        error "nbias_diode is not one finger of the sink's size"
+    }
+    set boost [dict create W [format %g [expr {($fingers - 1) * $finger_w}]] L [dict get $sink L] nf [expr {$fingers - 1}]]
 
     # start-up device: the shortest length whose leakage at ff_hot is small
     # The copy of kick in the deck carries the leakage, so the cell's own
@@ -184,7 +265,8 @@ proc bias::design {datasheet} {
         }
     }
     dict set kick L $length
-    gaiter::xschem::write_sizes $copy [dict create nbias_diode $diode kick $kick]
+    set timer [dict get $sizes timer_cap]
+    gaiter::xschem::write_sizes $copy [dict create nbias_boost $boost kick $kick timer_cap $timer]
     set netlists [list [gaiter::xschem::netlist $copy $scratch] $lpf_netlist]
 
     # saturation margins and sink current at every corner
@@ -199,11 +281,55 @@ proc bias::design {datasheet} {
                 set least [dict create vt $vt device $name corner $corner]
             }
         }
-        dict set points $corner [dict create iu_pa [dict get $point iu_pa] idd_na [dict get $point idd_na]]
+        dict set points $corner [dict create iu_pa [dict get $point iu_pa] idd_na [dict get $point idd_na] \
+            level_v [dict get $point fast_v] capacitance_f [expr {[dict get $point fast_f] + [dict get $point slow_f]}]]
     }
     if {[dict get $least vt] < $minimum_margin_vt} {
         error [format "%s has only %.2f Vt across it at %s, under %g Vt" \
             [dict get $least device] [dict get $least vt] [dict get $least corner] $minimum_margin_vt]
+    }
+
+    # slew time of the joined outputs at every corner
+    set counts [lpf::netlist_counts $lpf_netlist]
+    set units [expr {[dict get $counts fast] + [dict get $counts slow]}]
+    dict for {corner point} $points {
+        dict set points $corner slew_ms [expr {1e3 * [slew_time [dict get $point capacitance_f] \
+            [dict get $point level_v] $units $fingers [expr {[dict get $point iu_pa] * 1e-12}]]}]
+    }
+
+    # timer capacitor: the boost lasts the margin over the slew time
+    set converged 0
+    for {set pass 1} {$pass <= $timer_passes} {incr pass} {
+        set shortest ""
+        foreach corner $corners {
+            set sequence [timer_point $datasheet [lindex $netlists 0] $corner]
+            dict for {name value} $sequence {
+                dict set points $corner $name $value
+            }
+            set boost_time [expr {[dict get $sequence boost_ms] - [dict get $sequence sinks_ms]}]
+            set ratio [expr {$boost_time / [dict get $points $corner slew_ms]}]
+            dict set points $corner boost_ratio $ratio
+            if {$shortest eq "" || $ratio < [dict get $shortest ratio]} {
+                set shortest [dict create ratio $ratio corner $corner]
+            }
+        }
+        set width [timer_width [dict get $timer W] [dict get $shortest ratio]]
+        if {$width == [dict get $timer W]} {
+            set converged 1
+            break
+        }
+        dict set timer W $width
+        gaiter::xschem::write_sizes $copy [dict create timer_cap $timer]
+        lset netlists 0 [gaiter::xschem::netlist $copy $scratch]
+    }
+    if {!$converged} {
+        error "the timer capacitor's width did not settle in $timer_passes passes; the last was W = [dict get $timer W] um"
+    }
+    dict for {corner point} $points {
+        if {[dict get $point release_ms] > $release_limit_ms} {
+            error [format "the join is released at %.2f ms at %s, later than %g ms" \
+                [dict get $point release_ms] $corner $release_limit_ms]
+        }
     }
 
     # PTAT voltage of the pair against weak inversion
@@ -216,29 +342,36 @@ proc bias::design {datasheet} {
         wanted_iu $wanted reference_a $reference \
         n_ratio $n_ratio p_ratio $p_ratio fingers $fingers \
         iu_a [predicted_iu $reference $n_ratio $p_ratio $fingers] \
-        diode $diode kick $kick kick_leak_a $leakage \
+        boost $boost kick $kick kick_leak_a $leakage timer_cap $timer \
+        least_boost $shortest units $units \
         source_mv [dict get $figures source_mv] weak_source_mv $weak_mv \
         least_margin $least points $points \
         runs [expr {[gaiter::ngspice::count] - $runs_before}]
 }
 
 proc bias::sizes {result} {
-    dict create nbias_diode [dict get $result diode] kick [dict get $result kick]
+    dict create nbias_boost [dict get $result boost] kick [dict get $result kick] timer_cap [dict get $result timer_cap]
 }
 
 proc bias::report {result} {
     set lines {}
     lappend lines [format "reference current %.3f nA at tt; PTAT voltage %.1f mV against %.1f mV in weak inversion" \
         [expr {1e9 * [dict get $result reference_a]}] [dict get $result source_mv] [dict get $result weak_source_mv]]
-    lappend lines [format "divider 1/%g in the nfet mirror, 1/%g in the pfet mirror; nbias diode %d fingers of W = %g um, L = %g um" \
+    lappend lines [format "divider 1/%g in the nfet mirror, 1/%g in the pfet mirror; nbias diode %d fingers of W = %g um, L = %g um, %d of them switched out in the boost" \
         [dict get $result n_ratio] [dict get $result p_ratio] [dict get $result fingers] \
-        [expr {double([dict get $result diode W]) / [dict get $result fingers]}] [dict get $result diode L]]
+        [expr {double([dict get $result boost W]) / [dict get $result boost nf]}] [dict get $result boost L] \
+        [dict get $result boost nf]]
     lappend lines [format "start-up device L = %g um, leakage %.3g pA at ff_hot" \
         [dict get $result kick L] [expr {1e12 * [dict get $result kick_leak_a]}]]
     lappend lines [format "least margin %.2f Vt (%s at %s)" \
         [dict get $result least_margin vt] [dict get $result least_margin device] [dict get $result least_margin corner]]
+    lappend lines [format "timer capacitor W = %g um, L = %g um; least boost %.2f times the slew time (%s)" \
+        [dict get $result timer_cap W] [dict get $result timer_cap L] \
+        [dict get $result least_boost ratio] [dict get $result least_boost corner]]
     dict for {corner point} [dict get $result points] {
-        lappend lines [format "%-8s Iu %.3f pA, %.2f nA from vdd" $corner [dict get $point iu_pa] [dict get $point idd_na]]
+        lappend lines [format "%-8s Iu %.3f pA, %.2f nA from vdd; sinks at Iu %.2f ms, boost ends %.2f ms, release %.2f ms; slew %.2f ms" \
+            $corner [dict get $point iu_pa] [dict get $point idd_na] [dict get $point sinks_ms] \
+            [dict get $point boost_ms] [dict get $point release_ms] [dict get $point slew_ms]]
     }
     lappend lines [format "predicted iu_pa = %.3f (target %g)" \
         [expr {1e12 * [dict get $result iu_a]}] [expr {1e12 * [dict get $result wanted_iu]}]]
@@ -262,7 +395,7 @@ proc bias::size {datasheet} {
 
 proc bias::read_record {} {
     variable record
-    lpf::load_record $record {iu_a diode kick}
+    lpf::load_record $record {iu_a boost kick timer_cap points}
 }
 
 proc bias::compare_iu {predicted simulated} {
@@ -274,9 +407,19 @@ proc bias::compare_iu {predicted simulated} {
     return $line
 }
 
+proc bias::compare_release {predicted simulated} {
+    variable factor
+    set line [format "release_ms at tt predicted %.3f, start bench %.3f" $predicted $simulated]
+    if {![lpf::within_factor $predicted $simulated $factor]} {
+        error "$line\nrelease_ms: predicted $predicted ms and start bench $simulated ms differ by more than $factor times"
+    }
+    return $line
+}
+
 proc bias::check {datasheet} {
     variable schematic
     variable bench
+    variable start_bench
 
     set result [read_record]
     set misses {}
@@ -295,7 +438,11 @@ proc bias::check {datasheet} {
         error [join $misses \n]
     }
 
-    # fresh run of the bias bench
+    # fresh runs of the bias bench and the start bench
     set figures [gaiter::ngspice::run [lpf::bench_text $datasheet $bench] -name check-bias -expect iu_pa]
-    compare_iu [dict get $result iu_a] [expr {[dict get $figures iu_pa] * 1e-12}]
+    set lines [list [compare_iu [dict get $result iu_a] [expr {[dict get $figures iu_pa] * 1e-12}]]]
+    set figures [gaiter::ngspice::run [lpf::bench_text $datasheet $start_bench {phase 0}] \
+        -name check-start -expect release_ms]
+    lappend lines [compare_release [dict get $result points tt release_ms] [dict get $figures release_ms]]
+    join $lines \n
 }

@@ -435,7 +435,7 @@ proc lpf::check {datasheet} {
 }
 
 # A bench at tt on the schematic netlists of the filter and its bias.
-proc lpf::bench_text {datasheet bench} {
+proc lpf::bench_text {datasheet bench {parameters {}}} {
     variable netlist
     set includes {}
     foreach path [list $netlist [file join [file dirname $netlist] flicker_bias.spice]] {
@@ -445,7 +445,9 @@ proc lpf::bench_text {datasheet bench} {
         lappend includes ".include [file normalize $path]"
     }
     set lines [split [contents $bench] \n]
-    join [list [lindex $lines 0] [header $datasheet tt] ".param vdd=[dict get [corner tt] vdd]" \
+    set values [dict merge [dict get [corner tt] params] $parameters [dict create vdd [dict get [corner tt] vdd]]]
+    set parameter_lines [lmap {name value} $values {string cat ".param $name=$value"}]
+    join [list [lindex $lines 0] [header $datasheet tt] {*}$parameter_lines \
         {*}$includes {*}[lrange $lines 1 end]] \n
 }
 

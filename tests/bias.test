@@ -28,18 +28,23 @@ proc workspace {} {
     set folder [makeDirectory bias-[incr ::workspaces]]
     file copy -force [file join $::project xschem flicker_bias.sch] $folder
     file copy -force [file join $::project benches bias.sp] $folder
+    file copy -force [file join $::project benches bias_start.sp] $folder
     file copy -force [file join $::tests cases bias flicker_bias.spice] $folder
     file copy -force [file join $::tests cases sizing flicker_lpf.spice] $folder
     set lpf::netlist [file join $folder flicker_lpf.spice]
     set bias::schematic [file join $folder flicker_bias.sch]
     set bias::bench [file join $folder bias.sp]
+    set bias::start_bench [file join $folder bias_start.sp]
     set bias::record [file join $folder bias.prediction]
     set drawn [gaiter::xschem::read_sizes $bias::schematic]
-    set diode [dict get $drawn nbias_diode]
-    set kick [dict get $drawn kick]
-    write $bias::record [dict create iu_a 6e-12 \
-        diode [dict create W [dict get $diode W] L [dict get $diode L] nf [dict get $diode nf]] \
-        kick [dict create W [dict get $kick W] L [dict get $kick L]]]
+    set record [dict create iu_a 6e-12 points {tt {release_ms 10}}]
+    foreach instance {nbias_boost kick timer_cap} {
+        foreach key {W L nf} {
+            dict set record [expr {$instance eq "nbias_boost" ? "boost" : $instance}] $key \
+                [dict get $drawn $instance $key]
+        }
+    }
+    write $bias::record $record
     return $folder
 }
 set workspaces 0
@@ -113,15 +118,15 @@ test bias-4.2 {a garbled sizing record fails} -body {
 
 test bias-4.3 {a record without the prediction fails} -body {
     workspace
-    write $bias::record "diode {W 20 L 4 nf 10} kick {W 0.42 L 4}"
+    write $bias::record "boost {W 18 L 4 nf 9} kick {W 0.42 L 4} timer_cap {W 12 L 20} points {}"
     bias::check $datasheet
 } -returnCodes error -match glob -result {*no iu_a}
 
-test bias-4.4 {a drawn diode other than the rule's fails} -body {
+test bias-4.4 {drawn boost fingers other than the rule's fail} -body {
     workspace
-    edit $bias::record "nf 10" "nf 9"
+    edit $bias::record "nf 9" "nf 8"
     bias::check $datasheet
-} -returnCodes error -match glob -result {*nbias_diode nf is 10, the sizing chose 9}
+} -returnCodes error -match glob -result {*nbias_boost nf is 9, the sizing chose 8}
 
 test bias-4.5 {a bench that prints a garbled figure fails} -body {
     workspace
@@ -134,5 +139,51 @@ test bias-4.6 {a bench that leaves out the figure fails} -body {
     edit $bias::bench "print iu_pa reference_pa" "print reference_pa"
     bias::check $datasheet
 } -returnCodes error -match glob -result {*iu_pa was not printed*}
+
+test bias-4.7 {a start bench that prints a garbled release fails} -body {
+    workspace
+    edit $bias::start_bench "print start_ms boost_ms release_ms" "echo release_ms = garbled\nprint start_ms boost_ms"
+    bias::check $datasheet
+} -returnCodes error -match glob -result {*release_ms = garbled: garbled is not a number*}
+
+# the release against the start bench, each way past the factor
+test bias-5.1 {1.49 times either way agrees} -body {
+    list [bias::compare_release 10 14.9] [bias::compare_release 14.9 10]
+} -result {{release_ms at tt predicted 10.000, start bench 14.900} {release_ms at tt predicted 14.900, start bench 10.000}}
+
+test bias-5.2 {a start bench 1.51 times later fails} -body {
+    bias::compare_release 10 15.1
+} -returnCodes error -match glob -result {*differ by more than 1.5 times}
+
+test bias-5.3 {a start bench 1.51 times earlier fails} -body {
+    bias::compare_release 15.1 10
+} -returnCodes error -match glob -result {*differ by more than 1.5 times}
+
+# slew time of the joined outputs, against a hand calculation:
+# 5.8 pF over 0.25 V at 11 sinks of 10 times 6 pA is 2.197 ms
+test bias-6.1 {the slew time is the charge over the boosted sink current} -body {
+    format %.4g [expr {1e3 * [bias::slew_time 5.8e-12 0.25 11 10 6e-12]}]
+} -result 2.197
+
+test bias-6.2 {outputs at the input's level fail} -body {
+    bias::slew_time 5.8e-12 0.5 11 10 6e-12
+} -returnCodes error -result {the outputs' level '0.5' is not under the input's 0.5 V}
+
+test bias-6.3 {a garbled capacitance fails} -body {
+    bias::slew_time garbled 0.25 11 10 6e-12
+} -returnCodes error -result {not a positive number: 'garbled'}
+
+# the timer capacitor's width, rounded up to the step
+test bias-7.1 {a boost 1.13 times the slew time widens 9 um to 12 um} -body {
+    bias::timer_width 9 1.13
+} -result 12
+
+test bias-7.2 {a boost just at the margin keeps the width, and one just over it narrows it by a step} -body {
+    list [bias::timer_width 12 1.5] [bias::timer_width 12 1.58]
+} -result {12 11.5}
+
+test bias-7.3 {a garbled ratio fails} -body {
+    bias::timer_width 12 nan
+} -returnCodes error -result {not a positive ratio: 'nan'}
 
 cleanupTests

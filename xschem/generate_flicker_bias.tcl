@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out xschem/flicker_bias.sch, a regular schematic of 45 devices.
+# Types out xschem/flicker_bias.sch, a regular schematic of 51 devices.
 # gaiter size then writes the sizes that sizing/bias.tcl chooses.
 
 set devices {
@@ -16,10 +16,19 @@ set devices {
     ndivide_out nfet_01v8     pdivide ndivide vss  vss  2    4  1
     pdivide     pfet_01v8     pdivide pdivide vdd  vdd  8    20 8
     pdivide_out pfet_01v8     nbias  pdivide vdd   vdd  1    20 1
-    nbias_diode nfet_01v8     nbias  nbias  vss    vss  20   4  10
+    nbias_diode nfet_01v8     nbias  nbias  vss    vss  2    4  1
+    nbias_boost nfet_01v8     boost_drain nbias vss vss 18  4  9
+    boost_switch nfet_01v8    nbias  boost_n boost_drain vss 0.42 4 1
     pbias_copy  nfet_01v8     pbias  ngate  vss    vss  2    20 1
     pbias_diode pfet_01v8_lvt pbias  pbias  vdd    vdd  1    20 1
-    start_tie   nfet_01v8     start  vdd    vss    vss  0.42 4  1
+    timer_source pfet_01v8    timer  pdivide vdd   vdd  1    20 1
+    timer_cap   pfet_01v8     vss    timer  vss    vss  9    20 1
+    boost_detect nfet_01v8    boost_sense timer vss vss 8   4  1
+    boost_load  pfet_01v8     boost_sense pdivide vdd vdd 1  20 1
+    release_detect nfet_01v8  start  timer  vss    vss  0.42 8  1
+    release_load pfet_01v8    start  pdivide vdd   vdd  1    20 1
+    invert_n    nfet_01v8     boost_n boost_sense vss vss 0.42 4 1
+    invert_p    pfet_01v8     boost_n boost_sense vdd vdd 0.42 4 1
 }
 
 # series stacks on cgate: the triode stack from source to vss, the

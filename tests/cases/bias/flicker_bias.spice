@@ -14,10 +14,19 @@ Xndivide ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 L=4 W=16 nf=8 m=1
 Xndivide_out pdivide ndivide vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 m=1
 Xpdivide pdivide pdivide vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=8 nf=8 m=1
 Xpdivide_out nbias pdivide vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 m=1
-Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=10 m=1
+Xnbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 m=1
+Xnbias_boost boost_drain nbias vss vss sky130_fd_pr__nfet_01v8 L=4 W=18 nf=9 m=1
+Xboost_switch nbias boost_n boost_drain vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 m=1
 Xpbias_copy pbias ngate vss vss sky130_fd_pr__nfet_01v8 L=20 W=2 nf=1 m=1
 Xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=20 W=1 nf=1 m=1
-Xstart_tie start vdd vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 m=1
+Xtimer_source timer pdivide vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 m=1
+Xtimer_cap vss timer vss vss sky130_fd_pr__pfet_01v8 L=20 W=12 nf=1 m=1
+Xboost_detect boost_sense timer vss vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=1 m=1
+Xboost_load boost_sense pdivide vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 m=1
+Xrelease_detect start timer vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 m=1
+Xrelease_load start pdivide vdd vdd sky130_fd_pr__pfet_01v8 L=20 W=1 nf=1 m=1
+Xinvert_n boost_n boost_sense vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1 m=1
+Xinvert_p boost_n boost_sense vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 m=1
 Xtriode_0 source cgate triode_1 vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 m=1
 Xtriode_1 triode_1 cgate triode_2 vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 m=1
 Xtriode_2 triode_2 cgate triode_3 vss sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 m=1
