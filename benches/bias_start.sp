@@ -1,11 +1,16 @@
 flicker_bias start sequence: release of the join and t_ready after a vdd ramp
 .option gmin=1e-15
 
-* the rail ramps from 0 V in 1 ms with the flicker already running
-vdd vdd 0 pwl(0 0 1m {vdd})
+* The rail ramps from 0 V in 1 ms with the flicker already running. It
+* steps by step volts at 60 ms, which is 0 unless a run sets it.
+.param step=0
+vdd vdd 0 pwl(0 0 1m {vdd} 60m {vdd} 60.01m {vdd + step})
 vin in 0 dc 0.5 sin(0.5 {amp} 100 0 0 {phase})
 xbias vdd 0 nbias pbias start flicker_bias
 xdut in fast slow nbias start 0 flicker_lpf
+
+* the input was present before the rail, so the outputs start at its level
+.ic v(fast)=0.5 v(slow)=0.5
 
 * comparator tail, a pfet_01v8_lvt of five reference units, on its own supply
 vtail tail_supply 0 pwl(0 0 1m {vdd})

@@ -23,9 +23,11 @@ namespace eval bias {
     # The joined filter outputs come down from the input's level at the
     # slew rate of the boosted sinks. The boost lasts at least this many
     # times that slew time at every corner, and the timer capacitor's
-    # width is rounded up to the step.
+    # width is rounded up to the step. The slew slows near the outputs'
+    # level, where the sinks leave saturation, and the start bench found
+    # sf_cold never settling below a ratio of about 1.4, hence 2.
     variable input_v 0.5
-    variable boost_margin 1.5
+    variable boost_margin 2.0
     variable timer_step 0.5
     variable timer_passes 4
     variable release_limit_ms 25

@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 420 240 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l76 sig_type=std_logic lab=pdivide}
 C {sky130_fd_pr/pfet_01v8.sym} 400 360 0 0 {name=timer_cap
 L=20
-W=12
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
