@@ -41,6 +41,8 @@ check-bias: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 corners: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 	signoff sim signoff/flicker_clock.toml bias --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml bias_start --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold \
+	    --at phase=0,45,90,135,180,225,270,315
 
 mismatch: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt --samples 30

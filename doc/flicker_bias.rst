@@ -12,7 +12,11 @@ A divider brings the reference current of about 3.9 nA down to the filters. copy
 
 The reference also has a state with no current. The start-up holds the node kick near vdd through the capacitor kick_cap while vdd ramps up, and kick (an nfet of W = 0.42 um, L = 4 um) pulls pgate low, which turns on every branch. Once the reference runs, kick_sense, a copy of the diode, discharges kick and the start-up device turns off. The capacitor's own n-well is tied to kick.
 
-The port start drives the join switch of flicker_lpf. In this step start_tie, an nfet with its gate on vdd, holds start at vss, so the join is always off. The start sequence that releases the filters at power-up replaces it in the next step.
+The port start drives the join switch of flicker_lpf, and the start sequence sets it. At power-up both filter outputs sit near the input's level of 0.5 V, and the sinks at Iu would need about 30 ms at ss_cold to pull them down to their working level. The sequence therefore keeps the outputs joined and first raises the sinks to k Iu, then brings them back to Iu with the outputs still joined, and finally releases the join.
+
+The nbias diode is split for this. nbias_diode is one finger of the sink's size, and nbias_boost holds the other k - 1 fingers behind boost_switch. While boost_n is low the diode is one finger, so each sink carries the whole current of the divider, k times Iu. Once boost_n is high, the k fingers share it and each sink carries Iu.
+
+A timer on the bias sets both times. timer_source, a finger on the divider's pdivide gate, charges the MOS capacitor timer_cap with one eighth of the reference current. Two nfets watch the node timer against loads on the same gate. boost_detect is wide (W = 8 um, L = 4 um), so it pulls boost_sense low as soon as timer reaches its weak-inversion Vgs at the load current, and the inverter invert_n and invert_p then raise boost_n. release_detect is narrow and longer (W = 0.42 um, L = 8 um), so it needs a higher timer voltage before it pulls start low against release_load. Both thresholds come from the bias current and the nfet's subthreshold characteristic rather than from a logic gate's switching point. At the cold corners the charging current is lower and the thresholds higher, so the timer runs longer exactly where the filters need more time.
 
 Ports
 -----
@@ -37,12 +41,12 @@ Ports
      - gate of the comparator's pfet_01v8_lvt tail; a unit of W = 1 um, L = 20 um carries the reference current
    * - start
      - output
-     - join signal of flicker_lpf, held at vss in this step
+     - join signal of flicker_lpf, high from power-up until the release
 
 Devices
 -------
 
-xschem/generate_flicker_bias.tcl types out the schematic. ``make size`` writes the fingers of nbias_diode and the length of kick, and layout/flicker_bias.tcl draws every device from the netlist's sizes.
+xschem/generate_flicker_bias.tcl types out the schematic. ``make size`` writes the fingers of nbias_boost, the length of kick and the width of timer_cap, and layout/flicker_bias.tcl draws every device from the netlist's sizes.
 
 .. list-table::
    :header-rows: 1
@@ -91,37 +95,83 @@ xschem/generate_flicker_bias.tcl types out the schematic. ``make size`` writes t
      - second divider stage, 1/8
    * - nbias_diode
      - nfet_01v8
-     - 20
+     - 2
      - 4
-     - 10
-     - nbias, fingers of the sink's size
+     - 1
+     - nbias, one finger of the sink's size
+   * - nbias_boost
+     - nfet_01v8
+     - 18
+     - 4
+     - 9
+     - the other fingers of the nbias diode, out during the boost
+   * - boost_switch
+     - nfet_01v8
+     - 0.42
+     - 4
+     - 1
+     - joins nbias_boost to nbias while boost_n is high
    * - kick_cap
      - pfet_01v8
      - 5
      - 5
      - 1
      - start-up capacitor from vdd to kick
-   * - kick, start_tie
+   * - kick
      - nfet_01v8
      - 0.42
      - 4
      - 1
-     - start-up device on pgate, and the tie of start
+     - start-up device on pgate
+   * - timer_source, boost_load, release_load
+     - pfet_01v8
+     - 1
+     - 20
+     - 1 each
+     - fingers on pdivide that charge timer and load the two detectors
+   * - timer_cap
+     - pfet_01v8
+     - 16
+     - 20
+     - 1
+     - timer capacitor, gate on timer, its own n-well on vss
+   * - boost_detect
+     - nfet_01v8
+     - 8
+     - 4
+     - 1
+     - ends the boost
+   * - release_detect
+     - nfet_01v8
+     - 0.42
+     - 8
+     - 1
+     - pulls start low
+   * - invert_n, invert_p
+     - nfet_01v8, pfet_01v8
+     - 0.42
+     - 4
+     - 1 each
+     - inverter from boost_sense to boost_n
 
 The stack unit is 0.5 um wide because the nfet_01v8 model of W = 0.42 um and L = 20 um stops at ss with "Pclm is not positive". The pfet stage of the divider is pfet_01v8 and not lvt. In a trial with pfet_01v8_lvt there, its diode sat only 70 mV below vdd at ff_hot, where leakage and not the mirror set the current.
 
 Sizing
 ------
 
-sizing/bias.tcl netlists the cells into a scratch folder and sizes the bias in eight ngspice runs.
+sizing/bias.tcl netlists the cells into a scratch folder and sizes the bias in ngspice runs, 20 of them in the last ``make size``.
 
 1. The divider ratios are read from the schematic: each stage is one unit, and its ratio is the input's fingers over the output's. A stage drawn from two units is refused.
 2. One .op run at tt gives the reference current I, the current of copy.
-3. The number of fingers of nbias_diode is k = I / (8 x 8 x Iu), rounded and at least one, with Iu the typical value of bias_sink_current in the datasheet. The prediction of Iu is I / (64 k).
+3. The number of fingers of the nbias diode is k = I / (8 x 8 x Iu), rounded and at least two, with Iu the typical value of bias_sink_current in the datasheet. nbias_diode must be one finger, and nbias_boost gets the other k - 1. The prediction of Iu is I / (64 k).
 4. One .op run at ff_hot holds the leakage of kick, with pgate's voltage across it and its gate at 0 V, under 1 % of the reference current. It is lengthened from 4 um to 8 um and 16 um until it is.
-5. Six .op runs give the drain-source voltage of every reference and mirror device over Vt at each corner, and refuse a design under 4 Vt. The triode stack, which is a resistor by design, and nbias_diode, whose drain is its gate, are not in this list.
+5. Six .op runs give the drain-source voltage of every reference and mirror device over Vt at each corner, and refuse a design under 4 Vt. The triode stack, which is a resistor by design, and nbias_diode, whose drain is its gate, are not in this list. The same runs give the filter outputs' level, and an .ac run at 1 kHz gives the capacitance on each output.
+6. The slew time of the joined outputs at each corner is C (0.5 V - level) / (n k Iu), with C the two outputs' capacitance and n the 11 sinks. At tt it is 2.26 ms.
+7. A transient run of the bias cell alone at each corner gives the time at which nbias first reaches its final level, the end of the boost and the release. The boost lasts from the first to the second. The width of timer_cap is scaled so that the shortest boost over the corners is at least twice its slew time, rounded up to 0.5 um, and the six runs are repeated until the width no longer changes, at most four times. A release later than 25 ms is refused.
 
-``make check-bias`` holds the predicted Iu against a fresh run of the bias bench at tt on the schematic netlists, within a factor of 1.5, and fails when the schematic's sizes differ from the sizing record.
+The margin of two over the slew time is set by the start bench, not by the slew model alone. The model leaves out the slower end of the slew, where the sinks leave saturation near the outputs' level. With the timer capacitor at 9 um, 10.5 um and 12 um, schematic runs of the start bench over eight phases found sf_cold never settling at 9 um, settling only at 61 ms at 10.5 um, and within 28.2 ms at 12 um, so the boundary lies at a ratio of about 1.4 in the model. These runs are not in the repository.
+
+``make check-bias`` holds the predicted Iu against a fresh run of the bias bench at tt on the schematic netlists, within a factor of 1.5, and fails when the schematic's sizes differ from the sizing record. It also runs the start bench at tt and phase 0 on the schematic netlists, and holds the predicted release within a factor of 1.5 of the bench's.
 
 Bench
 -----
@@ -147,6 +197,26 @@ benches/bias.sp runs flicker_bias and flicker_lpf with the filter sinks as the l
      - leakage of a copy of kick with pgate's voltage across it
    * - source_mv
      - voltage of the node source
+
+benches/bias_start.sp runs the same cells and loads through the start sequence. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V and the 100 Hz flicker already running at the phase given by the bench parameter phase, and both filter outputs start at 0.5 V. The run lasts 100 ms. The bench parameter step, 0 unless a run sets it, steps vdd at 60 ms. The rows start_release and start_ready run it at eight phases a period, 0 to 315 degrees, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - start_ms
+     - first rise of start through half of vdd
+   * - boost_ms
+     - last rise of boost_n through half of vdd, the end of the boost
+   * - release_ms
+     - last fall of start through half of vdd, or the end of the run if start is still high
+   * - slow_offset_mv
+     - the slow output 1 ms after the release, less its mean from 60 ms to 100 ms
+   * - t_ready_ms
+     - the first time after which fast minus slow changes sign exactly twice in every flicker period to the end of the run
+
+bin/ready finds t_ready in the waveform that the deck writes (lib/gaiter/ready.tcl). It takes the flicker periods from the rising crossings of the input through its mid-level and counts the sign changes of fast minus slow in each. A change counts only when the difference crosses from one side of a band of plus and minus 2.5 mV to the other, half the least hysteresis of the comparator that follows. t_ready is the first change of the first period of the final stretch in which every period has exactly two, and that stretch must hold at least three periods. A run without such a stretch, or with an empty or unreadable waveform, fails. tests/ready.test holds it against a hand count of the sign changes of a short RC deck, tests/cases/ready/filters.sp.
 
 Results
 -------

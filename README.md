@@ -2,7 +2,7 @@
 
 gaiter is a Tcl sizing tool for nanowatt analog blocks on SKY130. It reads a CACE-style datasheet, sizes devices from equations and ngspice runs, writes the sizes into xschem schematics and runs the datasheet benches. Its first design is the light-flicker clock: a detector on a 1 V rail that turns the 100 Hz flicker of room lighting into a 50 Hz clock, and a level shifter to 3.3 V.
 
-This release holds the first two cells of the detector, from the datasheet through sizing, schematic, layout and sign-off: the filter pair flicker_lpf and its bias flicker_bias, a self-biased picoampere reference that sets the gate of the filter sinks. The other cells, and the figures of flicker_bias that are not met yet, are listed as open items in signoff/pending.
+This release holds the first two cells of the detector, from the datasheet through sizing, schematic, layout and sign-off: the filter pair flicker_lpf and its bias flicker_bias, a self-biased picoampere reference that sets the gate of the filter sinks and releases the filters at power-up. The other cells, and the figures of flicker_bias that are not met yet, are listed as open items in signoff/pending.
 
 ## Use
 
@@ -18,7 +18,7 @@ The targets of the main job can also be run one at a time.
 | `make layout` | Magic draws each cell from its netlist's sizes into build/layout/CELL/ |
 | `make check-cutoff` | holds the predicted cut-offs against a fresh .ac run on the bias and against the datasheet targets |
 | `make check-bias` | holds the predicted sink current against a fresh run of the bias bench at tt |
-| `make corners` | runs the lpf and bias benches on the extracted cells at all six corners |
+| `make corners` | runs the lpf, bias and bias_start benches on the extracted cells at all six corners, the last at eight flicker phases |
 | `make mismatch` | runs the lpf bench over 30 mismatch samples at tt and holds the sigma of slow minus fast against a Pelgrom hand calculation |
 | `make signoff` | runs `signoff run signoff/flicker_clock.toml` |
 
