@@ -156,7 +156,7 @@ The review also ran cases that held. The off start switch carried 4e-20 A at ff_
 Findings of the plan's review of bias and start-up
 --------------------------------------------------
 
-The plan's review of its section on bias and start-up had five serious findings. Findings 2, 3 and 4 belong to the bias cell built in this step, and findings 1 and 5 to the start sequence of the next.
+The plan's review of its section on bias and start-up had five serious findings. Findings 2, 3 and 4 belong to the bias cell, and findings 1 and 5 to its start sequence.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,8 @@ The plan's review of its section on bias and start-up had five serious findings.
      - Outcome
      - Covered by
    * - 1. The start timer did not track the filters
-     - Not built yet. start is held at vss by start_tie in this step.
-     - The t_ready row of the start bench of the next step, then spec:clock_start. Pending under clock_start.
+     - Fixed. The timer's charging current and both thresholds come from the bias, so the release runs from 7.3 ms at ff_hot to 20.8 ms at ss_cold, longest where the filters are slowest. The width of the timer capacitor is sized so that the boost lasts at least twice the joined outputs' slew time at every corner.
+     - The rows start_release and start_ready of the bench bias_start at six corners and eight flicker phases, and the fault start_stuck. Then spec:clock_start, pending.
    * - 2. A diode-connected reference cannot meet a 4 Vt saturation rule
      - Fixed as the plan says. nbias_diode is bounded by its copy error, 0.976 to 1.122 after extraction, and every other reference and mirror device keeps 4.14 Vt or more.
      - The rows bias_copy and bias_margin of the bias bench.
@@ -178,8 +178,8 @@ The plan's review of its section on bias and start-up had five serious findings.
      - Met on the real bias, because Iu falls at sf_cold. The sink drain sat at 107.3 mV (4.56 Vt) with Iu = 4.53 pA after extraction.
      - The row bias_sink_drain.
    * - 5. The difference at release is nil by construction
-     - Not built yet.
-     - The start bench of the next step, with eight flicker phases and t_ready.
+     - The bench does not judge the difference at release. It measures t_ready, the first time after which fast minus slow changes sign twice in every flicker period, and reports the slow output's distance from its settled mean 1 ms after release, at eight flicker phases.
+     - The rows start_release and start_ready of the bench bias_start.
 
 Review of the bias cell
 -----------------------

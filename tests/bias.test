@@ -174,12 +174,12 @@ test bias-6.3 {a garbled capacitance fails} -body {
 } -returnCodes error -result {not a positive number: 'garbled'}
 
 # the timer capacitor's width, rounded up to the step
-test bias-7.1 {a boost 1.13 times the slew time widens 9 um to 12 um} -body {
+test bias-7.1 {a boost 1.13 times the slew time widens 9 um to 16 um} -body {
     bias::timer_width 9 1.13
-} -result 12
+} -result 16
 
 test bias-7.2 {a boost just at the margin keeps the width, and one just over it narrows it by a step} -body {
-    list [bias::timer_width 12 1.5] [bias::timer_width 12 1.58]
+    list [bias::timer_width 12 2.0] [bias::timer_width 12 2.1]
 } -result {12 11.5}
 
 test bias-7.3 {a garbled ratio fails} -body {

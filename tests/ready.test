@@ -158,6 +158,13 @@ test ready-1.1 {the change is dated at the last zero crossing before the band ed
     gaiter::ready::changes {0 1 2 3 4 5 6 7} {-3e-3 -1e-3 1e-3 -1e-3 1e-3 3e-3 1e-3 -3e-3}
 } -result {3.5 6.25}
 
+# The start bench at ff_hot and phase 180 lingered within 0.2 mV of zero
+# for 2 ms while the outputs were joined, and its change was dated where
+# it last crossed zero, 2.3 ms before it left the band.
+test ready-1.3 {a difference that lingers near zero is dated where it leaves the band} -body {
+    gaiter::ready::changes {0 1 2 3 4 5 6} {-3e-3 -1e-4 1e-4 1e-4 1e-4 3e-3 3e-3}
+} -match near -result {4.8276}
+
 test ready-1.2 {a difference inside the band changes no sign} -body {
     gaiter::ready::changes {0 1 2 3 4} {-3e-3 2.4e-3 -2.4e-3 2.4e-3 0}
 } -result {}
