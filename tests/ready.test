@@ -150,17 +150,19 @@ proc restore_signoff_dir {} {
 
 # Every synthetic waveform below has full periods from 1, 11 ... 81 ms.
 # The settled one changes sign every 5 ms from 48.4 ms on, so the period
-# from 41 ms holds one change and each later one two.
+# from 41 ms holds one change and each later one two. A lobe of amplitude
+# A and length L leaves the band L asin(2.5 mV / A) / pi after its zero,
+# 0.4022 ms for 10 mV and 5 ms.
 set settled [every 48.4 5 93.4]
 
 # the dead band
-test ready-1.1 {the change is dated at the last zero crossing before the band edge, and the first edge reached is none} -body {
+test ready-1.1 {the change is dated where the difference leaves the band on its new side, and the first edge reached is none} -body {
     gaiter::ready::changes {0 1 2 3 4 5 6 7} {-3e-3 -1e-3 1e-3 -1e-3 1e-3 3e-3 1e-3 -3e-3}
-} -result {3.5 6.25}
+} -result {4.75 6.875}
 
 # The start bench at ff_hot and phase 180 lingered within 0.2 mV of zero
-# for 2 ms while the outputs were joined, and its change was dated where
-# it last crossed zero, 2.3 ms before it left the band.
+# for 2 ms while the outputs were joined. Dated at its last zero crossing,
+# its change came 2.3 ms before it left the band.
 test ready-1.3 {a difference that lingers near zero is dated where it leaves the band} -body {
     gaiter::ready::changes {0 1 2 3 4 5 6} {-3e-3 -1e-4 1e-4 1e-4 1e-4 3e-3 3e-3}
 } -match near -result {4.8276}
@@ -172,11 +174,11 @@ test ready-1.2 {a difference inside the band changes no sign} -body {
 # settling
 test ready-2.1 {a waveform that settles at a known time} -body {
     judge [waveform $settled]
-} -match near -result {{0 0 0 0 1 2 2 2 2} 53.4}
+} -match near -result {{0 0 0 0 1 2 2 2 2} 53.8022}
 
 test ready-2.2 {a change missing just after the true ready time gives the later time} -body {
     judge [waveform [lsearch -all -inline -not $settled 58.4]]
-} -match near -result {{0 0 0 0 1 1 2 2 2} 63.4}
+} -match near -result {{0 0 0 0 1 1 2 2 2} 63.8022}
 
 test ready-2.3 {joined outputs, whose difference is a 0.4 mV sine, fail} -body {
     refusal {judge [waveform [every 3.4 5 93.4] -amplitude 0.4e-3]}
@@ -201,16 +203,16 @@ test ready-3.1 {a settled difference of 2.4 mV fails} -body {
 
 test ready-3.2 {a settled difference of 2.6 mV passes} -body {
     judge [waveform $settled -amplitude 2.6e-3]
-} -match near -result {{0 0 0 0 1 2 2 2 2} 53.4}
+} -match near -result {{0 0 0 0 1 2 2 2 2} 55.4572}
 
 # bad periods early and late, with the changes of the good ones unevenly placed
 test ready-4.1 {three changes early and one later give the start after the later} -body {
     judge [waveform {23.4 26.4 28.4 33.4 38.4 43.4 48.4 55.4 62.2 69.0 71.6 78.2 82.0 89.6 93.4}]
-} -match near -result {{0 0 3 2 2 1 2 2 2} 62.2}
+} -match near -result {{0 0 3 2 2 1 2 2 2} 62.7469}
 
 test ready-4.2 {one change early and three later give the start after the later} -body {
-    judge [waveform {25.0 33.4 38.4 43.4 48.4 53.4 55.4 58.4 64.6 67.0 73.4 78.4 81.2 90.8 93.4}]
-} -match near -result {{0 0 1 2 2 3 2 2 2} 64.6}
+    judge [waveform {25.0 33.4 38.4 43.4 48.4 53.4 55.4 58.4 64.6 67.0 73.4 78.4 81.2 90.6 93.4}]
+} -match near -result {{0 0 1 2 2 3 2 2 2} 64.7930}
 
 # the file
 test ready-5.1 {a missing file fails} -body {
@@ -249,18 +251,18 @@ test ready-5.8 {a header alone fails} -body {
 
 test ready-5.9 {names without v( ) are read} -body {
     judge [waveform $settled -header {time in fast slow}]
-} -match near -result {{0 0 0 0 1 2 2 2 2} 53.4}
+} -match near -result {{0 0 0 0 1 2 2 2 2} 53.8022}
 
 # the command
 test ready-6.1 {success prints only the t_ready_ms line} -body {
     ready [file join $cases ready.txt]
-} -result [list 0 "t_ready_ms = 60.5675\n" ""]
+} -result [list 0 "t_ready_ms = 50.0763\n" ""]
 
 test ready-6.2 {without a file it reads ready.txt in $SIGNOFF_DIR} -setup {
     set env(SIGNOFF_DIR) $cases
 } -body {
     ready
-} -cleanup restore_signoff_dir -result [list 0 "t_ready_ms = 60.5675\n" ""]
+} -cleanup restore_signoff_dir -result [list 0 "t_ready_ms = 50.0763\n" ""]
 
 test ready-6.3 {failure exits 1 with nothing on standard output} -body {
     ready [waveform [every 68.4 5 93.4]]
@@ -282,18 +284,19 @@ test ready-6.6 {two files print the usage} -body {
 
 # The recording that tests/cases/ready/filters.sp writes. These start and
 # change times, in ms, were counted by reading each record of ready.txt
-# and interpolating between the two records either side of each crossing.
-# The midpoint of in is 0.5 V, from its least and greatest records. The
-# list holds every change, then the start, count and changes of each full
-# period, then t_ready. The first change, at 49.8705 ms, comes before the
-# first period starts.
+# and interpolating between the two records either side of each crossing
+# of the band edge. The midpoint of in is 0.5 V, from its least and
+# greatest records. The list holds every change, then the start, count
+# and changes of each full period, then t_ready. The first change leaves
+# the band at 50.0763 ms, just after the first period starts, though its
+# zero crossing came before.
 set counted {
-    49.8705 56.9522 60.5675 66.5874 70.8628 76.3965 81.0115 86.2944
-    50.0000 1 56.9522
-    60.0000 2 60.5675 66.5874
-    70.0000 2 70.8628 76.3965
-    80.0000 2 81.0115 86.2944
-    60.5675
+    50.0763 57.1015 60.7155 66.7256 71.0023 76.5319 81.1478 86.4291
+    50.0000 2 50.0763 57.1015
+    60.0000 2 60.7155 66.7256
+    70.0000 2 71.0023 76.5319
+    80.0000 2 81.1478 86.4291
+    50.0763
 }
 
 # the same list from the counter

@@ -134,39 +134,32 @@ proc gaiter::ready::periods {times input} {
 }
 
 # Times of the changes of sign of the difference, with the dead band. A
-# change is dated at the last zero crossing before the band edge.
+# change is dated where the difference leaves the band on its new side,
+# as a comparator with this hysteresis would see it. Dated at the zero
+# crossing, a difference that lingers near zero while the outputs are
+# joined gave a change before the release.
 proc gaiter::ready::changes {times difference} {
     variable band_edge
 
     set side 0
-    set rising ""
-    set falling ""
     set changes {}
     for {set index 0} {$index < [llength $difference]} {incr index} {
         set value [lindex $difference $index]
-
-        # last zero crossing each way
-        if {$index > 0} {
-            set before [lindex $difference $index-1]
-            if {$before <= 0 && $value > 0} {
-                set rising [Cross [lindex $times $index-1] $before [lindex $times $index] $value 0.0]
-            } elseif {$before >= 0 && $value < 0} {
-                set falling [Cross [lindex $times $index-1] $before [lindex $times $index] $value 0.0]
-            }
-        }
-
-        # band edges
         if {$value >= $band_edge} {
-            if {$side < 0} {
-                lappend changes $rising
-            }
-            set side 1
+            set new 1
         } elseif {$value <= -$band_edge} {
-            if {$side > 0} {
-                lappend changes $falling
-            }
-            set side -1
+            set new -1
+        } else {
+            continue
         }
+
+        # band edge between this sample and the one before
+        if {$side == -$new} {
+            set edge [expr {$new * $band_edge}]
+            lappend changes [Cross [lindex $times $index-1] [lindex $difference $index-1] \
+                [lindex $times $index] $value $edge]
+        }
+        set side $new
     }
     return $changes
 }
@@ -225,8 +218,9 @@ proc gaiter::ready::ready_time {waveform} {
         Fail "the run is too short to tell: the difference settles only for the last $stretch full periods, from [Milliseconds $start] ms, fewer than $least_stretch"
     }
 
-    # This can be up to half a period later than the first good change,
-    # which errs late on purpose.
+    # The periods start where the input rises, so this can be up to a
+    # period later than the first change after which every span of a
+    # period holds two. It errs late on purpose.
     lindex $held 0
 }
 
