@@ -264,9 +264,17 @@ test ready-6.2 {without a file it reads ready.txt in $SIGNOFF_DIR} -setup {
     ready
 } -cleanup restore_signoff_dir -result [list 0 "t_ready_ms = 50.0763\n" ""]
 
-test ready-6.3 {failure exits 1 with nothing on standard output} -body {
+test ready-6.3 {a difference that settles too late gives the end of the run and says so} -body {
     ready [waveform [every 68.4 5 93.4]]
-} -match glob -result [list 1 "" "ready: */waveform-*.txt: the run is too short to tell: *\n"]
+} -match glob -result [list 0 "t_ready_ms = 96.0000\n" "ready: */waveform-*.txt: the run is too short to tell: *\nready: t_ready is given as the end of the run\n"]
+
+test ready-6.7 {joined outputs give the end of the run and say so} -body {
+    ready [waveform [every 3.4 5 93.4] -amplitude 0.4e-3]
+} -match glob -result [list 0 "t_ready_ms = 96.0000\n" "ready: */waveform-*.txt: the difference does not settle: *\nready: t_ready is given as the end of the run\n"]
+
+test ready-6.8 {too few flicker periods exit 1 with nothing on standard output} -body {
+    ready [waveform $settled -end 15]
+} -match glob -result [list 1 "" "ready: */waveform-*.txt: in rises through its midpoint 2 times, *\n"]
 
 test ready-6.4 {a missing file exits 1 with nothing on standard output} -body {
     ready [file join [temporaryDirectory] missing.txt]

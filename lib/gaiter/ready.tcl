@@ -19,6 +19,11 @@ proc gaiter::ready::Fail {message} {
     return -code error -errorcode {GAITER READY} $message
 }
 
+# a run whose difference has not settled by its end
+proc gaiter::ready::Unsettled {message} {
+    return -code error -errorcode {GAITER READY UNSETTLED} $message
+}
+
 proc gaiter::ready::IsNumber {text} {
     variable decimal
     regexp "^$decimal\$" $text
@@ -206,7 +211,7 @@ proc gaiter::ready::ready_time {waveform} {
     # the final stretch
     lassign [lindex $periods end] start held
     if {[llength $held] != 2} {
-        Fail "the difference does not settle: the last full period, from [Milliseconds $start] ms, holds [llength $held] sign changes, not 2"
+        Unsettled "the difference does not settle: the last full period, from [Milliseconds $start] ms, holds [llength $held] sign changes, not 2"
     }
     set first [llength $periods]
     while {$first > 0 && [llength [lindex $periods $first-1 1]] == 2} {
@@ -215,7 +220,7 @@ proc gaiter::ready::ready_time {waveform} {
     set stretch [expr {[llength $periods] - $first}]
     lassign [lindex $periods $first] start held
     if {$stretch < $least_stretch} {
-        Fail "the run is too short to tell: the difference settles only for the last $stretch full periods, from [Milliseconds $start] ms, fewer than $least_stretch"
+        Unsettled "the run is too short to tell: the difference settles only for the last $stretch full periods, from [Milliseconds $start] ms, fewer than $least_stretch"
     }
 
     # The periods start where the input rises, so this can be up to a
@@ -227,8 +232,8 @@ proc gaiter::ready::ready_time {waveform} {
 # t_ready in seconds from a file, or a failure that names the file
 proc gaiter::ready::measure {path} {
     set waveform [read_waveform $path]
-    if {[catch {ready_time $waveform} result]} {
-        Fail "$path: $result"
+    if {[catch {ready_time $waveform} result options]} {
+        return -code error -errorcode [dict get $options -errorcode] "$path: $result"
     }
     return $result
 }
