@@ -61,3 +61,44 @@ Bias bench
 At sf and 70 C the copy ratio is 1.187 at 0.9 V and 1.164 at 1.1 V, over the 1.15 that the bias_copy row holds at the specification's corners. There the nfet is fast and hot, nbias sits lowest, and the unsaturated nbias diode carries least against the sinks. The row is not judged at this crossing, and the miss is recorded here.
 
 ``make corners`` also runs the bias bench at 0.9 V and 1.1 V at each corner, because the bias_current row asks for both. Among those runs, fs_hot at 0.9 V gave a drop of 2.0005 Vt, just over the 2 Vt that bias_drop holds at fs_hot and 1.1 V.
+
+Start bench
+-----------
+
+The start bench ran once at each crossing on the extracted cells, at the eight flicker phases of its rows, with ``--at phase=0,45,90,135,180,225,270,315`` added to the run below. The table gives the latest release and the range of t_ready over the phases. Every run had one fall of start and one rise of boost_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - release (ms)
+     - slow output 1 ms after release (mV)
+     - t_ready (ms)
+   * - ss at 0 C and 1.1 V
+     - ``signoff sim signoff/flicker_clock.toml bias_start --corner ss_cold --at vdd=1.1``
+     - 18.16
+     - -41.7 to 9.1
+     - 18.17 to 29.60
+   * - ff at 70 C and 0.9 V
+     - ``signoff sim signoff/flicker_clock.toml bias_start --corner ff_hot --at vdd=0.9``
+     - 8.20
+     - -46.5 to 12.1
+     - 7.93 to 20.73
+   * - sf at 70 C and 0.9 V
+     - ``signoff sim signoff/flicker_clock.toml bias_start --corner sf_cold --at temp=70``
+     - 7.33
+     - 10.7 to 33.1
+     - 7.94 to 26.34
+   * - fs at 0 C and 1.1 V
+     - ``signoff sim signoff/flicker_clock.toml bias_start --corner fs_cold --at vdd=1.1``
+     - 16.00
+     - -45.2 to 13.0
+     - 15.94 to 28.40
+
+Every release is within the 25 ms of start_release and every t_ready within the 35 ms of start_ready. At sf and 70 C the timer runs on the hot corner's higher current and releases at 7.33 ms, close to ff_hot, while the nfet is fast. There the slow output sits 10.7 mV to 33.1 mV above its settled mean 1 ms after the release, since the short boost leaves the outputs above their level.
+
+Supply step
+-----------
+
+The start bench ran at tt with the rail stepped by 0.1 V up and down at 100 ms, at the eight phases, in ``signoff sim signoff/flicker_clock.toml bias_start --corner tt --at step=0.1`` and the same with ``step=-0.1``, each with the phases added as above. Neither step re-triggered start or the boost, since start_falls and boost_rises stayed at 1. t_ready was the same as without the step at every phase, from 12.58 ms to 24.48 ms, so the difference kept its two changes a period through the step to the end of the run at 140 ms. At phase 0 the step down moved the slow output's mean from 263.60 mV over 90 ms to 100 ms to 265.61 mV over 130 ms to 140 ms.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the plan's review, the cases of the second review of the plan, and the review of the filter cell as built. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+These tables follow each finding of the plan's review, the cases of the second review of the plan, and the reviews of the filter cell, the bias cell and its start sequence as built. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
 
 Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
 
@@ -240,3 +240,100 @@ The change under review was flicker_bias as sized here, with flicker_lpf as its 
      - minor
      - gaiter's runner and study/run write the setting. signoff's runs at tt gave 6.12 pA, in line with the setting.
      - tests/ngspice.test for the runner.
+
+Review of the start sequence
+----------------------------
+
+The change under review was the start sequence of flicker_bias as sized here, with the timer capacitor at W = 16 um and the boost margin of two, the start bench and the measurement of t_ready. Two fresh reviewers saw only the requirements (the issue that asked for the sequence, the plan's section on bias and start-up and findings 1 and 5 of its review, the specification's limits and the start rows) and the change. Both ran their own decks on the schematic netlists, and those decks are not in the repository. The layout was drawn before the second review ran, from the same netlist, and neither review saw it.
+
+The first review's decks lacked the simulator setting ngbehavior=hsa, so its devices were binned on their total width and Iu at tt read 11.7 pA against about 6 pA with the setting. Its figures are therefore not quoted. Its written findings were lost when the machine's temporary files were cleared, and with them its severities. The findings below, on the bench and the measurement, do not depend on the binning and were carried into the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Finding
+     - Fix
+     - Covered by
+   * - The bench read the release as the last fall of start, so a start that rose and fell again, or a second boost, would pass unseen.
+     - The bench counts the falls of start and the rises of boost_n after start first rises.
+     - The rows start_falls and boost_rises, 1 each.
+   * - The slow output's settled mean was taken from 60 ms to 100 ms, and the supply step came at 60 ms.
+     - The step moved to 100 ms and the run to 140 ms.
+     - slow_offset_mv of the start bench, and the supply step in Crossings, section "Supply step".
+   * - With .ic and uic the outputs did not start at the input's level. The fast output jumped to about 0.8 V in the first microseconds.
+     - The deck sets .ic without uic, and the operating point holds both outputs at 0.5 V with the rail at 0 V.
+     - fast_initial_v and slow_initial_v, 0.5 V in every run of the start bench.
+   * - While the outputs are joined their difference wiggles about zero by microvolts, and a bare count of its zero crossings can find two in a period.
+     - A change counts only when the difference crosses the band of plus and minus 2.5 mV.
+     - tests/ready.test 1.2 and 2.3, and the fault start_stuck, which fails start_ready.
+   * - The boost pulled the joined outputs well below their level, and the review proposed ending it by the slow output's level rather than by the slew model.
+     - Not done in this step. The second review found the same, see below.
+     - The row start_ready.
+
+The second review ran ss_cold, sf_cold and ff_hot at the eight phases, extra phases near each worst case, tt at phase 0, and supply steps of 0.1 V. It also ran diagnostic cases with the circuit or the sources changed: start held high, an ideal join, a 5 ms ramp at ff_hot, a 10 ms outage at the cold corners, and the timer capacitor at W = 12 um. It ran nothing at fs_hot, fs_cold or the crossings, on the extracted cells or with mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - t_ready can be dated before the release
+     - A change was dated at the last zero crossing before the band edge, which can fall inside the join. At ff_hot with a 5 ms ramp the release came at 13.17 ms and t_ready read 10.84 ms. With the timer capacitor at W = 12 um, ff_hot at phase 180 read 5.96 ms against a release at 7.52 ms.
+     - serious
+     - Fixed. A change is dated where the difference leaves the band on its new side. On the extracted cells t_ready now comes at most 0.26 ms before the release, where the outputs part as start falls. Changes before the release are not ignored, since that parting is real.
+     - tests/ready.test 1.1 and 1.3, and the hand count of ready 7.1.
+   * - The boost carries the outputs below their level
+     - The boost ended 4.3 ms (ss_cold), 2.7 ms (sf_cold) and 0.2 ms (ff_hot) after the joined outputs first reached their level, and by then they sat 85.2 mV, 76.8 mV and 32.9 mV below the slow output's settled mean, averaged over the phases. At release they were still 10.9 mV, 13.9 mV and 18.5 mV low. With the timer capacitor at W = 12 um the worst t_ready over eight phases fell from 32.12 ms to 28.15 ms.
+     - minor
+     - Not applied. The review proposed a boost margin near one, or ending the boost on a level that the bias sets, and a sizing check of the slow output at release. In the sizing study behind the margin of two, sf_cold never settled at W = 9 um, so a shorter boost moves the design towards that edge. The study has to be rerun on the present bench before the margin is lowered.
+     - The row start_ready.
+   * - t_ready is a step function of the phase
+     - t_ready jumps by about a period between neighbouring phases, where the first change after the release loses its partner in the same period. At ss_cold it was 21.79 ms at 300 degrees and 32.29 ms at 310 degrees, 0.17 ms later than the worst of the eight phases.
+     - minor
+     - None. The margin to 35 ms is 2.7 ms on the schematic, and the flicker_bias description gives the worst t_ready with its phase.
+     - The row start_ready at eight phases.
+   * - t_ready can be late by up to a period
+     - The periods start where the input rises. At ss_cold and phase 315 the first change after the release came at 28.45 ms, alone in its period, and t_ready read 32.12 ms.
+     - minor
+     - None. The error is on the side of the row, and the flicker_bias description states it.
+     - The row start_ready.
+   * - The release tracks the joined time constant
+     - The release came 6.44 ms, 5.37 ms and 2.39 ms after the end of the boost at ss_cold, sf_cold and ff_hot, 1.2 to 1.8 joined time constants, and latest at 20.44 ms at ss_cold.
+     - none
+     - None. The fault of the plan's finding 1 is gone.
+     - The row start_release.
+   * - The slow output's offset at the changes of the sequence
+     - At the end of the boost the slow output ran from -131.0 mV (ss_cold, phase 135) to -19.2 mV (ff_hot, phase 225) against its settled mean. 1 ms after the release slow_offset_mv ran from -52.3 mV (ff_hot, phase 0) to 17.2 mV (ff_hot, phase 180).
+     - minor
+     - None apart from the boost. The spread that remains is the flicker ripple on the joined outputs.
+     - slow_offset_mv, printed and not judged.
+   * - The timer keeps its charge through an outage
+     - With vdd at 0 V for 10 ms the timer fell only from 0.900 V to 0.212 V at the cold corners. When vdd came back the boost was shortened at ss_cold and skipped at sf_cold. t_ready still came 20.2 ms and 10.8 ms after the return, since the outputs had hardly drifted. A longer outage, in which the outputs rise towards 0.5 V while the timer holds its charge, was not run.
+     - minor
+     - Open. The review proposed a long narrow nfet that discharges the timer while the reference is off. No row asks for an outage, and the start bench starts with the timer at 0 V.
+     - None yet.
+   * - The reference starts slowly at ff_hot
+     - start rose at 4.13 ms after the 1 ms ramp, and at 8.81 ms after a 5 ms ramp, against 3.14 ms at tt.
+     - minor
+     - None. It spends about 3 ms of the 25 ms of start_release.
+     - The row start_release, and the fault no_start_up.
+   * - The join is weak while the outputs are high
+     - At ss_cold the join's gate sees about 0.4 V while the outputs are near 0.5 V, and in the first 4.5 ms after start rose the fast output ran up to 70.1 mV below the slow one. The outputs merged by about 7 ms.
+     - minor
+     - None. The slew model of the sizing rule assumes joined outputs, and its margin of two covers this.
+     - The row start_ready.
+   * - The bench's initial state and settled mean
+     - The outputs start at 0.5 V while the input starts up to 50 mV away from it, which settles before the bias starts. At ss_cold the slow output was still rising in the mean's window, and slow_offset_mv reads about 1.3 mV low there.
+     - minor
+     - None. No row judges slow_offset_mv.
+     - slow_offset_mv of the start bench.
+   * - Re-triggers, supply steps, the band and the join's leakage
+     - start_falls and boost_rises were 1 in all 39 runs at the specification's conditions. A step of 0.1 V at tt left t_ready at 21.65 ms and raised the kick node by 17.2 mV. Band edges of 5 mV and 7.5 mV gave the same t_ready in every 1 ms ramp run. An ideal join moved the slow mean at ff_hot by 0.04 mV.
+     - none
+     - None.
+     - The rows start_falls and boost_rises, and the supply step in Crossings, section "Supply step".

@@ -198,7 +198,7 @@ benches/bias.sp runs flicker_bias and flicker_lpf with the filter sinks as the l
    * - source_mv
      - voltage of the node source
 
-benches/bias_start.sp runs the same cells and loads through the start sequence. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V and the 100 Hz flicker already running at the phase given by the bench parameter phase, and both filter outputs start at 0.5 V. The run lasts 100 ms. The bench parameter step, 0 unless a run sets it, steps vdd at 60 ms. The rows start_release and start_ready run it at eight phases a period, 0 to 315 degrees, at every corner.
+benches/bias_start.sp runs the same cells and loads through the start sequence. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V and the 100 Hz flicker already running at the phase given by the bench parameter phase. Both filter outputs start at 0.5 V, the input's level. The deck sets them with .ic and without uic, so that the operating point at t = 0 holds them there with the rail at 0 V and every other node agrees with them. With uic the fast output jumped to about 0.8 V in the first microseconds. The run lasts 140 ms. The bench parameter step, 0 unless a run sets it, steps vdd at 100 ms. The rows start_release, start_falls, boost_rises and start_ready run it at eight phases a period, 0 to 315 degrees, at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -210,13 +210,17 @@ benches/bias_start.sp runs the same cells and loads through the start sequence. 
    * - boost_ms
      - last rise of boost_n through half of vdd, the end of the boost
    * - release_ms
-     - last fall of start through half of vdd, or the end of the run if start is still high
+     - last fall of start through half of vdd, or the end of the run if start never falls
+   * - start_falls, boost_rises
+     - falls of start and rises of boost_n after start first rises, 1 each unless the sequence re-triggers
    * - slow_offset_mv
      - the slow output 1 ms after the release, less its mean from 60 ms to 100 ms
+   * - fast_initial_v, slow_initial_v
+     - the filter outputs at t = 0
    * - t_ready_ms
      - the first time after which fast minus slow changes sign exactly twice in every flicker period to the end of the run
 
-bin/ready finds t_ready in the waveform that the deck writes (lib/gaiter/ready.tcl). It takes the flicker periods from the rising crossings of the input through its mid-level and counts the sign changes of fast minus slow in each. A change counts only when the difference crosses from one side of a band of plus and minus 2.5 mV to the other, half the least hysteresis of the comparator that follows. t_ready is the first change of the first period of the final stretch in which every period has exactly two, and that stretch must hold at least three periods. A run without such a stretch, or with an empty or unreadable waveform, fails. tests/ready.test holds it against a hand count of the sign changes of a short RC deck, tests/cases/ready/filters.sp.
+bin/ready finds t_ready in the waveform that the deck writes (lib/gaiter/ready.tcl). It takes the flicker periods from the rising crossings of the input through its mid-level and counts the sign changes of fast minus slow in each. A change counts only when the difference crosses from one side of a band of plus and minus 2.5 mV to the other, half the least hysteresis of the comparator that follows. t_ready is the first change of the first period of the final stretch in which every period has exactly two, and that stretch must hold at least three periods. Since the periods start where the input rises, t_ready can be up to a period later than the first change after which every span of a period holds two, which errs on the side of the row. A run whose difference has not settled by its end gets the end of the run, 140 ms, as t_ready, which fails the row, and bin/ready says so on standard error. An empty or unreadable waveform, or one with fewer than three flicker periods, makes bin/ready exit with 1 and leaves the row without a figure, which fails as well. A change is dated where the difference leaves the band on its new side, as the comparator would see it. Dated at its last zero crossing instead, a difference that lingered near zero while the outputs were joined gave a change before the release. tests/ready.test holds it against a hand count of the sign changes of a short RC deck, tests/cases/ready/filters.sp.
 
 Results
 -------
@@ -320,7 +324,69 @@ All figures are from the extracted cells in the ``signoff run`` of ``make test``
      - 200 fF
      -
 
-The cut-offs on this bias at tt after extraction were 89.7 Hz and 9.94 Hz. The sizing run predicted 6.036 pA and ``make check-bias`` ran the bench at 6.130 pA on the schematic.
+The cut-offs on this bias at tt after extraction were 89.7 Hz and 9.94 Hz. The sizing run predicted 6.036 pA and ``make check-bias`` ran the bench at 5.876 pA on the schematic.
+
+Start sequence
+--------------
+
+The timing below is from the start bench on the extracted cells at eight flicker phases a corner, in the run ``signoff sim signoff/flicker_clock.toml bias_start --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold --at phase=0,45,90,135,180,225,270,315``, the start-bench line of ``make corners``. Start, the end of the boost and the release moved by at most 0.13 ms over the phases, and the table gives their latest times. Every run had one fall of start and one rise of boost_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - start (ms)
+     - end of boost (ms)
+     - release (ms)
+     - slow output 1 ms after release (mV)
+     - t_ready (ms)
+     - latest t_ready at phase
+   * - tt
+     - 2.76
+     - 8.42
+     - 12.76
+     - -52.3 to 11.9
+     - 12.58 to 24.48
+     - 225
+   * - ss_cold
+     - 2.37
+     - 14.53
+     - 20.79
+     - -33.6 to 6.5
+     - 20.66 to 32.14
+     - 315
+   * - ff_hot
+     - 2.95
+     - 4.90
+     - 7.31
+     - -49.1 to 14.9
+     - 7.19 to 20.80
+     - 0
+   * - sf_cold
+     - 1.68
+     - 11.38
+     - 15.79
+     - -49.3 to 8.4
+     - 15.80 to 28.32
+     - 90
+   * - fs_hot
+     - 2.64
+     - 5.32
+     - 8.67
+     - -57.4 to 16.1
+     - 8.50 to 22.01
+     - 315
+   * - fs_cold
+     - 3.19
+     - 12.95
+     - 18.34
+     - -42.9 to 9.3
+     - 18.11 to 29.58
+     - 45
+
+The release runs longest at ss_cold and shortest at ff_hot, as the filters need. t_ready falls either just after the release or about a period later, depending on whether the first change after the release is followed by a second within the same flicker period. The latest, 32.14 ms at ss_cold, leaves 2.86 ms below the row's 35 ms. The review of the start sequence found 32.29 ms at ss_cold and 310 degrees on the schematic, between two of the eight phases. In some runs t_ready comes up to 0.26 ms before the release. The join opens gradually as start falls, and the outputs part before start crosses half of vdd, where the release is read.
+
+The slow output sits below its settled mean after the release at most phases. The boost, with its margin of two over the slew time, carries the joined outputs 33 mV to 85 mV below their level on the schematic, and they have not come back by the release (Design review, section "Review of the start sequence").
 
 The band of Iu
 --------------
@@ -352,16 +418,20 @@ Start-up
 
 In the bench the reference starts at all six corners from a 1 ms ramp. In the review's runs on the schematic netlists with the start-up device held off, the reference stayed off at tt, ss_cold, sf_cold and fs_cold, and started from leakage alone at ff_hot and fs_hot. The planted fault no_start_up takes the start-up device's drain off pgate in the schematic and the layout, and its entry fails bias_iu_typical at tt, which the faults check of ``make test`` confirmed.
 
-The review of this design found that kick turns off before the reference has settled, and the reference current then dips to 0.09 nA at fs_cold before it recovers, so Iu settled within 5 % only 3.9 ms to 7.2 ms after the ramp. The start sequence of the next step has to allow for this.
+The review of the bias cell found that kick turns off before the reference has settled, and the reference current then dips to 0.09 nA at fs_cold before it recovers, so Iu settled within 5 % only 3.9 ms to 7.2 ms after the ramp. The start sequence allows for this, since its timer charges from the same reference and the sizing rule times the boost from the moment nbias first reaches its final level.
+
+The planted fault start_stuck takes the drain of release_detect off start in the schematic and the layout, so that only release_load drives start and the outputs stay joined. Every run of its entry then finds no sign change of the difference and gets the end of the run as t_ready, so the row start_ready fails.
 
 Mismatch
 --------
 
-``make mismatch`` runs the lpf bench on the extracted cells over 30 mismatch samples at tt and compares the sigma of slow minus fast with a Pelgrom hand calculation (lib/gaiter/pelgrom.tcl). The kit's threshold coefficients are 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, which give 2.39 mV for the pseudo-resistor and 1.31 mV for the sink. With slope factors of 1.298 and 1.457 from an .op run, the hand calculation gives 2.79 mV for ten fast units and one slow, and the 30 samples gave 2.84 mV, a ratio of 1.02.
+``make mismatch`` runs the lpf bench on the extracted cells over 30 mismatch samples at tt and compares the sigma of slow minus fast with a Pelgrom hand calculation (lib/gaiter/pelgrom.tcl). The kit's threshold coefficients are 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, which give 2.39 mV for the pseudo-resistor and 1.31 mV for the sink. With slope factors of 1.298 and 1.457 from an .op run, the hand calculation gives 2.79 mV for ten fast units and one slow, and the 30 samples of the last ``make test`` gave 2.33 mV, a ratio of 0.83. Before the start sequence was added, with other devices in the netlist and so other draws, the same 30 samples gave 2.84 mV. For 30 samples, the chi-square bounds put a sampled sigma within 0.74 to 1.26 times the true one at 95 % confidence, and both ratios lie inside.
 
-The same samples moved Iu from 3.0 pA to 9.2 pA (sigma 1.67 pA), and the fast cut-off from 44 Hz to 136 Hz. The divider's small units and the reference core set this, and no row holds it yet.
+The same samples moved Iu from 4.17 pA to 10.89 pA (sigma 1.87 pA), and the fast cut-off from 60 Hz to 162 Hz. The divider's small units and the reference core set this, and no row holds it yet.
 
 Limits of this step
 -------------------
 
-The band of Iu is not met. The schematic draws the mirror fingers as nf, while the layout draws each finger as its own device. In the kit the corner shift of the threshold scales with a device's total width, so the schematic netlist's divider ratio moves 0.88 to 1.12 times over the corners, and the extracted one far less. Sizing and ``make check-bias`` use the schematic. The start sequence is not built, and start is held at vss.
+The band of Iu is not met. The schematic draws the mirror fingers as nf, while the layout draws each finger as its own device. In the kit the corner shift of the threshold scales with a device's total width, so the schematic netlist's divider ratio moves 0.88 to 1.12 times over the corners, and the extracted one far less. Sizing and ``make check-bias`` use the schematic.
+
+The boost is timed against the slew model with a margin of two, and not against the level that the slow output has reached when the boost ends. The timer keeps most of its charge through a supply outage of 10 ms, so a restart after one runs with a short boost or none. No bench covers an outage yet (Design review, section "Review of the start sequence").

@@ -34,7 +34,7 @@ CACE itself is not used yet. gaiter reads its datasheet format and runs the benc
 
 | folder | contents |
 |---|---|
-| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner and schematic writer |
+| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner and schematic writer, and bin/ready, which finds t_ready in a run of the start bench |
 | cace/ | the detector's datasheet |
 | study/ | short ngspice decks behind design choices, run as `study/run DECK CORNER` |
 | sizing/ | the sizing rule of each block |
