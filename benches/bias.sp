@@ -28,12 +28,20 @@ tran 20u 200m uic
 let last = length(time) - 1
 let vt = v(thermal)[last]
 
-let iu_pa = -i(vin)[last] / 11 * 1e12
-let reference_pa = -i(ereference)[last] * 1e12
+* Currents are averaged over the last 10 ms. At the last time point,
+* where the step is cut to meet the end of the run, i(vin) read 4.6 %
+* low at tt while every node voltage stood still.
+meas tran input_a avg i(vin) from=190m to=200m
+meas tran reference_a avg i(ereference) from=190m to=200m
+meas tran vdd_a avg i(vdd) from=190m to=200m
+meas tran tail_a avg i(vtail) from=190m to=200m
+meas tran kick_a avg i(ekick) from=190m to=200m
+let iu_pa = -input_a / 11 * 1e12
+let reference_pa = -reference_a * 1e12
 let copy_ratio = iu_pa / reference_pa
-let idd_na = -i(vdd)[last] * 1e9
-let tail_na = -i(vtail)[last] * 1e9
-let kick_leak_pa = -i(ekick)[last] * 1e12
+let idd_na = -vdd_a * 1e9
+let tail_na = -tail_a * 1e9
+let kick_leak_pa = -kick_a * 1e12
 
 * sink drain and drop across the pseudo-resistor
 let fast_v = v(fast)[last]
