@@ -172,7 +172,7 @@ The plan's review of its section on bias and start-up had five serious findings.
      - Fixed as the plan says. nbias_diode is bounded by its copy error, 0.976 to 1.122 after extraction, and every other reference and mirror device keeps 4.14 Vt or more.
      - The rows bias_copy and bias_margin of the bias bench.
    * - 3. A 1.6 times spread of Iu eats the offset budget
-     - Not met. Iu moves from 0.675 to 1.521 times tt after extraction, wider than the 1.6 times of the finding. Three attempts are recorded in the flicker_bias description, section "The band of Iu", and the fallback of a larger filter unit is not applied because it would break bias_drop.
+     - Not met. Iu moves from 0.675 to 1.519 times tt after extraction, wider than the 1.6 times of the finding. Three attempts are recorded in the flicker_bias description, section "The band of Iu", and the fallback of a larger filter unit is not applied because it would break bias_drop.
      - The goals iu_low_ratio and iu_high_ratio, pending with their best figures. The chain Monte Carlo of the comparator step.
    * - 4. The top of the Iu window breaks the sink-drain rule at sf_cold
      - Met on the real bias, because Iu falls at sf_cold. The sink drain sat at 107.3 mV (4.56 Vt) with Iu = 4.53 pA after extraction.

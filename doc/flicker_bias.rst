@@ -176,7 +176,7 @@ The margin of two over the slew time is set by the start bench, not by the slew 
 Bench
 -----
 
-benches/bias.sp runs flicker_bias and flicker_lpf with the filter sinks as the load on nbias, and the comparator's tail on pbias on its own supply. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V, and every figure is read 200 ms later, so the reference must start by itself. The bench prints the following.
+benches/bias.sp runs flicker_bias and flicker_lpf with the filter sinks as the load on nbias, and the comparator's tail on pbias on its own supply. vdd ramps from 0 V to the corner's voltage in 1 ms with the input at 0.5 V, and every figure is read 200 ms later, so the reference must start by itself. The currents are averaged over the last 10 ms of the run. Read at the run's last time point, where ngspice cuts the step to meet the end, Iu at tt came out 4.6 % low while every node voltage stood still. The bench prints the following.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ bin/ready finds t_ready in the waveform that the deck writes (lib/gaiter/ready.t
 Results
 -------
 
-All figures are from the extracted cells in the ``signoff run`` of ``make test``, unless a row names another run.
+All figures are from the extracted cells in the ``signoff run`` of ``make test``, unless a row names another run. idd is at the corner's own vdd, and output is the lower of the two filter outputs.
 
 .. list-table::
    :header-rows: 1
@@ -238,46 +238,46 @@ All figures are from the extracted cells in the ``signoff run`` of ``make test``
      - idd (nA)
      - output (V)
    * - tt
-     - 6.117
+     - 6.118
      - 1
      - 1.016
      - 11.4
-     - 19.8
+     - 19.9
      - 0.2476
    * - ss_cold
-     - 4.130
+     - 4.131
      - 0.675
      - 0.980
      - 5.68
-     - 14.4
+     - 14.5
      - 0.1428
    * - ff_hot
-     - 9.304
-     - 1.521
+     - 9.291
+     - 1.519
      - 1.122
      - 8.83
-     - 26.9
-     - 0.4046
+     - 27.1
+     - 0.4044
    * - sf_cold
      - 4.529
      - 0.740
      - 0.976
      - 4.14
-     - 16.0
+     - 16.1
      - 0.1073
    * - fs_hot
-     - 8.337
-     - 1.363
+     - 8.323
+     - 1.360
      - 1.090
      - 7.61
-     - 25.0
-     - 0.4364
+     - 25.1
+     - 0.4362
    * - fs_cold
      - 5.110
      - 0.835
      - 0.996
      - 7.42
-     - 17.4
+     - 17.5
      - 0.2285
 
 .. list-table::
@@ -289,15 +289,19 @@ All figures are from the extracted cells in the ``signoff run`` of ``make test``
      - Status
    * - bias_iu_typical
      - 4.6 pA to 9.0 pA at tt
-     - 6.117 pA
+     - 6.118 pA
+     - met
+   * - bias_iu_least, bias_iu_greatest
+     - 3.68 pA or more, 10.8 pA or less
+     - 4.131 pA (ss_cold), 9.291 pA (ff_hot)
      - met
    * - iu_low_ratio, iu_high_ratio (goals)
      - 0.8 to 1.2 times tt
-     - 0.675 (ss_cold), 1.521 (ff_hot)
+     - 0.675 (ss_cold), 1.519 (ff_hot)
      - not met, pending
    * - bias_copy
      - 0.85 to 1.15
-     - 0.976 to 1.122
+     - 0.976 (sf_cold) to 1.122 (ff_hot)
      - met
    * - bias_margin
      - 4 Vt or more
@@ -313,18 +317,30 @@ All figures are from the extracted cells in the ``signoff run`` of ``make test``
      - met
    * - bias_current
      - 30 nA or less at 0.9 V and 1.1 V
-     - 26.9 nA (ff_hot, 1.1 V)
+     - 27.1 nA (ff_hot, 1.1 V)
+     - met
+   * - start_release
+     - 25 ms or less at eight phases
+     - 20.79 ms (ss_cold, phase 0)
+     - met
+   * - start_falls, boost_rises
+     - exactly 1 at eight phases
+     - 1 in all 48 runs
+     - met
+   * - start_ready
+     - 35 ms or less at eight phases
+     - 32.14 ms (ss_cold, phase 315)
      - met
    * - bounding box
      -
-     - 2069 um2
-     - 
+     - 2615.1 um2
+     -
    * - extracted wiring capacitance
      -
-     - 200 fF
+     - 262.9 fF
      -
 
-The cut-offs on this bias at tt after extraction were 89.7 Hz and 9.94 Hz. The sizing run predicted 6.036 pA and ``make check-bias`` ran the bench at 5.876 pA on the schematic.
+The cut-offs on this bias at tt after extraction were 89.7 Hz and 9.94 Hz. The sizing run predicted 6.036 pA and ``make check-bias`` ran the bench at 6.127 pA on the schematic.
 
 Start sequence
 --------------
@@ -391,7 +407,7 @@ The slow output sits below its settled mean after the release at most phases. Th
 The band of Iu
 --------------
 
-Iu is held to 0.8 to 1.2 times its value at tt at every corner by the goals iu_low_ratio and iu_high_ratio. This design gives 0.675 to 1.521 and the band is listed in signoff/pending. Three designs were tried, each measured at the six corners.
+Iu is held to 0.8 to 1.2 times its value at tt at every corner by the goals iu_low_ratio and iu_high_ratio. This design gives 0.675 to 1.519 and the band is listed in signoff/pending. Three designs were tried, each measured at the six corners.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +423,7 @@ Iu is held to 0.8 to 1.2 times its value at tt at every corner by the goals iu_l
      - 0.43 (fs_cold) to 1.60 (fs_hot)
    * - this design, with stacks of fifteen and ten units of W = 0.5 um and a pair of L = 20 um
      - benches/bias.sp, Iu on the extracted cells
-     - 0.675 (ss_cold) to 1.521 (ff_hot)
+     - 0.675 (ss_cold) to 1.519 (ff_hot)
 
 The analysis behind them is this. The current of this kind of reference follows mu Cox Vt squared, which with the nfet_01v8 model's mobility exponent of about -1.8 should vary by only a few percent over 0 C to 70 C. In trial runs that are not in the repository, with ideal mirrors, it rose 1.2 to 1.36 times from 0 C to 70 C at tt, and the rise shrank only as the stacks went further into strong inversion, where the control stack's gate needs more headroom than 0.9 V leaves at ss_cold and the current needs still longer stacks. In the same trials the PTAT voltage of the pair moved by about 3 mV between sf and fs at 27 C, since the model's subthreshold slope and body effect do not match, and the current moved about 5 % for each mV of it. The review of this design found the reference current at 0.70 to 1.37 times tt on the schematic netlists, with the divider and the nbias diode adding 0.88 to 1.12 more from the drain voltages of their outputs.
 
