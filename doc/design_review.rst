@@ -244,7 +244,7 @@ The change under review was flicker_bias as sized here, with flicker_lpf as its 
 Review of the start sequence
 ----------------------------
 
-The change under review was the start sequence of flicker_bias as sized here, with the timer capacitor at W = 16 um and the boost margin of two, the start bench and the measurement of t_ready. Two fresh reviewers saw only the requirements (the issue that asked for the sequence, the plan's section on bias and start-up and findings 1 and 5 of its review, the specification's limits and the start rows) and the change. Both ran their own decks on the schematic netlists, and those decks are not in the repository. The layout was drawn before the second review ran, from the same netlist, and neither review saw it.
+The change under review was the start sequence of flicker_bias as sized here, with the timer capacitor at W = 16 um and the boost margin of two, the start bench and the measurement of t_ready. Two fresh reviewers saw only the requirements (the issue that asked for the sequence, the plan's section on bias and start-up and findings 1 and 5 of its review, the specification's limits and the start rows) and the change. Both ran their own decks on the schematic netlists, and those decks are not in the repository. The layout was drawn before the second review ran, from the same netlist, and neither review saw it. One more review was started between these two and stopped before it reported, and nothing of it is used.
 
 The first review's decks lacked the simulator setting ngbehavior=hsa, so its devices were binned on their total width and Iu at tt read 11.7 pA against about 6 pA with the setting. Its figures are therefore not quoted. Its written findings were lost when the machine's temporary files were cleared, and with them its severities. The findings below, on the bench and the measurement, do not depend on the binning and were carried into the change.
 
