@@ -1,5 +1,5 @@
 namespace eval gaiter::ready {
-    namespace export read_waveform periods changes tally count ready_time measure
+    namespace export read_waveform periods changes tally count ready_time
 
     # Half the least hysteresis (5 mV) of the comparator that follows the
     # filters, so that a difference that only wiggles inside the band, as
@@ -227,15 +227,6 @@ proc gaiter::ready::ready_time {waveform} {
     # period later than the first change after which every span of a
     # period holds two. It errs late on purpose.
     lindex $held 0
-}
-
-# t_ready in seconds from a file, or a failure that names the file
-proc gaiter::ready::measure {path} {
-    set waveform [read_waveform $path]
-    if {[catch {ready_time $waveform} result options]} {
-        return -code error -errorcode [dict get $options -errorcode] "$path: $result"
-    }
-    return $result
 }
 
 package provide gaiter::ready 0.1
