@@ -6,7 +6,7 @@ XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x -r --tcl 'set undo_type mem
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .SECONDEXPANSION:
-.PHONY: all size netlist layout check-cutoff check-bias corners mismatch signoff test
+.PHONY: all size netlist layout check-cutoff check-bias check-cace corners mismatch signoff test
 
 all: size netlist layout check-cutoff check-bias signoff
 
@@ -38,6 +38,12 @@ check-cutoff: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 check-bias: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 	bin/gaiter check cace/flicker_detector.yaml sizing/bias.tcl
 
+check-cace: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
+	bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff -j 2 --out build/gaiter/run/plain
+	bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff -j 2 --backend cace --out build/gaiter/run/cace
+	bin/compare-backends build/gaiter/run/plain/results.json build/gaiter/run/cace/results.json \
+	    lpf_fast_cutoff fc_fast_hz 0.001
+
 corners: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 	signoff sim signoff/flicker_clock.toml bias --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
@@ -53,5 +59,5 @@ signoff: layout
 
 test:
 	tclsh tests/run.tcl
-	$(MAKE) size netlist layout check-cutoff check-bias mismatch
+	$(MAKE) size netlist layout check-cutoff check-bias check-cace mismatch
 	signoff run signoff/flicker_clock.toml

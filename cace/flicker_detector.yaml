@@ -9,6 +9,7 @@ paths:
   magic: build/layout
   layout: build/layout
   netlist: build/netlist
+  testbench: benches
 
 pins:
   in:
@@ -142,6 +143,12 @@ parameters:
     conditions:
       corner:
         typical: tt
+      temperature:
+        unit: °C
+        typical: 27
+      vdd:
+        unit: V
+        typical: 1.0
       iu:
         description: current of each filter sink, the typical value of bias_sink_current
         unit: A
@@ -166,6 +173,12 @@ parameters:
     conditions:
       corner:
         typical: tt
+      temperature:
+        unit: °C
+        typical: 27
+      vdd:
+        unit: V
+        typical: 1.0
       iu:
         description: current of each filter sink, the typical value of bias_sink_current
         unit: A

@@ -41,7 +41,7 @@ Review of the plan
      - With the sink current held, width hardly moves the cut-off, so an inverted width could pass the row.
      - serious
      - The rule is the unit count, so the inverted rule gives the fast filter one unit. check-cutoff holds the prediction against the .ac run and against the datasheet target.
-     - The faults inverted_w_rule (spec:lpf_fast_cutoff) and inverted_w_rule_check (make check-cutoff) in signoff/flicker_clock.toml.
+     - The fault inverted_w_rule, which ``gaiter size`` now refuses, and the faults one_fast_unit (spec:lpf_fast_cutoff) and one_fast_unit_check (make check-cutoff), in which the rule writes one fast unit while its record keeps ten.
    * - The first step held about ten deliverables
      - The tool core, sizing, a bias reference, two layouts, the bench, CI and a fault in one step.
      - serious
@@ -56,7 +56,7 @@ Review of the plan
      - From 4.4 pF at 0.5 V to 2.3 pF at 0.05 V for 600 um2.
      - minor
      - The cut-off model takes the capacitance at the output's DC level at tt.
-     - sizing/lpf.tcl. tests/sizing.test 6.1 holds the measured capacitance at 0.5 V to the plan's 735 fF for 100 um2.
+     - sizing/lpf.tcl. tests/sizing.test 6.1 holds the capacitance at 0.5 V of 100 um2 between bounds from the model's oxide thickness, and 6.3 holds it against a transient ramp.
    * - The comparator's pfet pair has little headroom at sf_cold
      - 13 nA at 0.8 V for W = 14 um and L = 0.5 um.
      - minor

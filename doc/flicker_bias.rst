@@ -168,6 +168,7 @@ sizing/bias.tcl netlists the cells into a scratch folder and sizes the bias in n
 5. Six .op runs give the drain-source voltage of every reference and mirror device over Vt at each corner, and refuse a design under 4 Vt. The triode stack, which is a resistor by design, and nbias_diode, whose drain is its gate, are not in this list. The same runs give the filter outputs' level, and an .ac run at 1 kHz gives the capacitance on each output.
 6. The slew time of the joined outputs at each corner is C (0.5 V - level) / (n k Iu), with C the two outputs' capacitance and n the 11 sinks. At tt it is 2.26 ms.
 7. A transient run of the bias cell alone at each corner gives the time at which nbias first reaches its final level, the end of the boost and the release. The boost lasts from the first to the second. The width of timer_cap is scaled so that the shortest boost over the corners is at least twice its slew time, rounded up to 0.5 um, and the six runs are repeated until the width no longer changes, at most four times. A release later than 25 ms is refused.
+8. Before anything is written, the predicted Iu must lie within 1.5 times of the typical value of bias_sink_current, and the gate area of all the cell's devices must stay within the detector's budget of 10,000 um2. That area is a lower bound on the drawn cell, 1569 um2 for the present sizes.
 
 The margin of two over the slew time is set by the start bench, not by the slew model alone. The model leaves out the slower end of the slew, where the sinks leave saturation near the outputs' level. With the timer capacitor at 9 um, 10.5 um and 12 um, schematic runs of the start bench over eight phases found sf_cold never settling at 9 um, settling only at 61 ms at 10.5 um, and within 28.2 ms at 12 um, so the boundary lies at a ratio of about 1.4 in the model. These runs are not in the repository.
 

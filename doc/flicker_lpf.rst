@@ -89,6 +89,7 @@ sizing/lpf.tcl chooses the unit and the counts in eight ngspice runs. The bias c
 5. The capacitor is sized so that one unit gives the slow target.
 6. The W rule sets each filter's unit count to the wanted cut-off over the unit cut-off Iu / (2 pi n Vt C), rounded and at least one.
 7. Two .op runs check that the pseudo-resistor drops at least 2 Vt at fs_hot, so that the sink and not leakage sets its conductance, and report the drop at ff_hot.
+8. Before anything is written, each predicted cut-off must lie within 1.5 times of its datasheet target, and the gate area of all the cell's devices, capacitors and every unit included, must stay within the detector's budget of 10,000 um2. That area is a lower bound on the drawn cell, 1023 um2 for the present sizes. A design that fails either is refused and no size is written.
 
 ``make check-cutoff`` holds each predicted cut-off against a fresh .ac run of the lpf bench and against the datasheet target, each within a factor of 1.5. It runs the bench on the schematic netlists of both cells, so the cut-off follows the bias of flicker_bias. It also fails when the netlist's unit counts or the schematic's sizes differ from the sizing record, or when the bench holds an ideal current source or no flicker_bias.
 

@@ -14,9 +14,10 @@ namespace eval bias {
 
     # The start-up device is off once the reference runs and hangs on
     # pgate, so its leakage at ff_hot must stay a small share of the
-    # branch current. These are the lengths it may take.
+    # branch current. Its length starts at 4 um and may double twice.
     variable leakage_share 0.01
-    variable kick_lengths {4 8 16}
+    variable kick_length 4
+    variable kick_doublings 2
 
     variable factor 1.5
 
@@ -205,7 +206,8 @@ proc bias::design {datasheet} {
     variable minimum_margin_vt
     variable corners
     variable leakage_share
-    variable kick_lengths
+    variable kick_length
+    variable kick_doublings
     variable margins
     variable boost_margin
     variable timer_passes
@@ -255,16 +257,15 @@ proc bias::design {datasheet} {
     # The copy of kick in the deck carries the leakage, so the cell's own
     # sizes do not matter to this step.
     set kick [dict get $sizes kick]
-    foreach length $kick_lengths {
-        set hot [corner_point $datasheet $netlists ff_hot [list [dict get $kick W] $length]]
-        set leakage [expr {[dict get $hot kick_leak_pa] * 1e-12}]
-        set branch [expr {[dict get $hot reference_na] * 1e-9}]
-        if {$leakage <= $leakage_share * $branch} {
-            break
+    try {
+        gaiter::sweep::search length $kick_length 2 $kick_doublings {
+            set hot [corner_point $datasheet $netlists ff_hot [list [dict get $kick W] $length]]
+            set leakage [expr {[dict get $hot kick_leak_pa] * 1e-12}]
+            set branch [expr {[dict get $hot reference_na] * 1e-9}]
+            expr {$leakage <= $leakage_share * $branch}
         }
-        if {$length == [lindex $kick_lengths end]} {
-            error "the start-up device leaks [format %.3g $leakage] A at ff_hot at L = $length um, over [expr {100 * $leakage_share}] % of the reference current"
-        }
+    } trap {GAITER SWEEP} {} {
+        error "the start-up device leaks [format %.3g $leakage] A at ff_hot at L = $length um, over [expr {100 * $leakage_share}] % of the reference current"
     }
     dict set kick L $length
     set timer [dict get $sizes timer_cap]
@@ -390,9 +391,29 @@ proc bias::size {datasheet} {
     variable record
 
     set result [design $datasheet]
+    check_prediction $result
+    lpf::check_area flicker_bias [cell_area $result]
     gaiter::xschem::write_sizes $schematic [sizes $result]
     lpf::save_record $record $result
     report $result
+}
+
+# The predicted Iu within the factor of its datasheet target, before
+# anything is written.
+proc bias::check_prediction {result} {
+    variable factor
+    set predicted [dict get $result iu_a]
+    set target [dict get $result wanted_iu]
+    if {![lpf::within_factor $predicted $target $factor]} {
+        error [format "the prediction misses the datasheet, so no size was written\niu_pa: predicted %.3f pA and target %g pA differ by more than %g times" \
+            [expr {1e12 * $predicted}] [expr {1e12 * $target}] $factor]
+    }
+}
+
+# a lower bound on the cell's area, as for the filter cell
+proc bias::cell_area {result} {
+    variable schematic
+    lpf::device_area [lpf::drawn_sizes $schematic [sizes $result]]
 }
 
 proc bias::read_record {} {

@@ -23,6 +23,10 @@ namespace eval lpf {
 
     variable sweep_counts {1 2 5 10}
     variable factor 1.5
+
+    # The plan's budget for the bounding box of the whole detector, which
+    # no cell of it may pass.
+    variable area_budget 10000
 }
 
 proc lpf::thermal_voltage {celsius} {
@@ -36,6 +40,26 @@ proc lpf::unit_count {wanted unit_hz} {
 
 proc lpf::predicted_cutoff {count unit_hz load_ratio} {
     expr {$count * $unit_hz / (1.0 + $count * $load_ratio)}
+}
+
+# unit cut-off, Iu / (2 pi n Vt C)
+proc lpf::unit_cutoff {iu slope_factor thermal capacitance} {
+    positive $iu $slope_factor $thermal $capacitance
+    expr {$iu / (2 * acos(-1) * $slope_factor * $thermal * $capacitance)}
+}
+
+# capacitor width for a capacitance, rounded up to 0.01 um
+proc lpf::capacitor_width {capacitance density length} {
+    positive $capacitance $density $length
+    format %g [expr {ceil(100 * $capacitance / ($density * $length)) / 100}]
+}
+
+proc lpf::positive {args} {
+    foreach value $args {
+        if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+            error "not a positive number: '$value'"
+        }
+    }
 }
 
 proc lpf::within_factor {a b factor} {
@@ -146,44 +170,25 @@ proc lpf::cutoff {datasheet design count} {
     dict get $figures cutoff_hz
 }
 
-# fit of cut-off against unit count
-#   fc(N) = N a / (1 + N r), so 1/fc = (1/a) (1/N) + r/a
+# fit of cut-off against unit count, fc(N) = N a / (1 + N r)
 proc lpf::fit {counts cutoffs} {
-    set points [llength $counts]
-    if {$points < 3 || $points != [llength $cutoffs]} {
-        error "the fit needs three or more unit counts with a cut-off each"
+    try {
+        set fit [gaiter::sweep::fit_reciprocal $counts $cutoffs]
+    } trap {GAITER SWEEP} {message} {
+        error "the count sweep has no fit: $message"
     }
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach count $counts cutoff $cutoffs {
-        set x [expr {1.0 / $count}]
-        set y [expr {1.0 / $cutoff}]
-        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
-    }
-    set slope [expr {($points * $sxy - $sx * $sy) / ($points * $sxx - $sx * $sx)}]
-    set intercept [expr {($sy - $slope * $sx) / $points}]
-    if {$slope <= 0} {
-        error "the cut-off does not rise with the unit count ([join $cutoffs {, }] Hz), so leakage or gmin sets it"
-    }
-    set unit_hz [expr {1.0 / $slope}]
-    set load_ratio [expr {$intercept / $slope}]
 
     # the cut-off must follow the units
     set first [lindex $cutoffs 0]
     set last [lindex $cutoffs end]
     set span [expr {double([lindex $counts end]) / [lindex $counts 0]}]
     if {$last / $first < $span / 2} {
-        error "the cut-off moved only from $first Hz to $last Hz over [lindex $counts 0] to [lindex $counts end] units"
+        error "the cut-off moved only from $first Hz to $last Hz over [lindex $counts 0] to [lindex $counts end] units, so leakage or gmin sets it"
     }
-    set worst 0.0
-    foreach count $counts cutoff $cutoffs {
-        set model [predicted_cutoff $count $unit_hz $load_ratio]
-        set worst [expr {max($worst, abs($model / $cutoff - 1))}]
+    if {[dict get $fit error] > 0.05} {
+        error "the unit-count fit misses a run by [format %.1f [expr {100 * [dict get $fit error]}]] %"
     }
-    if {$worst > 0.05} {
-        error "the unit-count fit misses a run by [format %.1f [expr {100 * $worst}]] %"
-    }
-    dict create unit_hz $unit_hz load_ratio $load_ratio fit_error $worst
+    dict create unit_hz [dict get $fit slope] load_ratio [dict get $fit ratio] fit_error [dict get $fit error]
 }
 
 proc lpf::design {datasheet} {
@@ -214,24 +219,20 @@ proc lpf::design {datasheet} {
     # widen until the sink drain clears 4 Vt at sf_cold
     set cold [dict get [corner sf_cold] temp]
     set least [expr {$minimum_drain_vt * [thermal_voltage $cold]}]
-    for {set step 0} {1} {incr step} {
-        set drain [operating_point $datasheet sf_cold $design drain_v v(out)]
-        if {$drain >= $least} {
-            break
+    try {
+        gaiter::sweep::search -places 2 width $width $widening $widening_steps {
+            dict set design resistor_w $width
+            set drain [operating_point $datasheet sf_cold $design drain_v v(out)]
+            expr {$drain >= $least}
         }
-        if {$step == $widening_steps} {
-            error "the sink drain at sf_cold stays at [format %.3f $drain] V after $step widenings, under 4 Vt ([format %.3f $least] V)"
-        }
-        dict set design resistor_w [format %g [expr {ceil(100 * $widening * [dict get $design resistor_w]) / 100}]]
+    } trap {GAITER SWEEP} {} {
+        error "the sink drain at sf_cold stays at [format %.3f $drain] V after $widening_steps widenings, under 4 Vt ([format %.3f $least] V)"
     }
 
     # slope factor and unit load from the count sweep
     set measured [capacitance $datasheet $design]
     set density [expr {[dict get $measured capacitance_f] / ([dict get $design capacitor_w] * $capacitor_length)}]
-    set cutoffs {}
-    foreach count $sweep_counts {
-        lappend cutoffs [cutoff $datasheet $design $count]
-    }
+    set cutoffs [gaiter::sweep::run count $sweep_counts {cutoff $datasheet $design $count}]
     set fit [fit $sweep_counts $cutoffs]
     set sweep_capacitance [dict get $measured capacitance_f]
     set thermal [thermal_voltage [dict get [corner tt] temp]]
@@ -240,10 +241,10 @@ proc lpf::design {datasheet} {
 
     # capacitor for one unit at the slow target
     set wanted_capacitance [expr {$iu / (2 * acos(-1) * $slope_factor * $thermal * $wanted_slow) - $unit_load}]
-    set capacitor_w [format %g [expr {ceil(100 * $wanted_capacitance / ($density * $capacitor_length)) / 100}]]
+    set capacitor_w [capacitor_width $wanted_capacitance $density $capacitor_length]
     dict set design capacitor_w $capacitor_w
     set capacitance [expr {$density * $capacitor_w * $capacitor_length}]
-    set unit_hz [expr {$iu / (2 * acos(-1) * $slope_factor * $thermal * $capacitance)}]
+    set unit_hz [unit_cutoff $iu $slope_factor $thermal $capacitance]
     set load_ratio [expr {$unit_load / $capacitance}]
 
     set count_fast [unit_count $wanted_fast $unit_hz]
@@ -319,11 +320,89 @@ proc lpf::size {datasheet} {
     variable record
 
     set result [design $datasheet]
+    check_prediction $result
+    check_area flicker_lpf [cell_area $result]
     set sizes [sizes $result]
     gaiter::xschem::write_sizes $unit_schematic [dict get $sizes unit]
     gaiter::xschem::write_sizes $schematic [dict get $sizes top]
     save_record $record $result
     report $result
+}
+
+# Each prediction within the factor of its datasheet target, before
+# anything is written.
+proc lpf::check_prediction {result} {
+    variable factor
+    set misses {}
+    foreach filter {fast slow} {
+        set predicted [dict get $result fc_${filter}_hz]
+        set target [dict get $result wanted_${filter}_hz]
+        if {![within_factor $predicted $target $factor]} {
+            lappend misses [format "fc_%s_hz: predicted %.3f Hz and target %g Hz differ by more than %g times" \
+                $filter $predicted $target $factor]
+        }
+    }
+    if {[llength $misses]} {
+        error [join [list "the prediction misses the datasheet, so no size was written" {*}$misses] \n]
+    }
+}
+
+# The schematic's sizes with the rule's in their place.
+proc lpf::drawn_sizes {path sizes} {
+    set drawn [gaiter::xschem::read_sizes $path]
+    dict for {instance values} $sizes {
+        if {![dict exists $drawn $instance]} {
+            error "$path: no instance $instance"
+        }
+        dict for {key value} $values {
+            dict set drawn $instance $key $value
+        }
+    }
+    return $drawn
+}
+
+# Gate area of the devices, W L for every copy, in um2. MOS capacitors
+# count with their gates, and an instance with neither W nor L is a
+# subcell, which the caller adds.
+proc lpf::device_area {sizes} {
+    set area 0.0
+    dict for {instance values} $sizes {
+        if {![dict exists $values W] && ![dict exists $values L]} {
+            continue
+        }
+        foreach key {W L count} {
+            if {![dict exists $values $key]} {
+                error "instance $instance has no $key"
+            }
+            set value [dict get $values $key]
+            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+                error "instance $instance: $key '$value' is not a positive number"
+            }
+        }
+        set area [expr {$area + [dict get $values W] * [dict get $values L] * [dict get $values count]}]
+    }
+    return $area
+}
+
+# The gate area of every unit, capacitor and switch is a lower bound on
+# the cell's area that is known before layout. The drawn cell adds
+# diffusion, wells, spacing and wiring.
+proc lpf::cell_area {result} {
+    variable schematic
+    variable unit_schematic
+    set sizes [sizes $result]
+    set unit [device_area [drawn_sizes $unit_schematic [dict get $sizes unit]]]
+    set top [device_area [drawn_sizes $schematic [dict get $sizes top]]]
+    expr {$top + ([dict get $result count_fast] + [dict get $result count_slow]) * $unit}
+}
+
+proc lpf::check_area {cell area} {
+    variable area_budget
+    positive $area
+    if {$area > $area_budget} {
+        error [format "%s: the gate area of its devices is %.1f um2, over the budget of %g um2, which the drawn cell can only exceed further, so no size was written" \
+            $cell $area $area_budget]
+    }
 }
 
 proc lpf::contents {path} {

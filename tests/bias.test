@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-foreach part {datasheet toml ngspice xschem} {
+foreach part {datasheet toml ngspice xschem sweep} {
     source [file join $project lib gaiter $part.tcl]
 }
 source [file join $project sizing bias.tcl]
@@ -185,5 +185,90 @@ test bias-7.2 {a boost just at the margin keeps the width, and one just over it 
 test bias-7.3 {a garbled ratio fails} -body {
     bias::timer_width 12 nan
 } -returnCodes error -result {not a positive ratio: 'nan'}
+
+# the prediction against the datasheet, each way past the factor
+proc prediction {iu} {
+    dict create iu_a $iu wanted_iu 6e-12
+}
+
+test bias-8.1 {a prediction 1.49 times over or under the target passes} -body {
+    bias::check_prediction [prediction [expr {6e-12 * 1.49}]]
+    bias::check_prediction [prediction [expr {6e-12 / 1.49}]]
+} -result {}
+
+test bias-8.2 {a prediction 1.51 times over the target fails} -body {
+    bias::check_prediction [prediction [expr {6e-12 * 1.51}]]
+} -returnCodes error -result "the prediction misses the datasheet, so no size was written\niu_pa: predicted 9.060 pA and target 6 pA differ by more than 1.5 times"
+
+test bias-8.3 {a prediction 1.51 times under the target fails} -body {
+    bias::check_prediction [prediction [expr {6e-12 / 1.51}]]
+} -returnCodes error -match glob -result {*iu_pa: predicted 3.974 pA and target 6 pA differ by more than 1.5 times}
+
+test bias-8.4 {a garbled prediction fails} -body {
+    bias::check_prediction [prediction failed]
+} -returnCodes error -result {not a positive number: 'failed'}
+
+# A full result of the rule, for bias::size without its runs.
+proc rule_result {args} {
+    set point {iu_pa 6.1 idd_na 19.9 sinks_ms 3.8 boost_ms 8.6 release_ms 12.7 slew_ms 2.3}
+    set result [dict create \
+        wanted_iu 6e-12 reference_a 3.86e-9 n_ratio 8 p_ratio 8 fingers 10 iu_a 6.04e-12 \
+        boost {W 18 L 4 nf 9} kick {W 0.42 L 8 nf 1} kick_leak_a 0.6e-12 timer_cap {W 17 L 20 nf 1} \
+        least_boost {ratio 2.04 corner sf_cold} units 11 source_mv 67.8 weak_source_mv 53.8 \
+        least_margin {vt 4.52 device ndivide_out corner sf_cold} points [dict create tt $point] runs 14]
+    foreach {key value} $args {
+        dict set result {*}$key $value
+    }
+    return $result
+}
+
+proc size_with {result} {
+    rename bias::design bias::design_from_runs
+    proc bias::design {datasheet} [list return $result]
+    try {
+        bias::size $::datasheet
+    } finally {
+        rename bias::design {}
+        rename bias::design_from_runs bias::design
+    }
+}
+
+proc written {} {
+    lmap path [list $bias::schematic $bias::record] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set text
+    }
+}
+
+test bias-9.1 {a prediction 1.49 times over the target is written} -body {
+    workspace
+    set before [written]
+    size_with [rule_result iu_a [expr {6e-12 * 1.49}]]
+    list [expr {[written] ne $before}] [dict get [gaiter::xschem::read_sizes $bias::schematic] kick L] \
+        [dict get [bias::read_record] kick L]
+} -result {1 8 8}
+
+test bias-9.2 {a prediction 1.51 times over the target fails and writes nothing} -body {
+    workspace
+    set before [written]
+    list [catch {size_with [rule_result iu_a [expr {6e-12 * 1.51}]]} message] $message [expr {[written] eq $before}]
+} -match glob -result {1 {the prediction misses the datasheet, so no size was written*} 1}
+
+# The timer capacitor alone, 1000 um by 20 um, is twice the budget.
+test bias-9.3 {a cell over the area budget fails and writes nothing} -body {
+    workspace
+    set before [written]
+    list [catch {size_with [rule_result {timer_cap W} 1000]} message] $message [expr {[written] eq $before}]
+} -match glob -result {1 {flicker_bias: the gate area of its devices is * um2, over the budget of 10000 um2*} 1}
+
+# One more um of timer capacitor width at L = 20 um is 20 um2 more.
+test bias-9.4 {the cell area counts the rule's sizes in place of the drawn ones} -body {
+    workspace
+    set narrow [bias::cell_area [rule_result {timer_cap W} 16]]
+    set wide [bias::cell_area [rule_result {timer_cap W} 17]]
+    format %.6f [expr {$wide - $narrow}]
+} -result 20.000000
 
 cleanupTests

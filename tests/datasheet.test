@@ -5,7 +5,9 @@ set tests [file dirname [file normalize [info script]]]
 source [file join [file dirname $tests] lib gaiter datasheet.tcl]
 
 set fixtures [file join $tests fixtures cace]
-set case [file join $tests cases datasheet lpf.yaml]
+set cases [file join $tests cases datasheet]
+set case [file join $cases lpf.yaml]
+set detector [file join [file dirname $tests] cace flicker_detector.yaml]
 set variants {}
 
 # returns the error code and message of a script that must fail
@@ -18,11 +20,17 @@ proc refusal {script} {
 
 # writes a copy of the case with each regsub pattern replaced
 proc variant {file args} {
-    set channel [open $::case r]
+    garble $::case $file {*}$args
+}
+
+# the same for any case, where a replacement may hold \n
+proc garble {source file args} {
+    set channel [open $source r]
     fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     foreach {pattern replacement} $args {
+        set replacement [string map [list {\n} \n] $replacement]
         if {![regsub -line -- $pattern $text $replacement text]} {
             error "variant $file: no match for $pattern"
         }
@@ -155,6 +163,271 @@ test datasheet-2.13 {PDK_ROOT unset} -setup {
 } -cleanup {
     set env(PDK_ROOT) $saved
 } -result [list {GAITER DATASHEET} "$case: PDK sky130A cannot be checked, because PDK_ROOT is not set"]
+
+test datasheet-2.14 {parameters given as a list} -body {
+    set path [makeFile "name: lpf_case\nPDK: sky130A\ncace_format: 5.2\nparameters: \[lpf, lpf_slow\]\n" list_parameters.yaml]
+    refusal {gaiter::datasheet::load $path}
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] list_parameters.yaml]: parameters is not a mapping"]
+
+test datasheet-2.15 {parameters given as an empty flow mapping} -body {
+    set path [makeFile "name: lpf_case\nPDK: sky130A\ncace_format: 5.2\nparameters: {}\n" flow_parameters.yaml]
+    refusal {gaiter::datasheet::load $path}
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] flow_parameters.yaml]: parameters is empty"]
+
+
+test datasheet-2.16 {the public datasheets give each parameter in order} -body {
+    lmap file {sky130_ef_ip__biasgen.yaml sky130_ef_ip__power_on_reset.yaml} {
+        dict keys [gaiter::datasheet::parameters [gaiter::datasheet::load [file join $fixtures $file]]]
+    }
+} -result {{magic_area magic_drc netgen_lvs klayout_drc_full} {tran_params tran_plot hysteresis hyst_tran_plot Vglitch magic_area magic_drc netgen_lvs klayout_drc_full}}
+
+# the parameters of one case
+proc described {file} {
+    gaiter::datasheet::parameters [gaiter::datasheet::load [file join $::cases $file]]
+}
+
+test datasheet-3.1 {a figure with no limits, and an empty spec named by the variables} -body {
+    set parameters [described empty_figure.yaml]
+    list [dict get $parameters cutoff spec] \
+        [dict get $parameters cutoff_unnamed variables] \
+        [dict get $parameters cutoff_unnamed spec]
+} -result {{fc_hz {minimum {} typical {} maximum {} unit Hz} gain_db {minimum {} typical {} maximum {} unit {}}} {- fc_hz} {fc_hz {minimum {} typical {} maximum {} unit {}}}}
+
+test datasheet-3.2 {limits directly under spec take the figure of the one variable, or the parameter} -setup {
+    set flat [gaiter::datasheet::load [file join $cases flat_spec.yaml]]
+} -body {
+    set parameters [gaiter::datasheet::parameters $flat]
+    list [dict get $parameters hysteresis spec] [dict get $parameters settling spec] \
+        [gaiter::datasheet::limit $flat hysteresis hyst_v minimum] \
+        [gaiter::datasheet::limit $flat settling settling maximum]
+} -result {{hyst_v {minimum 0.1 typical 0.2 maximum 0.3 unit V}} {settling {minimum {} typical {} maximum 5 unit ms}} 0.1 5}
+
+test datasheet-3.3 {conditions given as words} -body {
+    set conditions [dict get [described string_conditions.yaml] cutoff conditions]
+    list [dict get $conditions corner] [dict get $conditions mode values] [dict get $conditions mode typical]
+} -result {{values {tt ss ff} typical tt unit {} description {process corner}} {sleep run boost} run}
+
+test datasheet-3.4 {enumerate keeps its order and gains a typical that it lacks} -body {
+    set conditions [dict get [described enumerate.yaml] cutoff conditions]
+    dict map {name body} $conditions {
+        list [dict get $body values] [dict get $body typical]
+    }
+} -result {vdd {{0.9 1.0 1.1} 1} load {{1e5 1e3 1e6} 1e5} temperature {{70 0 27} {}}}
+
+test datasheet-3.5 {linear steps add the stepsize, 1 when not given, and stop at the maximum} -body {
+    set conditions [dict get [described step.yaml] cutoff conditions]
+    lmap name {vdd temperature stages} {
+        dict get $conditions $name values
+    }
+} -result {{0.9 1 1.1} {27 0 30 60 70} {1 2 3 4}}
+
+test datasheet-3.6 {logarithmic steps multiply by the stepsize, 2 when not given, and stop at the maximum} -body {
+    set conditions [dict get [described step.yaml] cutoff conditions]
+    lmap name {frequency current} {
+        dict get $conditions $name values
+    }
+} -result {{10 100 1000} {1e-12 2e-12 4e-12 8e-12 10e-12}}
+
+test datasheet-3.7 {parameters of other tools are listed and skipped} -body {
+    dict map {name parameter} [described other_tools.yaml] {
+        list [dict get $parameter tool] [dict get $parameter template] [dict get $parameter skip]
+    }
+} -result {cutoff {ngspice lpf.sp {}} area {magic_area {} {tool magic_area is not run by gaiter}} drc {klayout_drc {} {tool klayout_drc is not run by gaiter}} lvs {netgen_lvs {} {tool netgen_lvs is not run by gaiter}} untemplated {ngspice {} {tool ngspice has no template}}}
+
+test datasheet-3.8 {a limit with fail: false is not judged, and a typical is never judged} -body {
+    dict get [described limit_keys.yaml] current spec
+} -result {idd_na {minimum {} typical 50 maximum 100 unit nA}}
+
+test datasheet-3.9 {an own entry narrower than the default replaces it whole} -body {
+    set conditions [dict get [described replace.yaml] narrow conditions]
+    list [dict keys $conditions] [dict get $conditions vdd] [dict get $conditions temperature values]
+} -result {{vdd corner temperature amp} {values 0.9 typical 0.9 unit {} description {}} {0 27 70}}
+
+test datasheet-3.10 {an own entry wider than the default replaces it whole} -body {
+    set conditions [dict get [described replace.yaml] wide conditions]
+    list [dict keys $conditions] [dict get $conditions vdd values] [dict get $conditions corner] \
+        [dict get $conditions temperature]
+} -result {{vdd corner temperature} {0.9 1.0 1.1} {values {tt ss ff} typical tt unit {} description {process corner}} {values {-40 85} typical {} unit {} description {}}}
+
+test datasheet-3.11 {the detector's parameters in datasheet order} -body {
+    dict keys [gaiter::datasheet::parameters [gaiter::datasheet::load $detector]]
+} -result {clock_edges clock_edges_mismatch clock_start detector_current detector_area lpf_fast_cutoff lpf_slow_cutoff bias_sink_current clock_edges_055 clock_edges_shallow clock_edges_deep clock_edges_wide_temp}
+
+test datasheet-3.12 {the detector's fast filter cut-off} -body {
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $detector]] lpf_fast_cutoff
+} -result [list display {Fast filter cut-off} description {cut-off of the fast filter at the typical corner} \
+    tool ngspice template lpf.sp variables fc_fast_hz skip {} \
+    conditions [list \
+        vdd {values 1.0 typical 1.0 unit V description {}} \
+        vddh {values 3.3 typical 3.3 unit V description {3.3 V domain of the level shifter}} \
+        temperature {values 27 typical 27 unit °C description {}} \
+        corner {values tt typical tt unit {} description {}} \
+        vin {values 0.5 typical 0.5 unit V description {DC level of the light receiver output}} \
+        amp {values 0.05 typical 0.05 unit V description {flicker amplitude on the receiver output}} \
+        iu {values 6e-12 typical 6e-12 unit A description {current of each filter sink, the typical value of bias_sink_current}}] \
+    spec {fc_fast_hz {minimum 66.7 typical 100 maximum 150 unit Hz}}]
+
+test datasheet-3.13 {the detector's sink current takes every default condition} -body {
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $detector]] bias_sink_current
+} -result [list display {Filter sink current} \
+    description {current of each filter sink from flicker_bias, after a vdd ramp from 0 V in 1 ms} \
+    tool ngspice template bias.sp variables iu_pa skip {} \
+    conditions [list \
+        vdd {values {0.9 1.0 1.1} typical 1.0 unit V description {1 V rail}} \
+        vddh {values 3.3 typical 3.3 unit V description {3.3 V domain of the level shifter}} \
+        temperature {values {0 27 70} typical 27 unit °C description {ambient temperature}} \
+        corner {values {tt ss ff sf fs} typical tt unit {} description {process corner}} \
+        vin {values 0.5 typical 0.5 unit V description {DC level of the light receiver output}} \
+        amp {values 0.05 typical 0.05 unit V description {flicker amplitude on the receiver output}}] \
+    spec {iu_pa {minimum {} typical 6 maximum {} unit pA}}]
+
+test datasheet-3.14 {the detector's area is listed and skipped} -body {
+    set area [dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $detector]] detector_area]
+    list [dict keys $area] [dict get $area tool] [dict get $area template] [dict get $area skip] [dict get $area spec]
+} -result {{display description tool template variables skip conditions spec} magic_area {} {tool magic_area is not run by gaiter} {area {minimum {} typical {} maximum 50000 unit µm²}}}
+
+test datasheet-3.15 {an own entry with no typical value counts its first value} -setup {
+    set datasheet [gaiter::datasheet::load $detector]
+} -body {
+    list [gaiter::datasheet::condition $datasheet clock_edges_wide_temp temperature] \
+        [gaiter::datasheet::condition $datasheet clock_edges temperature]
+} -result {-40 27}
+
+test datasheet-3.16 {the reset datasheet's plot, its parameter unit and its corner in words} -body {
+    set parameters [gaiter::datasheet::parameters [gaiter::datasheet::load [file join $fixtures sky130_ef_ip__power_on_reset.yaml]]]
+    list [dict keys [dict get $parameters tran_plot spec]] \
+        [dict get $parameters hysteresis spec] \
+        [dict get $parameters hysteresis conditions corner values] \
+        [dict get $parameters hysteresis conditions CLb]
+} -result {{time Avdd Dvdd vbg por porb porb_h0} {hyst {minimum 0.1 typical 0.2 maximum 0.3 unit V}} {ss tt ff} {values 200 typical {} unit fF description {estimated digital buffers load seen by por & porb signals}}}
+
+test datasheet-3.17 {a step may give 1000 values} -body {
+    set path [garble [file join $cases step.yaml] most_steps.yaml {^    maximum: 4$} {    maximum: 1000}]
+    set values [dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] cutoff conditions stages values]
+    list [llength $values] [lrange $values end-1 end]
+} -result {1000 {999 1000}}
+
+test datasheet-3.18 {a typical equal by value to the minimum is one value} -body {
+    set path [garble [file join $cases replace.yaml] same_typical.yaml {^    typical: 1.0$} {    typical: 0.90}]
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] wide conditions vdd
+} -result {values {0.9 1.1} typical 0.90 unit V description supply}
+
+test datasheet-3.19 {a step whose ends are equal gives one value} -body {
+    set path [garble [file join $cases step.yaml] equal_ends.yaml {^    maximum: 1000$} {    maximum: 10.0}]
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] cutoff conditions frequency values
+} -result 10
+
+# each garbled shape names its key
+foreach {number file pattern replacement reason} {
+    1  empty_figure.yaml {^      fc_hz: \{unit: Hz\}$} {      fc_hz: [Hz]}
+        {parameters cutoff spec fc_hz is not a mapping}
+    2  empty_figure.yaml {^      gain_db: \{\}$} {      gain_db: {units: dB}}
+        {parameters cutoff spec gain_db units is not a CACE 5 figure key}
+    3  empty_figure.yaml {^    spec: \{\}$} {    spec: [fc_hz]}
+        {parameters cutoff_unnamed spec is not a mapping}
+    4  flat_spec.yaml {^        variables: \[null, hyst_v\]$} {        variables: [hyst_v, hyst_low_v]}
+        {parameters hysteresis spec gives its limits directly, and tool ngspice variables names 2 figures, so the figure is not known}
+    5  flat_spec.yaml {^      minimum: 0.1$} {      minimum: 0.1\n      gain_db: {unit: dB}}
+        {parameters hysteresis spec gives its limits directly, so gain_db cannot be a figure}
+    6  flat_spec.yaml {^      minimum: 0.1$} {      minimum: 0.1 V}
+        {parameters hysteresis spec minimum is "0.1 V", neither a number nor any}
+    7  string_conditions.yaml {^    enumerate: \[ss, ff\]$} {    enumerate: ss ff}
+        {default_conditions corner enumerate is not a list}
+    8  string_conditions.yaml {^    typical: run$} {    typical: [run]}
+        {default_conditions mode typical is not a single value}
+    9  string_conditions.yaml {^    minimum: sleep$} {    minimum: sleep\n    step: linear}
+        {default_conditions mode minimum is "sleep", not a number, and the condition is stepped}
+    10 enumerate.yaml {^    enumerate: \[0.9, 1.0, 1.1\]$} {    enumerate: 3}
+        {default_conditions vdd enumerate is not a list}
+    11 enumerate.yaml {^    enumerate: \[0.9, 1.0, 1.1\]$} {    enumerate: []}
+        {default_conditions vdd enumerate is empty}
+    12 enumerate.yaml {^    enumerate: \[0.9, 1.0, 1.1\]$} {    enumerate: [0.9, [1.0, 1.1]]}
+        {default_conditions vdd enumerate item 2 is not a single value}
+    13 enumerate.yaml {^    enumerate: \[70, 0, 27\]$} {    enumerate: [70, 0, 27]\n    minimum: 0}
+        {default_conditions temperature gives both enumerate and minimum}
+    14 step.yaml {^    step: linear$} {    step: sideways}
+        {default_conditions vdd step is "sideways", neither linear nor logarithmic}
+    15 step.yaml {^    stepsize: 0.1$} {    stepsize: 0}
+        {default_conditions vdd stepsize is "0", and a linear step needs it above zero}
+    16 step.yaml {^    stepsize: 0.1$} {    stepsize: -0.1}
+        {default_conditions vdd stepsize is "-0.1", and a linear step needs it above zero}
+    17 step.yaml {^    minimum: 10$} {    minimum: 0}
+        {default_conditions frequency minimum is "0", and a logarithmic step needs it above zero}
+    18 step.yaml {^    minimum: 1e-12$} {    minimum: -1e-12}
+        {default_conditions current minimum is "-1e-12", and a logarithmic step needs it above zero}
+    19 step.yaml {^    stepsize: 10$} {    stepsize: 1}
+        {default_conditions frequency stepsize is "1", and a logarithmic step needs it above 1}
+    20 step.yaml {^    maximum: 4$} {}
+        {default_conditions stages steps with no maximum}
+    21 step.yaml {^    maximum: 4$} {    maximum: 0.5}
+        {default_conditions stages maximum is below its minimum}
+    22 step.yaml {^    maximum: 4$} {    maximum: 1001}
+        {default_conditions stages steps to more than 1000 values}
+    23 step.yaml {^    step: logarithmic$} {}
+        {default_conditions frequency gives a stepsize but no step}
+    24 step.yaml {^    step: linear$} {    steps: linear}
+        {default_conditions vdd steps is not a CACE 5 condition key}
+    25 other_tools.yaml {^      magic_area$} {      [magic_area, magic_drc]}
+        {parameters area tool is neither a name nor a mapping of one tool}
+    26 other_tools.yaml {^        script: run_lvs.tcl$} {        script: run_lvs.tcl\n      magic_drc: {}}
+        {parameters lvs tool names more than one tool}
+    27 other_tools.yaml {^    tool:$} {    plot:}
+        {parameters cutoff has no tool}
+    28 other_tools.yaml {^        variables: \[fc_hz\]$} {        variables: fc_hz}
+        {parameters cutoff tool ngspice variables is not a list}
+    29 limit_keys.yaml {^          calculation: maximum$} {          calculation: average}
+        {parameters current spec idd_na maximum calculation is "average", and gaiter applies only maximum}
+    30 limit_keys.yaml {^          limit: below$} {          limit: above}
+        {parameters current spec idd_na maximum limit is "above", and gaiter applies only below}
+    31 limit_keys.yaml {^          fail: true$} {          fail: maybe}
+        {parameters current spec idd_na maximum fail is "maybe", neither true nor false}
+    32 limit_keys.yaml {^(          value: 50\n          fail:) false$} {\1 true}
+        {parameters current spec idd_na typical fail is true, and gaiter judges no run by its typical value}
+    33 limit_keys.yaml {^          value: 10$} {          value: 10\n          margin: 2}
+        {parameters current spec idd_na minimum margin is not a CACE 5 limit key}
+    34 limit_keys.yaml {^          value: 100$} {}
+        {parameters current spec idd_na maximum has no value}
+    35 limit_keys.yaml {^  current:$} {  current:\n    plots: {}}
+        {parameters current plots is not a CACE 5 parameter key}
+} {
+    test datasheet-4.$number "refused: $reason" -body {
+        set path [garble [file join $cases $file] garbled_$number.yaml $pattern $replacement]
+        string map [list $path CASE] [refusal {gaiter::datasheet::load $path}]
+    } -result [list {GAITER DATASHEET} "CASE: $reason"]
+}
+
+test datasheet-5.1 {the table of stepped conditions} -body {
+    gaiter::datasheet::table [gaiter::datasheet::load [file join $cases step.yaml]]
+} -result [join {
+    {parameter  figure  minimum  typical  maximum  unit  conditions}
+    {cutoff     fc_hz   -        -        150      Hz    vdd=0.9,1*,1.1 temperature=27*,0,30,60,70 stages=1*,2,3,4 frequency=10*,100,1000 current=1e-12*,2e-12,4e-12,8e-12,10e-12}
+} \n]
+
+test datasheet-5.2 {the table lists skipped parameters with their reason} -body {
+    gaiter::datasheet::table [gaiter::datasheet::load [file join $cases other_tools.yaml]]
+} -result [join {
+    {parameter    figure      minimum  typical  maximum  unit  conditions}
+    {cutoff       fc_hz       66.7     -        -        Hz}
+    {area         area        -        -        50000    µm²}
+    {drc          drc_errors  -        -        0        -}
+    {lvs          lvs_errors  -        -        0        -}
+    {untemplated  fc_hz       -        -        150      -}
+    {}
+    {area: skipped, tool magic_area is not run by gaiter}
+    {drc: skipped, tool klayout_drc is not run by gaiter}
+    {lvs: skipped, tool netgen_lvs is not run by gaiter}
+    {untemplated: skipped, tool ngspice has no template}
+} \n]
+
+test datasheet-5.3 {the table brackets a limit that is not judged, and marks the first value when there is no typical} -body {
+    list [lindex [split [gaiter::datasheet::table [gaiter::datasheet::load [file join $cases limit_keys.yaml]]] \n] 1] \
+        [lindex [split [gaiter::datasheet::table [gaiter::datasheet::load [file join $cases enumerate.yaml]]] \n] 1]
+} -result {{current    idd_na  (10)     50       100      nA} {cutoff     fc_hz   -        -        150      Hz    vdd=0.9,1.0*,1.1 load=1e5*,1e3,1e6 temperature=70*,0,27}}
+
+test datasheet-5.4 {a parameter with no figure still has a line} -body {
+    set path [garble [file join $cases empty_figure.yaml] no_figure.yaml {^        variables: \[null, fc_hz\]$} {        variables: [null]}]
+    lindex [split [gaiter::datasheet::table [gaiter::datasheet::load $path]] \n] end
+} -result {cutoff_unnamed  -        -        -        -        -}
 
 file delete {*}$variants
 cleanupTests

@@ -51,4 +51,28 @@ test gaiter-1.5 {a bias rule given a datasheet without its parameters fails befo
     list {*}$outcome [expr {$before == [stamp xschem/flicker_bias.sch]}]
 } -result {1 {gaiter size: parameter bias_sink_current, figure iu_pa has no typical limit} 1}
 
+test gaiter-2.1 {read prints the detector's datasheet} -body {
+    lassign [gaiter read [file join $project cace flicker_detector.yaml]] status output
+    list $status \
+        [regexp -line {^lpf_fast_cutoff +fc_fast_hz +66\.7 +100 +150 +Hz +vdd=1\.0\* } $output] \
+        [regexp -line {^detector_area: skipped, tool magic_area is not run by gaiter$} $output]
+} -result {0 1 1}
+
+test gaiter-2.2 {read prints the stepped conditions of a case} -body {
+    lassign [gaiter read [file join $tests cases datasheet step.yaml]] status output
+    list $status [regexp -line { temperature=27\*,0,30,60,70 } $output]
+} -result {0 1}
+
+test gaiter-2.3 {read of a missing datasheet fails naming the file} -body {
+    gaiter read [file join $tests cases missing.yaml]
+} -match glob -result "1 {gaiter read: [file join $tests cases missing.yaml]: cannot read the file: *}"
+
+test gaiter-2.4 {read of a garbled datasheet fails naming the key} -body {
+    set source [open [file join $tests cases datasheet step.yaml]]
+    set text [string map {"step: linear\n    stepsize: 0.1" "step: sideways\n    stepsize: 0.1"} [read $source]]
+    close $source
+    set path [makeFile $text sideways.yaml]
+    gaiter read $path
+} -result [list 1 "gaiter read: [file join [temporaryDirectory] sideways.yaml]: default_conditions vdd step is \"sideways\", neither linear nor logarithmic"]
+
 cleanupTests

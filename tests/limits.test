@@ -66,4 +66,36 @@ test limits-2.8 {a garbled figure fails} -body {
     gaiter::limits::compare $detector $garbled {level_shifter}
 } -returnCodes error -result {row clock_edges: figure 'edge errors' is not BENCH.NAME}
 
+# a copy of the limits with one key of one row removed
+proc unlocked {name key} {
+    set rows {}
+    foreach row [dict get $::limits spec] {
+        if {[dict get $row name] eq $name} {
+            dict unset row $key
+        }
+        lappend rows $row
+    }
+    dict replace $::limits spec $rows
+}
+
+test limits-3.1 {a maximum absent from the limits and present in the datasheet} -body {
+    gaiter::limits::compare $detector [unlocked clock_start max] {level_shifter}
+} -result {{row clock_start: maximum is absent in the limits and 50 in the datasheet}}
+
+test limits-3.2 {a maximum present in the limits and absent from the datasheet} -body {
+    set datasheet $detector
+    dict unset datasheet parameters clock_start spec first_edge_ms maximum
+    gaiter::limits::compare $datasheet $limits {level_shifter}
+} -result {{row clock_start: maximum is 50 in the limits and absent in the datasheet}}
+
+test limits-3.3 {a minimum absent from the limits and present in the datasheet} -body {
+    gaiter::limits::compare $detector [unlocked lpf_fast_cutoff min] {level_shifter}
+} -result {{row lpf_fast_cutoff: minimum is absent in the limits and 66.7 in the datasheet}}
+
+test limits-3.4 {a minimum present in the limits and absent from the datasheet} -body {
+    set datasheet $detector
+    dict unset datasheet parameters lpf_fast_cutoff spec fc_fast_hz minimum
+    gaiter::limits::compare $datasheet $limits {level_shifter}
+} -result {{row lpf_fast_cutoff: minimum is 66.7 in the limits and absent in the datasheet}}
+
 cleanupTests

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-foreach part {datasheet toml ngspice xschem} {
+foreach part {datasheet toml ngspice xschem sweep} {
     source [file join $project lib gaiter $part.tcl]
 }
 source [file join $project sizing lpf.tcl]
@@ -89,11 +89,6 @@ proc model {counts unit_hz load_ratio} {
     lmap count $counts {lpf::predicted_cutoff $count $unit_hz $load_ratio}
 }
 
-test sizing-3.1 {the fit finds the unit cut-off and load} -body {
-    set fit [lpf::fit {1 2 5 10} [model {1 2 5 10} 10.0 0.01]]
-    list [format %.4f [dict get $fit unit_hz]] [format %.4f [dict get $fit load_ratio]]
-} -result {10.0000 0.0100}
-
 test sizing-3.2 {a cut-off that gmin holds still fails} -body {
     lpf::fit {1 2 5 10} {0.28 0.28 0.29 0.28}
 } -returnCodes error -match glob -result {the cut-off *}
@@ -104,9 +99,14 @@ test sizing-3.3 {a run off the fit by more than 5 % fails} -body {
     lpf::fit {1 2 5 10} $cutoffs
 } -returnCodes error -match glob -result {the unit-count fit misses a run by *}
 
-test sizing-3.4 {two counts are too few} -body {
-    lpf::fit {1 10} {10 100}
-} -returnCodes error -result {the fit needs three or more unit counts with a cut-off each}
+test sizing-3.5 {the unit cut-off and load ratio are the slope and ratio of the fit} -body {
+    set fit [lpf::fit {1 2 5 10} [model {1 2 5 10} 7.2 0.02]]
+    list [format %.4f [dict get $fit unit_hz]] [format %.4f [dict get $fit load_ratio]]
+} -result {7.2000 0.0200}
+
+test sizing-3.6 {a sweep that falls with the count fails} -body {
+    lpf::fit {1 2 5 10} {0.28 0.27 0.26 0.25}
+} -returnCodes error -match glob -result {the count sweep has no fit: * does not rise with *}
 
 # the cut-off comparison, each way past the factor
 proc result {fast slow} {
@@ -204,16 +204,47 @@ set design [dict create iu 6e-12 vin 0.5 \
     resistor_w 24 resistor_l 0.25 resistor_nf 4 sink_w 2 sink_l 4 sink_nf 1 \
     capacitor_w 10 capacitor_l 10]
 
-test sizing-6.1 {the capacitor at 0.5 V matches the plan's 735 fF for 100 um2} -body {
-    workspace
-    set text [join [list "capacitor at 0.5 V" [lpf::header $datasheet tt] \
-        "vlevel level 0 dc 0.5 ac 1" \
+# The hand calculation of the capacitor at 0.5 V, 10 um by 10 um, in
+# accumulation. The kit's card for this size (pshort_model.1 of
+# sky130_fd_pr__pfet_01v8) gives toxe = 4.23 nm and epsrox = 3.9, so the
+# oxide alone makes 8.163 fF/um2, 816 fF for 100 um2. The card selects
+# capMod 2, in which BSIM4 puts the accumulation charge up to a third of a
+# Debye length into the silicon. With NDEP = 1.7e17 cm-3 at the card's
+# tnom of 30 C that is 3.32 nm, a series capacitance of 31.2 fF/um2, which
+# takes at most 21 % off and leaves at least 647 fF. The card's length
+# for capacitance is 6 nm longer than drawn, which adds 0.5 fF, and overlap
+# and fringe add at most 1.5 fF, so a correct run lies between 646 fF and
+# 819 fF.
+proc hand_calculation_holds {capacitance} {
+    expr {$capacitance > 646e-15 && $capacitance < 819e-15}
+}
+
+proc capacitor_deck {datasheet analyses} {
+    join [list "capacitor at 0.5 V" [lpf::header $datasheet tt] \
+        "vlevel level 0 dc 0.5 ac 1 pwl(0 0.45 1m 0.55)" \
         "xcapacitor 0 level 0 0 sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1" \
-        ".control" "ac lin 1 1 1" \
-        "let capacitance_f = abs(imag(i(vlevel))) / (2 * pi)" "print capacitance_f" ".endc" .end] \n]
+        ".control" {*}$analyses ".endc" .end] \n
+}
+
+test sizing-6.1 {the capacitor at 0.5 V lies within the hand calculation for 100 um2} -body {
+    set text [capacitor_deck $datasheet {"ac lin 1 1 1" \
+        "let capacitance_f = abs(imag(i(vlevel))) / (2 * pi)" "print capacitance_f"}]
     set capacitance [dict get [gaiter::ngspice::run $text -name test-capacitor -root $::project -expect capacitance_f] capacitance_f]
-    expr {abs($capacitance / 735e-15 - 1) < 0.03}
+    hand_calculation_holds $capacitance
 } -result 1
+
+# The ramp of 100 V/s moves the gate from 0.49 V to 0.51 V between 0.4 ms
+# and 0.6 ms, so the charge it draws in that time over 0.02 V is C.
+test sizing-6.3 {a transient ramp gives the capacitance that .ac gives} -body {
+    set text [capacitor_deck $datasheet {"ac lin 1 1 1" \
+        "let capacitance_f = abs(imag(i(vlevel))) / (2 * pi)" "print capacitance_f" \
+        "tran 1u 1m 0 1u" \
+        "meas tran charge_c integ i(vlevel) from=0.4m to=0.6m" \
+        "let ramp_f = abs(charge_c) / 0.02" "print ramp_f"}]
+    set figures [gaiter::ngspice::run $text -name test-ramp -root $::project -expect {capacitance_f ramp_f}]
+    set ramp [dict get $figures ramp_f]
+    list [expr {abs($ramp / [dict get $figures capacitance_f] - 1) < 0.02}] [hand_calculation_holds $ramp]
+} -result {1 1}
 
 test sizing-6.2 {the fitted slope factor matches the small-signal conductance} -body {
     workspace
@@ -236,5 +267,153 @@ test sizing-6.2 {the fitted slope factor matches the small-signal conductance} -
     puts "slope factor fitted [format %.3f $fitted], from the conductance [format %.3f $small_signal]"
     expr {abs($fitted / $small_signal - 1) < 0.1}
 } -result 1
+
+# the rule's arithmetic against hand calculations
+# k / q is 86.173 uV/K, so 27 C (300.15 K) gives 25.865 mV and 0 C
+# (273.15 K) gives 23.538 mV.
+test sizing-7.1 {the thermal voltage at 27 C and at 0 C} -body {
+    list [format %.4f [expr {1e3 * [lpf::thermal_voltage 27]}]] [format %.4f [expr {1e3 * [lpf::thermal_voltage 0]}]]
+} -result {25.8649 23.5382}
+
+# 6 pA over 2 pi times 1.3 times 25.865 mV times 2.88 pF is 9.861 Hz, and
+# twice the capacitor or the thermal voltage halves it.
+test sizing-7.2 {the unit cut-off is Iu over 2 pi n Vt C} -body {
+    list [format %.3f [lpf::unit_cutoff 6e-12 1.3 0.025865 2.88e-12]] \
+        [format %.4f [lpf::unit_cutoff 6e-12 1.3 0.025865 5.76e-12]] \
+        [format %.4f [lpf::unit_cutoff 6e-12 1.3 0.05173 2.88e-12]]
+} -result {9.861 4.9305 4.9305}
+
+test sizing-7.3 {a garbled capacitance fails the unit cut-off} -body {
+    lpf::unit_cutoff 6e-12 1.3 0.025865 failed
+} -returnCodes error -result {not a positive number: 'failed'}
+
+# 2.88 pF at 6.64 fF/um2 is 433.7 um2, so 21.687 um at L = 20 um and
+# 43.373 um at L = 10 um, each rounded up to 0.01 um.
+test sizing-7.4 {the capacitor width is the area over the length, rounded up} -body {
+    list [lpf::capacitor_width 2.88e-12 6.64e-15 20] [lpf::capacitor_width 2.88e-12 6.64e-15 10]
+} -result {21.69 43.38}
+
+test sizing-7.5 {a zero density fails the capacitor width} -body {
+    lpf::capacitor_width 2.88e-12 0 20
+} -returnCodes error -result {not a positive number: '0'}
+
+# the prediction against the datasheet, each way past the factor
+test sizing-8.1 {predictions 1.49 times over and under the targets pass} -body {
+    lpf::check_prediction [result 149 [expr {10 / 1.49}]]
+    lpf::check_prediction [result [expr {100 / 1.49}] 14.9]
+} -result {}
+
+test sizing-8.2 {a fast prediction 1.51 times over the target fails} -body {
+    lpf::check_prediction [result 151 10]
+} -returnCodes error -result "the prediction misses the datasheet, so no size was written\nfc_fast_hz: predicted 151.000 Hz and target 100 Hz differ by more than 1.5 times"
+
+test sizing-8.3 {a fast prediction 1.51 times under the target fails} -body {
+    lpf::check_prediction [result [expr {100 / 1.51}] 10]
+} -returnCodes error -match glob -result {*fc_fast_hz: predicted 66.225 Hz and target 100 Hz differ by more than 1.5 times}
+
+test sizing-8.4 {a slow prediction 1.51 times over or under the target fails} -body {
+    list [catch {lpf::check_prediction [result 100 15.1]} over] $over \
+        [catch {lpf::check_prediction [result 100 [expr {10 / 1.51}]]} under] $under
+} -match glob -result {1 {*fc_slow_hz: predicted 15.100 Hz and target 10 Hz differ*} 1 {*fc_slow_hz: predicted 6.623 Hz and target 10 Hz differ*}}
+
+test sizing-8.5 {a garbled prediction fails} -body {
+    lpf::check_prediction [result failed 10]
+} -returnCodes error -result {not a positive number: 'failed'}
+
+# the area budget
+test sizing-8.6 {an area just under the budget passes and one just over fails} -body {
+    list [catch {lpf::check_area flicker_lpf 9999.9}] [catch {lpf::check_area flicker_lpf 10000.1} message] $message
+} -result {0 1 {flicker_lpf: the gate area of its devices is 10000.1 um2, over the budget of 10000 um2, which the drawn cell can only exceed further, so no size was written}}
+
+test sizing-8.7 {a garbled area fails} -body {
+    lpf::check_area flicker_lpf nan
+} -returnCodes error -result {not a positive number: 'nan'}
+
+# 2 um by 4 um once, and 24 um by 0.25 um three times, is 26 um2; the
+# subcell adds nothing here
+test sizing-8.8 {the device area is W L over every copy} -body {
+    lpf::device_area {sink {W 2 L 4 nf 1 count 1} resistor {W 24 L 0.25 nf 4 count 3} xfast {count 10}}
+} -result 26.0
+
+test sizing-8.9 {a device with a garbled or missing size fails} -body {
+    list [catch {lpf::device_area {sink {W 2 L x nf 1 count 1}}} garbled] $garbled \
+        [catch {lpf::device_area {sink {W 2 nf 1 count 1}}} missing] $missing
+} -result {1 {instance sink: L 'x' is not a positive number} 1 {instance sink has no L}}
+
+# A full result of the rule, for lpf::size without its runs.
+proc rule_result {args} {
+    set result [dict create \
+        design [dict create iu 6e-12 vin 0.5 resistor_w 24 resistor_l 0.25 resistor_nf 4 \
+            sink_w 2 sink_l 4 sink_nf 1 capacitor_w 30 capacitor_l 20] \
+        count_fast 10 count_slow 1 fc_fast_hz 92.244 fc_slow_hz 9.999 \
+        wanted_fast_hz 100 wanted_slow_hz 10 \
+        unit_hz 10.093 slope_factor 1.269 unit_load_f 2.71e-14 capacitor_f 2.88e-12 level_v 0.248 \
+        sweep_counts {1 2 5 10} sweep_cutoffs_hz {10.83 21.47 52.12 98.99} fit_error 0.003 \
+        drain_sf_cold_v 0.102 drop_vt {fs_hot 2.02 ff_hot 2.96} runs 8]
+    foreach {key value} $args {
+        dict set result {*}$key $value
+    }
+    return $result
+}
+
+proc size_with {result} {
+    rename lpf::design lpf::design_from_runs
+    proc lpf::design {datasheet} [list return $result]
+    try {
+        lpf::size $::datasheet
+    } finally {
+        rename lpf::design {}
+        rename lpf::design_from_runs lpf::design
+    }
+}
+
+proc contents {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the files that gaiter size writes
+proc written {} {
+    lmap path [list $lpf::schematic $lpf::unit_schematic $lpf::record] {contents $path}
+}
+
+# By hand, the schematic's unit of 24 um by 0.25 um and 2 um by 4 um is
+# 14 um2, eleven units 154 um2, two capacitors of 21.69 um by 20 um
+# 867.6 um2 and the join 0.42 um by 4 um 1.68 um2, 1023.28 um2 in all.
+test sizing-9.1 {the cell area adds every unit, capacitor and switch} -body {
+    workspace
+    format %.2f [lpf::cell_area [rule_result {design capacitor_w} 21.69]]
+} -result 1023.28
+
+# With capacitors of W um the cell has 155.68 + 40 W um2, so 246 um
+# gives 9995.68 um2 and 246.2 um gives 10003.68 um2.
+test sizing-9.2 {a size just under the area budget is written} -body {
+    workspace
+    set before [written]
+    size_with [rule_result {design capacitor_w} 246]
+    list [expr {[written] ne $before}] [dict get [gaiter::xschem::read_sizes $lpf::schematic] capacitor_fast W] \
+        [dict get [lpf::read_record] design capacitor_w]
+} -match glob -result {1 246 246}
+
+test sizing-9.3 {a size just over the area budget fails and writes nothing} -body {
+    workspace
+    set before [written]
+    list [catch {size_with [rule_result {design capacitor_w} 246.2]} message] $message [expr {[written] eq $before}]
+} -result {1 {flicker_lpf: the gate area of its devices is 10003.7 um2, over the budget of 10000 um2, which the drawn cell can only exceed further, so no size was written} 1}
+
+test sizing-9.4 {a prediction 1.49 times under the target is written} -body {
+    workspace
+    set before [written]
+    size_with [rule_result fc_fast_hz [expr {100 / 1.49}]]
+    expr {[written] ne $before}
+} -result 1
+
+test sizing-9.5 {a prediction 1.51 times under the target fails and writes nothing} -body {
+    workspace
+    set before [written]
+    list [catch {size_with [rule_result fc_fast_hz [expr {100 / 1.51}]]} message] $message [expr {[written] eq $before}]
+} -match glob -result {1 {the prediction misses the datasheet, so no size was written*fc_fast_hz*} 1}
 
 cleanupTests

@@ -147,4 +147,25 @@ test xschem-3.10 {instance present twice} -setup {
         [expr {[bytes $sch] eq [bytes $twice]}]
 } -result {{{GAITER XSCHEM} {SCH: instance xsink is present twice}} {{GAITER XSCHEM} {SCH: instance xsink is present twice}} 1}
 
+test xschem-4.1 {a schematic saved with CRLF line ends reads the same} -setup {
+    set folder [makeDirectory xschem-crlf]
+    set sch [file join $folder units.sch]
+    set channel [open $sch w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [string map [list \n \r\n] [bytes $units]]
+    close $channel
+} -body {
+    expr {[gaiter::xschem::read_sizes $sch] eq [gaiter::xschem::read_sizes $units]}
+} -result 1
+
+test xschem-4.2 {spaces after the last field of a line} -setup {
+    set sch [copy $units]
+    set channel [open $sch w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [string map [list "N 0 0 100 0 {lab=in}\n" "N 0 0 100 0 {lab=in}  \n"] [bytes $units]]
+    close $channel
+} -body {
+    dict keys [gaiter::xschem::read_sizes $sch]
+} -result {xunit xcap xsink}
+
 cleanupTests

@@ -2,7 +2,23 @@ package require yaml
 package require huddle
 
 namespace eval gaiter::datasheet {
-    namespace export load limit condition
+    namespace export load limit condition parameters table
+
+    # the keys of CACE 5.2 at each level that gaiter reads
+    variable parameterKeys {description display unit spec tool conditions variables plot}
+    variable figureKeys {display description unit minimum typical maximum}
+    variable limitKeys {value fail calculation limit}
+    variable conditionKeys {description display unit minimum typical maximum enumerate step stepsize}
+
+    # gaiter judges a minimum by the least value of the runs and a maximum
+    # by the greatest, which are CACE's defaults, and no other way
+    variable applied {
+        minimum {calculation minimum limit above}
+        typical {calculation median limit exact}
+        maximum {calculation maximum limit below}
+    }
+
+    variable mostValues 1000
 }
 
 proc gaiter::datasheet::Fail {message} {
@@ -13,6 +29,49 @@ proc gaiter::datasheet::Fail {message} {
 # values, none of which belong in a datasheet.
 proc gaiter::datasheet::IsNumber {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# scan, not expr, so that a leading zero is not read as octal
+proc gaiter::datasheet::Real {text} {
+    scan $text %g
+}
+
+# Numbers compare by value, so that 1.0 and 1 are the same condition value.
+proc gaiter::datasheet::Same {first second} {
+    if {[IsNumber $first] && [IsNumber $second]} {
+        return [expr {[Real $first] == [Real $second]}]
+    }
+    string equal $first $second
+}
+
+proc gaiter::datasheet::Among {value values} {
+    foreach other $values {
+        if {[Same $value $other]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The shape of a node of the parsed file. The YAML reader gives an empty
+# flow mapping {} as an empty string, so empty stands for that, for null
+# and for a key with no value.
+proc gaiter::datasheet::Kind {tree args} {
+    switch -- [huddle type $tree {*}$args] {
+        mapping {
+            return mapping
+        }
+        sequence {
+            return list
+        }
+        null {
+            return empty
+        }
+    }
+    if {[huddle get_stripped $tree {*}$args] eq ""} {
+        return empty
+    }
+    return scalar
 }
 
 proc gaiter::datasheet::load {path} {
@@ -47,43 +106,11 @@ proc gaiter::datasheet::load {path} {
         Fail "$path: cace_format is \"$format\", not 5.x"
     }
 
-    if {[huddle type $tree parameters] ne "mapping"
-            || [dict size [dict get $datasheet parameters]] == 0} {
-        Fail "$path: parameters is empty"
-    }
-
-    # limits under each spec figure
-    dict for {parameter body} [dict get $datasheet parameters] {
-        if {[huddle type $tree parameters $parameter] ne "mapping"} {
-            Fail "$path: parameters $parameter is not a mapping"
-        }
-        if {![dict exists $body spec]} {
-            continue
-        }
-        if {[huddle type $tree parameters $parameter spec] ne "mapping"} {
-            Fail "$path: parameters $parameter spec is not a mapping"
-        }
-        dict for {figure limits} [dict get $body spec] {
-            if {[huddle type $tree parameters $parameter spec $figure] ne "mapping"} {
-                Fail "$path: parameters $parameter spec $figure is not a mapping"
-            }
-            foreach which {minimum typical maximum} {
-                if {![dict exists $limits $which]} {
-                    continue
-                }
-                set key "parameters $parameter spec $figure $which"
-                set value [dict get $limits $which]
-                if {[huddle type $tree parameters $parameter spec $figure $which] eq "mapping"} {
-                    if {![dict exists $value value]} {
-                        Fail "$path: $key has no value"
-                    }
-                    set value [dict get $value value]
-                }
-                if {$value ne "any" && ![IsNumber $value]} {
-                    Fail "$path: $key is \"$value\", neither a number nor any"
-                }
-            }
-        }
+    # every shape, and the older spec rewritten under its figure
+    try {
+        set datasheet [Check $tree $datasheet]
+    } trap {GAITER DATASHEET} message {
+        Fail "$path: $message"
     }
 
     # the kit
@@ -97,6 +124,580 @@ proc gaiter::datasheet::load {path} {
     }
 
     return $datasheet
+}
+
+proc gaiter::datasheet::Check {tree datasheet} {
+    if {[huddle type $tree parameters] ne "mapping"
+            || [dict size [dict get $datasheet parameters]] == 0} {
+        if {[dict get $datasheet parameters] eq ""} {
+            Fail "parameters is empty"
+        }
+        Fail "parameters is not a mapping"
+    }
+
+    if {[dict exists $datasheet default_conditions]} {
+        switch -- [Kind $tree default_conditions] {
+            mapping {
+                dict for {name entry} [dict get $datasheet default_conditions] {
+                    CheckCondition $tree [list default_conditions $name] $entry
+                }
+            }
+            empty {}
+            default {
+                Fail "default_conditions is not a mapping"
+            }
+        }
+    }
+
+    dict for {name body} [dict get $datasheet parameters] {
+        dict set datasheet parameters $name [CheckParameter $tree $name $body]
+    }
+    return $datasheet
+}
+
+# Returns the body with the ngspice variables as names or "-", and an older
+# spec, whose limits stand directly under spec, moved under its figure.
+proc gaiter::datasheet::CheckParameter {tree name body} {
+    variable parameterKeys
+    variable figureKeys
+    set path [list parameters $name]
+    if {[Kind $tree {*}$path] ne "mapping"} {
+        Fail "parameters $name is not a mapping"
+    }
+    dict for {word value} $body {
+        if {$word ni $parameterKeys} {
+            Fail "parameters $name $word is not a CACE 5 parameter key"
+        }
+    }
+    CheckText $tree $path {description display unit}
+
+    # tool
+    if {![dict exists $body tool]} {
+        Fail "parameters $name has no tool"
+    }
+    switch -- [Kind $tree {*}$path tool] {
+        scalar {}
+        mapping {
+            if {[dict size [dict get $body tool]] != 1} {
+                Fail "parameters $name tool names more than one tool"
+            }
+            set tool [lindex [dict keys [dict get $body tool]] 0]
+            if {[Kind $tree {*}$path tool $tool] ni {mapping empty}} {
+                Fail "parameters $name tool $tool is not a mapping"
+            }
+            if {$tool eq "ngspice"} {
+                set body [CheckNgspice $tree $name $body]
+            }
+        }
+        default {
+            Fail "parameters $name tool is neither a name nor a mapping of one tool"
+        }
+    }
+
+    # conditions
+    if {[dict exists $body conditions]} {
+        switch -- [Kind $tree {*}$path conditions] {
+            mapping {
+                dict for {condition entry} [dict get $body conditions] {
+                    CheckCondition $tree [list {*}$path conditions $condition] $entry
+                }
+            }
+            empty {}
+            default {
+                Fail "parameters $name conditions is not a mapping"
+            }
+        }
+    }
+
+    # spec
+    if {![dict exists $body spec]} {
+        return $body
+    }
+    switch -- [Kind $tree {*}$path spec] {
+        mapping {}
+        empty {
+            return $body
+        }
+        default {
+            Fail "parameters $name spec is not a mapping"
+        }
+    }
+    set spec [dict get $body spec]
+    if {![dict exists $spec minimum] && ![dict exists $spec typical] && ![dict exists $spec maximum]} {
+        dict for {figure limits} $spec {
+            CheckFigure $tree [list {*}$path spec $figure] $limits
+        }
+        return $body
+    }
+
+    # the older shape
+    dict for {word value} $spec {
+        if {$word ni $figureKeys} {
+            Fail "parameters $name spec gives its limits directly, so $word cannot be a figure"
+        }
+    }
+    CheckFigure $tree [list {*}$path spec] $spec
+    set named [lsearch -all -inline -not -exact [Variables $body] -]
+    if {[llength $named] > 1} {
+        Fail "parameters $name spec gives its limits directly, and tool ngspice variables\
+              names [llength $named] figures, so the figure is not known"
+    }
+    set figure $name
+    if {[llength $named]} {
+        set figure [lindex $named 0]
+    }
+    dict set body spec [dict create $figure $spec]
+    return $body
+}
+
+proc gaiter::datasheet::CheckNgspice {tree name body} {
+    set path [list parameters $name tool ngspice]
+    set settings [dict get $body tool ngspice]
+    if {[dict exists $settings template] && [Kind $tree {*}$path template] ne "scalar"} {
+        Fail "parameters $name tool ngspice template is not a file name"
+    }
+    if {![dict exists $settings variables]} {
+        return $body
+    }
+
+    # CACE takes null or - for a column that is no figure. The YAML reader
+    # reads an unquoted - as false.
+    switch -- [Kind $tree {*}$path variables] {
+        list {}
+        empty {
+            return $body
+        }
+        default {
+            Fail "parameters $name tool ngspice variables is not a list"
+        }
+    }
+    set variables {}
+    set count [llength [dict get $settings variables]]
+    for {set index 0} {$index < $count} {incr index} {
+        set type [huddle type $tree {*}$path variables $index]
+        set variable [huddle get_stripped $tree {*}$path variables $index]
+        if {$type in {null false} || $variable eq "-"} {
+            lappend variables -
+        } elseif {$type in {mapping sequence} || $variable eq ""} {
+            Fail "parameters $name tool ngspice variables item [expr {$index + 1}] is not a name"
+        } else {
+            lappend variables $variable
+        }
+    }
+    dict set body tool ngspice variables $variables
+    return $body
+}
+
+proc gaiter::datasheet::CheckText {tree path words} {
+    foreach word $words {
+        if {[dict exists [huddle get_stripped $tree {*}$path] $word]
+                && [Kind $tree {*}$path $word] in {mapping list}} {
+            Fail "[join $path] $word is not text"
+        }
+    }
+}
+
+proc gaiter::datasheet::CheckFigure {tree path limits} {
+    variable figureKeys
+    set key [join $path]
+    switch -- [Kind $tree {*}$path] {
+        mapping {}
+        empty {
+            return
+        }
+        default {
+            Fail "$key is not a mapping"
+        }
+    }
+    dict for {word value} $limits {
+        if {$word ni $figureKeys} {
+            Fail "$key $word is not a CACE 5 figure key"
+        }
+    }
+    CheckText $tree $path {display description unit}
+    foreach which {minimum typical maximum} {
+        if {[dict exists $limits $which]} {
+            CheckLimit $tree [list {*}$path $which] [dict get $limits $which] $which
+        }
+    }
+}
+
+proc gaiter::datasheet::CheckLimit {tree path limit which} {
+    variable limitKeys
+    variable applied
+    set key [join $path]
+    switch -- [Kind $tree {*}$path] {
+        scalar {
+            set value $limit
+        }
+        mapping {
+            dict for {word setting} $limit {
+                if {$word ni $limitKeys} {
+                    Fail "$key $word is not a CACE 5 limit key"
+                }
+            }
+            if {![dict exists $limit value] || [Kind $tree {*}$path value] eq "empty"} {
+                Fail "$key has no value"
+            }
+            if {[Kind $tree {*}$path value] ne "scalar"} {
+                Fail "$key value is not a single value"
+            }
+            set value [dict get $limit value]
+            if {[dict exists $limit fail]} {
+                set type [huddle type $tree {*}$path fail]
+                if {$type ni {true false}} {
+                    Fail "$key fail is \"[dict get $limit fail]\", neither true nor false"
+                }
+                if {$which eq "typical" && $type eq "true"} {
+                    Fail "$key fail is true, and gaiter judges no run by its typical value"
+                }
+            }
+            foreach word {calculation limit} {
+                set wanted [dict get $applied $which $word]
+                if {[dict exists $limit $word] && [dict get $limit $word] ne $wanted} {
+                    Fail "$key $word is \"[dict get $limit $word]\", and gaiter applies only $wanted"
+                }
+            }
+        }
+        empty {
+            Fail "$key has no value"
+        }
+        default {
+            Fail "$key is a list, neither a number nor any"
+        }
+    }
+    if {$value ne "any" && ![IsNumber $value]} {
+        Fail "$key is \"$value\", neither a number nor any"
+    }
+}
+
+proc gaiter::datasheet::CheckCondition {tree path entry} {
+    variable conditionKeys
+    set key [join $path]
+    switch -- [Kind $tree {*}$path] {
+        mapping {}
+        empty {
+            Fail "$key has no minimum, typical, maximum or enumerate"
+        }
+        default {
+            Fail "$key is not a mapping"
+        }
+    }
+    dict for {word value} $entry {
+        if {$word ni $conditionKeys} {
+            Fail "$key $word is not a CACE 5 condition key"
+        }
+        set kind [Kind $tree {*}$path $word]
+        switch -- $word {
+            description - display - unit {
+                if {$kind in {mapping list}} {
+                    Fail "$key $word is not text"
+                }
+            }
+            enumerate {
+                if {$kind ne "list"} {
+                    Fail "$key enumerate is not a list"
+                }
+                if {[llength $value] == 0} {
+                    Fail "$key enumerate is empty"
+                }
+                for {set index 0} {$index < [llength $value]} {incr index} {
+                    if {[Kind $tree {*}$path enumerate $index] ne "scalar"} {
+                        Fail "$key enumerate item [expr {$index + 1}] is not a single value"
+                    }
+                }
+            }
+            default {
+                if {$kind ne "scalar"} {
+                    Fail "$key $word is not a single value"
+                }
+            }
+        }
+    }
+    Values $entry $key
+}
+
+# Returns the values the runs take and the typical value, "" when absent.
+# An enumeration or a stepped range gains the typical value first when it
+# is not among them.
+proc gaiter::datasheet::Values {entry key} {
+    set typical [Text $entry typical]
+
+    if {[dict exists $entry enumerate]} {
+        foreach word {minimum maximum step stepsize} {
+            if {[dict exists $entry $word]} {
+                Fail "$key gives both enumerate and $word"
+            }
+        }
+        set values [dict get $entry enumerate]
+    } elseif {[dict exists $entry step]} {
+        set values [Steps $entry $key]
+    } else {
+        if {[dict exists $entry stepsize]} {
+            Fail "$key gives a stepsize but no step"
+        }
+        set values {}
+        foreach word {minimum typical maximum} {
+            if {[dict exists $entry $word] && ![Among [dict get $entry $word] $values]} {
+                lappend values [dict get $entry $word]
+            }
+        }
+        if {[llength $values] == 0} {
+            Fail "$key has no minimum, typical, maximum or enumerate"
+        }
+        return [list $values $typical]
+    }
+
+    if {$typical ne "" && ![Among $typical $values]} {
+        set values [linsert $values 0 $typical]
+    }
+    list $values $typical
+}
+
+# CACE steps from the minimum by adding the stepsize (linear, 1 when not
+# given) or by multiplying by it (logarithmic, 2 when not given), and cuts
+# the last step short at the maximum.
+proc gaiter::datasheet::Steps {entry key} {
+    variable mostValues
+    set step [dict get $entry step]
+    if {$step ni {linear logarithmic}} {
+        Fail "$key step is \"$step\", neither linear nor logarithmic"
+    }
+    foreach word {minimum maximum} {
+        if {![dict exists $entry $word]} {
+            Fail "$key steps with no $word"
+        }
+    }
+    foreach word {minimum typical maximum stepsize} {
+        if {[dict exists $entry $word] && ![IsNumber [dict get $entry $word]]} {
+            Fail "$key $word is \"[dict get $entry $word]\", not a number, and the condition is stepped"
+        }
+    }
+    set low [Real [dict get $entry minimum]]
+    set high [Real [dict get $entry maximum]]
+    if {$high < $low} {
+        Fail "$key maximum is below its minimum"
+    }
+
+    # how many steps
+    set given [Text $entry stepsize]
+    if {$step eq "linear"} {
+        set size [expr {$given eq "" ? 1.0 : [Real $given]}]
+        if {$size <= 0} {
+            Fail "$key stepsize is \"$given\", and a linear step needs it above zero"
+        }
+        set steps [expr {($high - $low) / $size}]
+    } else {
+        set size [expr {$given eq "" ? 2.0 : [Real $given]}]
+        if {$size <= 1} {
+            Fail "$key stepsize is \"$given\", and a logarithmic step needs it above 1"
+        }
+        if {$low <= 0} {
+            Fail "$key minimum is \"[dict get $entry minimum]\", and a logarithmic step needs it above zero"
+        }
+        set steps [expr {log($high / $low) / log($size)}]
+    }
+    if {ceil($steps - 1e-9) + 1 > $mostValues} {
+        Fail "$key steps to more than $mostValues values"
+    }
+
+    # the values, with both ends as the datasheet gives them
+    set values [list [dict get $entry minimum]]
+    set end [expr {$high - 1e-9 * ($high - $low)}]
+    for {set index 1} {1} {incr index} {
+        if {$step eq "linear"} {
+            set value [expr {$low + $index * $size}]
+        } else {
+            set value [expr {$low * $size ** $index}]
+        }
+        if {$value >= $end} {
+            break
+        }
+        lappend values [format %.12g $value]
+    }
+    if {$high > $low} {
+        lappend values [dict get $entry maximum]
+    }
+    return $values
+}
+
+proc gaiter::datasheet::Variables {body} {
+    if {[dict exists $body tool ngspice variables]} {
+        return [dict get $body tool ngspice variables]
+    }
+    return {}
+}
+
+# The value of a limit and whether it is judged. A typical value is a
+# target and never judged, so fail changes nothing there.
+proc gaiter::datasheet::Limit {limits which} {
+    if {![dict exists $limits $which]} {
+        return [list "" 0]
+    }
+    set limit [dict get $limits $which]
+    set judged 1
+    if {[llength $limit] > 1 && [dict exists $limit value]} {
+        if {$which ne "typical" && [dict exists $limit fail]
+                && [string is false -strict [dict get $limit fail]]} {
+            set judged 0
+        }
+        set limit [dict get $limit value]
+    }
+    list $limit $judged
+}
+
+proc gaiter::datasheet::parameters {datasheet} {
+    set defaults [Text $datasheet default_conditions]
+    set result [dict create]
+    dict for {name body} [dict get $datasheet parameters] {
+        # tool
+        set tool [lindex [dict get $body tool] 0]
+        set template ""
+        if {$tool eq "ngspice" && [dict exists $body tool ngspice template]} {
+            set template [dict get $body tool ngspice template]
+        }
+        set variables [Variables $body]
+        if {$tool ne "ngspice"} {
+            set skip "tool $tool is not run by gaiter"
+        } elseif {$template eq ""} {
+            set skip "tool ngspice has no template"
+        } else {
+            set skip ""
+        }
+
+        # the parameter's own entry replaces the default one whole
+        set conditions [dict create]
+        set own [Text $body conditions]
+        foreach {source entries} [list default_conditions $defaults "parameters $name conditions" $own] {
+            dict for {condition entry} $entries {
+                lassign [Values $entry "$source $condition"] values typical
+                dict set conditions $condition [dict create values $values typical $typical \
+                    unit [Text $entry unit] description [Text $entry description]]
+            }
+        }
+
+        # with no figure named, the figures are the bench's variables
+        set figures [Text $body spec]
+        if {[dict size $figures] == 0} {
+            foreach variable $variables {
+                if {$variable ne "-"} {
+                    dict set figures $variable ""
+                }
+            }
+        }
+        set spec [dict create]
+        dict for {figure limits} $figures {
+            set row [dict create]
+            foreach which {minimum typical maximum} {
+                lassign [Limit $limits $which] value judged
+                if {$value eq "any" || !$judged} {
+                    set value ""
+                }
+                dict set row $which $value
+            }
+            set unit [Text $limits unit]
+            if {$unit eq ""} {
+                set unit [Text $body unit]
+            }
+            dict set row unit $unit
+            dict set spec $figure $row
+        }
+
+        dict set result $name [dict create display [Text $body display] \
+            description [Text $body description] tool $tool template $template \
+            variables $variables skip $skip conditions $conditions spec $spec]
+    }
+    return $result
+}
+
+proc gaiter::datasheet::Text {body word} {
+    if {[dict exists $body $word]} {
+        return [dict get $body $word]
+    }
+    return ""
+}
+
+proc gaiter::datasheet::table {datasheet} {
+    set rows [list {parameter figure minimum typical maximum unit conditions}]
+    set skipped {}
+    dict for {name parameter} [parameters $datasheet] {
+        set conditions {}
+        dict for {condition body} [dict get $parameter conditions] {
+            set typical [dict get $body typical]
+            if {$typical eq ""} {
+                set typical [lindex [dict get $body values] 0]
+            }
+            set shown {}
+            foreach value [dict get $body values] {
+                if {[Same $value $typical]} {
+                    append value *
+                }
+                lappend shown $value
+            }
+            lappend conditions $condition=[join $shown ,]
+        }
+        set conditions [join $conditions " "]
+
+        set figures [dict get $parameter spec]
+        if {[dict size $figures] == 0} {
+            lappend rows [list $name - - - - - $conditions]
+        }
+        dict for {figure limits} $figures {
+            set row [list $name $figure]
+            foreach which {minimum typical maximum} {
+                lappend row [Shown $datasheet $name $figure $which]
+            }
+            set unit [dict get $limits unit]
+            if {$unit eq ""} {
+                set unit -
+            }
+            lappend row $unit $conditions
+            lappend rows $row
+        }
+
+        if {[dict get $parameter skip] ne ""} {
+            lappend skipped "$name: skipped, [dict get $parameter skip]"
+        }
+    }
+
+    # pad every column but the last
+    set widths [lrepeat 6 0]
+    foreach row $rows {
+        for {set column 0} {$column < 6} {incr column} {
+            set length [string length [lindex $row $column]]
+            if {$length > [lindex $widths $column]} {
+                lset widths $column $length
+            }
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set line ""
+        for {set column 0} {$column < 6} {incr column} {
+            append line [format "%-*s  " [lindex $widths $column] [lindex $row $column]]
+        }
+        lappend lines [string trimright [append line [lindex $row 6]]]
+    }
+    if {[llength $skipped]} {
+        lappend lines "" {*}$skipped
+    }
+    join $lines \n
+}
+
+# A limit as the table shows it: - when absent, any, or in brackets when
+# the datasheet gives it with fail: false and it is not judged.
+proc gaiter::datasheet::Shown {datasheet parameter figure which} {
+    if {![dict exists $datasheet parameters $parameter spec $figure]} {
+        return -
+    }
+    lassign [Limit [dict get $datasheet parameters $parameter spec $figure] $which] value judged
+    if {$value eq ""} {
+        return -
+    }
+    if {!$judged && $value ne "any"} {
+        return ($value)
+    }
+    return $value
 }
 
 proc gaiter::datasheet::limit {datasheet parameter figure which} {
@@ -115,20 +716,26 @@ proc gaiter::datasheet::limit {datasheet parameter figure which} {
     return $value
 }
 
+# The typical value of a condition, or its first value when it has no
+# typical. The parameter's own entry replaces the default one whole.
 proc gaiter::datasheet::condition {datasheet parameter name} {
     if {![dict exists $datasheet parameters $parameter]} {
         Fail "condition $name of parameter $parameter: no such parameter"
     }
 
-    # the parameter's own conditions first
-    set value ""
-    if {[dict exists $datasheet parameters $parameter conditions $name typical]} {
-        set value [dict get $datasheet parameters $parameter conditions $name typical]
-    } elseif {[dict exists $datasheet default_conditions $name typical]} {
-        set value [dict get $datasheet default_conditions $name typical]
+    if {[dict exists $datasheet parameters $parameter conditions $name]} {
+        set entry [dict get $datasheet parameters $parameter conditions $name]
+        set key "parameters $parameter conditions $name"
+    } elseif {[dict exists $datasheet default_conditions $name]} {
+        set entry [dict get $datasheet default_conditions $name]
+        set key "default_conditions $name"
     } else {
         Fail "condition $name of parameter $parameter: no typical value in\
               the parameter's conditions or in default_conditions"
+    }
+    lassign [Values $entry $key] values value
+    if {$value eq ""} {
+        set value [lindex $values 0]
     }
 
     if {![IsNumber $value]} {

@@ -1,5 +1,5 @@
 namespace eval gaiter::ngspice {
-    namespace export run count
+    namespace export run count prepare judge
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable runs 0
@@ -58,14 +58,11 @@ proc gaiter::ngspice::count {} {
 }
 
 proc gaiter::ngspice::run {text args} {
-    variable root
     variable runs
-    variable init
-    variable failures
 
     set name run
     set expect {}
-    set top $root
+    set top ""
     if {[llength $args] % 2} {
         Fail "usage: gaiter::ngspice::run TEXT ?-name NAME? ?-expect {FIGURE ...}? ?-root DIR?"
     }
@@ -73,10 +70,45 @@ proc gaiter::ngspice::run {text args} {
         switch -- $option {
             -name {set name $value}
             -expect {set expect $value}
-            -root {set top [file normalize $value]}
+            -root {set top $value}
             default {Fail "unknown option $option; expected -name, -expect or -root"}
         }
     }
+    set folder [prepare $text $name $top]
+    incr runs
+
+    # run ngspice
+    set program [Find ngspice]
+    if {$program eq ""} {
+        Fail "$folder: ngspice is not on PATH"
+    }
+    set causes {}
+    set here [pwd]
+    cd $folder
+    try {
+        exec $program -b deck.sp >& run.log
+    } trap CHILDSTATUS {message options} {
+        lappend causes "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+    } trap CHILDKILLED {message options} {
+        lappend causes "ngspice was killed by [lindex [dict get $options -errorcode] 2]"
+    } on error {message} {
+        lappend causes "ngspice did not run: $message"
+    } finally {
+        cd $here
+    }
+    judge $folder $causes $expect
+}
+
+# Claims a new run folder under ROOT/build/gaiter/runs and writes the deck
+# and its settings into it. The folder is returned.
+proc gaiter::ngspice::prepare {text name {top ""}} {
+    variable root
+    variable init
+
+    if {$top eq ""} {
+        set top $root
+    }
+    set top [file normalize $top]
     if {![regexp {^[A-Za-z0-9_.+-]+$} $name]} {
         Fail "run name \"$name\" is not a plain file name"
     }
@@ -103,7 +135,6 @@ proc gaiter::ngspice::run {text args} {
             Fail "$folder: cannot write deck.sp: $channel"
         }
     }
-    incr runs
 
     # write the deck and its settings
     puts -nonewline $channel $text
@@ -111,26 +142,14 @@ proc gaiter::ngspice::run {text args} {
     set channel [open [file join $folder .spiceinit] w]
     puts -nonewline $channel $init
     close $channel
+    return $folder
+}
 
-    # run ngspice
-    set program [Find ngspice]
-    if {$program eq ""} {
-        Fail "$folder: ngspice is not on PATH"
-    }
-    set causes {}
-    set here [pwd]
-    cd $folder
-    try {
-        exec $program -b deck.sp >& run.log
-    } trap CHILDSTATUS {message options} {
-        lappend causes "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
-    } trap CHILDKILLED {message options} {
-        lappend causes "ngspice was killed by [lindex [dict get $options -errorcode] 2]"
-    } on error {message} {
-        lappend causes "ngspice did not run: $message"
-    } finally {
-        cd $here
-    }
+# Reads FOLDER/run.log after ngspice has run there, and returns the
+# figures it printed. The causes already found, any failure line of the
+# log and any expected figure not printed fail the run.
+proc gaiter::ngspice::judge {folder causes expect} {
+    variable failures
 
     # read the log
     set figures [dict create]

@@ -1,0 +1,809 @@
+package require json::write
+
+namespace eval gaiter::bench {
+    variable processes {tt ss ff sf fs}
+    variable levels {high low}
+
+    # conditions that are not passed to the deck as .param
+    variable special {corner temperature samples}
+
+    # state of the worker pool
+    variable queue {}
+    variable running 0
+    variable done 0
+    variable failed 0
+    variable total 0
+    variable outcomes {}
+    variable program ""
+
+    # the rndseed of gaiter::ngspice::init, which a run without mismatch keeps
+    variable nominal_seed 12
+}
+
+proc gaiter::bench::Fail {message} {
+    return -code error -errorcode {GAITER BENCH} $message
+}
+
+proc gaiter::bench::Usage {message} {
+    return -code error -errorcode {GAITER USAGE} $message
+}
+
+# A value from a dict, or the default. expr would rewrite the value, 1e3
+# as 1000.0 and 010 as 8, so it is not used for this.
+proc gaiter::bench::Get {dictionary default args} {
+    if {[dict exists $dictionary {*}$args]} {
+        return [dict get $dictionary {*}$args]
+    }
+    return $default
+}
+
+proc gaiter::bench::IsNumber {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc gaiter::bench::IsCount {text} {
+    expr {[regexp {^[0-9]+$} $text] && [scan $text %d] > 0}
+}
+
+proc gaiter::bench::Contents {path} {
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        Fail "$path: cannot read the file: $message"
+    }
+    return $text
+}
+
+# the cores of this machine, from the kernel's list of processors
+proc gaiter::bench::cores {} {
+    set count 0
+    if {![catch {open /proc/cpuinfo r} channel]} {
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^processor\s*:} $line]} {
+                incr count
+            }
+        }
+        close $channel
+    }
+    if {$count == 0} {
+        Fail "cannot count the cores in /proc/cpuinfo"
+    }
+    return $count
+}
+
+proc gaiter::bench::Options {here arguments} {
+    set options [dict create datasheet "" parameters {} jobs "" corners {} samples "" out "" limits "" backend ngspice]
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {$word in {-j --corner --samples --out --limits --backend}} {
+            incr index
+            if {$index >= [llength $arguments]} {
+                Usage "$word needs a value"
+            }
+            set value [lindex $arguments $index]
+            switch -- $word {
+                -j {
+                    if {![IsCount $value]} {
+                        Usage "-j $value: not a count of workers"
+                    }
+                    dict set options jobs [scan $value %d]
+                }
+                --corner {
+                    set names [split $value ,]
+                    if {[llength $names] == 0 || "" in $names} {
+                        Usage "--corner $value: not a list of corner names"
+                    }
+                    dict set options corners $names
+                }
+                --samples {
+                    if {![IsCount $value]} {
+                        Usage "--samples $value: not a count of samples"
+                    }
+                    dict set options samples [scan $value %d]
+                }
+                --out {dict set options out [file join $here $value]}
+                --limits {dict set options limits [file join $here $value]}
+                --backend {
+                    if {$value ni {ngspice cace}} {
+                        Usage "--backend $value: neither ngspice nor cace"
+                    }
+                    dict set options backend $value
+                }
+            }
+        } elseif {[string index $word 0] eq "-"} {
+            Usage "unknown option $word"
+        } elseif {[dict get $options datasheet] eq ""} {
+            dict set options datasheet [file join $here $word]
+        } else {
+            dict lappend options parameters $word
+        }
+    }
+    if {[dict get $options datasheet] eq ""} {
+        Usage "no datasheet"
+    }
+    if {[dict get $options backend] eq "cace"
+            && ([llength [dict get $options corners]] || [dict get $options samples] ne "")} {
+        Usage "--corner and --samples are not passed to the cace back end"
+    }
+    return $options
+}
+
+# The corners of the limits file. With no file named, the one
+# signoff/*.limits.toml of the project is taken.
+proc gaiter::bench::Corners {root path} {
+    if {$path eq ""} {
+        set found [glob -nocomplain -directory [file join $root signoff] *.limits.toml]
+        if {[llength $found] != 1} {
+            Fail "[llength $found] limits files under [file join $root signoff]; name one with --limits"
+        }
+        set path [lindex $found 0]
+    }
+    set corners [dict create]
+    foreach corner [dict get [gaiter::toml::load $path] corner] {
+        dict set corners [dict get $corner name] $corner
+    }
+    return $corners
+}
+
+# One corner of --corner: a corner of the limits file, or a bare process.
+proc gaiter::bench::Corner {corners name} {
+    variable processes
+    if {[dict exists $corners $name]} {
+        set corner [dict get $corners $name]
+        set result [dict create name $name process [dict get $corner process] \
+            temperature [dict get $corner temp] vdd [dict get $corner vdd] \
+            res typical cap typical params {}]
+        foreach key {res cap params} {
+            if {[dict exists $corner $key]} {
+                dict set result $key [dict get $corner $key]
+            }
+        }
+        return $result
+    }
+    if {$name in $processes} {
+        return [dict create name $name process $name res typical cap typical params {}]
+    }
+    Fail "--corner $name: neither a corner of the limits file nor one of [join $processes {, }]"
+}
+
+# Every run of one parameter: each combination of its condition values,
+# with the named corners in place of its corner, temperature and vdd, and
+# each combination repeated for every mismatch sample.
+proc gaiter::bench::Plan {name parameter corners samples} {
+    set conditions [dict get $parameter conditions]
+    if {$samples eq "" && [dict exists $conditions samples]} {
+        set samples [dict get $conditions samples typical]
+        if {$samples eq ""} {
+            set samples [lindex [dict get $conditions samples values] 0]
+        }
+        if {![IsCount $samples]} {
+            Fail "parameter $name: samples \"$samples\" is not a count"
+        }
+    }
+    if {$samples eq ""} {
+        set samples 0
+    }
+    dict unset conditions samples
+
+    # the axes of the grid
+    set axes [dict create]
+    dict for {condition body} $conditions {
+        if {[llength $corners] && $condition in {corner temperature vdd}} {
+            continue
+        }
+        dict set axes $condition [dict get $body values]
+    }
+    if {[llength $corners]} {
+        dict set axes corner [lmap corner $corners {dict get $corner name}]
+    }
+    set points [gaiter::sweep::grid $axes]
+
+    set runs {}
+    foreach point $points {
+        set corner ""
+        if {[llength $corners]} {
+            foreach candidate $corners {
+                if {[dict get $candidate name] eq [dict get $point corner]} {
+                    set corner $candidate
+                }
+            }
+            foreach key {temperature vdd} {
+                if {[dict exists $corner $key]} {
+                    dict set point $key [dict get $corner $key]
+                } elseif {[dict exists $conditions $key]} {
+                    dict set point $key [Typical [dict get $conditions $key]]
+                }
+            }
+        }
+        # sample 0 is the run without mismatch
+        set numbers 0
+        if {$samples > 0} {
+            set numbers {}
+            for {set sample 1} {$sample <= $samples} {incr sample} {
+                lappend numbers $sample
+            }
+        }
+        foreach sample $numbers {
+            lappend runs [dict create parameter $name point $point corner $corner sample $sample]
+        }
+    }
+    list $samples $runs
+}
+
+proc gaiter::bench::Typical {condition} {
+    if {[dict get $condition typical] ne ""} {
+        return [dict get $condition typical]
+    }
+    lindex [dict get $condition values] 0
+}
+
+# The kit's model section for a process, with the mismatch switch set and
+# the resistor and capacitor files of the corner.
+proc gaiter::bench::Models {kit process res cap mismatch} {
+    variable processes
+    variable levels
+    if {$process ni $processes} {
+        Fail "corner \"$process\" is not one of [join $processes {, }]"
+    }
+    foreach {what level} [list res $res cap $cap] {
+        if {$level ne "typical" && $level ni $levels} {
+            Fail "$what \"$level\" is neither typical, high nor low"
+        }
+    }
+    set folder [file join $kit libs.tech combined]
+    set library [file join $folder sky130.lib.spice]
+    set text [Contents $library]
+    if {![regexp "\n\\.lib $process\n(.*?)\n\\.endl $process\n" $text -> section]} {
+        Fail "$library: no section $process"
+    }
+
+    set nominal [dict create typical nom high high low low]
+    set lines {}
+    foreach line [split $section \n] {
+        if {[regexp {^\.param MC_MM_SWITCH=} $line]} {
+            lappend lines ".param MC_MM_SWITCH=[expr {$mismatch ? 1 : 0}]"
+        } elseif {[regexp {^\.param } $line]} {
+            lappend lines $line
+        } elseif {[regexp {^\.include (\S+)$} $line -> file]} {
+            set file [string map [list \
+                parameters_res_nom parameters_res_[dict get $nominal $res] \
+                parameters_cap_nom parameters_cap_[dict get $nominal $cap] \
+                res_typical__cap_typical res_${res}__cap_${cap}] $file]
+            set path [file join $folder $file]
+            if {![file readable $path]} {
+                Fail "$path: the kit has no such model file"
+            }
+            lappend lines ".include $path"
+        }
+    }
+    join $lines \n
+}
+
+# the subcircuits that the deck instantiates and the netlists that hold them
+proc gaiter::bench::Netlists {template text folder} {
+    set includes {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^x\S*\s} $line]} {
+            continue
+        }
+        set words [lmap word [regexp -all -inline {\S+} $line] {
+            if {[string first = $word] >= 0} continue
+            set word
+        }]
+        set cell [lindex $words end]
+        if {[string match sky130_* $cell]} {
+            continue
+        }
+        set path [file join $folder $cell.spice]
+        if {![file readable $path]} {
+            Fail "$template instantiates $cell, and $path does not exist; run make netlist"
+        }
+        if {".include $path" ni $includes} {
+            lappend includes ".include $path"
+        }
+    }
+    return $includes
+}
+
+proc gaiter::bench::Deck {kit template point corner sample includes} {
+    set text [Contents $template]
+    set lines [split $text \n]
+
+    set process [Get $point tt corner]
+    set res typical
+    set cap typical
+    set params {}
+    if {$corner ne ""} {
+        set process [dict get $corner process]
+        set res [dict get $corner res]
+        set cap [dict get $corner cap]
+        set params [dict get $corner params]
+    }
+
+    set header [list [Models $kit $process $res $cap [expr {$sample > 0}]]]
+    if {$sample > 0} {
+        lappend header ".option seed=$sample"
+    }
+    if {[dict exists $point temperature]} {
+        lappend header ".temp [dict get $point temperature]"
+    }
+
+    # the corner's parameters fill only what the conditions leave open
+    set values $params
+    dict for {name value} $point {
+        if {$name ni $gaiter::bench::special} {
+            dict set values $name $value
+        }
+    }
+    dict for {name value} $values {
+        if {![IsNumber $value]} {
+            Fail "condition $name = \"$value\" is not a number, so it cannot be a .param"
+        }
+        lappend header ".param $name=$value"
+    }
+    join [list [lindex $lines 0] {*}$header {*}$includes {*}[lrange $lines 1 end]] \n
+}
+
+proc gaiter::bench::Label {run} {
+    set words [list [dict get $run parameter]]
+    dict for {name value} [dict get $run point] {
+        lappend words $name=$value
+    }
+    if {[dict get $run sample] > 0} {
+        lappend words "sample [dict get $run sample]"
+    }
+    join $words " "
+}
+
+proc gaiter::bench::Progress {label} {
+    variable done
+    variable failed
+    variable total
+    puts stderr "gaiter run: $done done, $failed failed, [expr {$total - $done}] left ($label)"
+}
+
+proc gaiter::bench::Start {index} {
+    variable runs
+    variable running
+    variable program
+    variable logs
+
+    set run [lindex $runs $index]
+    set folder [dict get $run folder]
+    set here [pwd]
+    cd $folder
+    set failure [catch {open |[list $program -b deck.sp 2>@1] r} channel]
+    cd $here
+    if {$failure} {
+        Finish $index [list "ngspice did not run: $channel"]
+        return
+    }
+    incr running
+    set logs($index) ""
+    fconfigure $channel -blocking 0 -translation binary
+    fileevent $channel readable [list gaiter::bench::Read $channel $index]
+}
+
+proc gaiter::bench::Read {channel index} {
+    variable logs
+    variable running
+    append logs($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set causes {}
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        lappend causes "ngspice exited with status [lindex [dict get $options -errorcode] 2]"
+    } trap CHILDKILLED {message options} {
+        lappend causes "ngspice was killed by [lindex [dict get $options -errorcode] 2]"
+    } on error {message} {
+        if {$message ne ""} {
+            lappend causes "ngspice: $message"
+        }
+    }
+    incr running -1
+    Finish $index $causes
+}
+
+proc gaiter::bench::Finish {index causes} {
+    variable runs
+    variable logs
+    variable outcomes
+    variable done
+    variable failed
+    variable queue
+    variable total
+
+    set run [lindex $runs $index]
+    set folder [dict get $run folder]
+    if {[info exists logs($index)]} {
+        set channel [open [file join $folder run.log] w]
+        fconfigure $channel -translation binary
+        puts -nonewline $channel $logs($index)
+        close $channel
+        unset logs($index)
+    } else {
+        close [open [file join $folder run.log] w]
+    }
+
+    # figures and failures from the log
+    set figures [dict create]
+    set errors {}
+    if {[catch {gaiter::ngspice::judge $folder $causes [dict get $run expect]} result]} {
+        set prefix "$folder: "
+        if {[string first $prefix $result] == 0} {
+            set result [string range $result [string length $prefix] end]
+        }
+        set errors [split [string map [list "; " \x1f] $result] \x1f]
+
+        # the figures that were printed still count where they were read
+        catch {
+            set figures [gaiter::ngspice::judge $folder {} {}]
+        }
+    } else {
+        set figures $result
+    }
+    dict set outcomes $index [dict create errors $errors figures $figures]
+
+    incr done
+    if {[llength $errors] || [Misses $run $figures]} {
+        incr failed
+    }
+    Progress [Label $run]
+
+    # the next run in the queue
+    if {[llength $queue]} {
+        set next [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        Start $next
+    } elseif {$done == $total} {
+        set ::gaiter::bench::finished 1
+    }
+}
+
+# whether any figure of a run is outside its limits or missing
+proc gaiter::bench::Misses {run figures} {
+    dict for {figure limits} [dict get $run spec] {
+        set name [string tolower $figure]
+        if {![dict exists $figures $name]} {
+            return 1
+        }
+        set value [dict get $figures $name]
+        if {[dict get $limits minimum] ne "" && $value < [dict get $limits minimum]} {
+            return 1
+        }
+        if {[dict get $limits maximum] ne "" && $value > [dict get $limits maximum]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the commit of the project, and whether the tree differs from it
+proc gaiter::bench::Commit {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
+        return "no commit (not a git checkout)"
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes] && $changes ne ""} {
+        append commit " with uncommitted changes"
+    }
+    return $commit
+}
+
+proc gaiter::bench::String {text} {
+    json::write string $text
+}
+
+proc gaiter::bench::Object {dictionary {quote 1}} {
+    set pairs {}
+    dict for {key value} $dictionary {
+        if {$quote} {
+            set value [String $value]
+        }
+        lappend pairs $key $value
+    }
+    json::write object {*}$pairs
+}
+
+proc gaiter::bench::Results {header parameters runs outcomes} {
+    json::write indented 1
+    set blocks {}
+    dict for {name parameter} $parameters {
+        set conditions {}
+        dict for {condition body} [dict get $parameter conditions] {
+            lappend conditions $condition [json::write object \
+                values [json::write array {*}[lmap value [dict get $body values] {String $value}]] \
+                typical [String [dict get $body typical]] \
+                unit [String [dict get $body unit]]]
+        }
+        set figures {}
+        dict for {figure limits} [dict get $parameter spec] {
+            lappend figures $figure [Object [dict filter $limits key minimum typical maximum unit]]
+        }
+        set items {}
+        foreach index [lsearch -all -index 1 $runs $name] {
+            set run [lindex $runs $index 2]
+            set outcome [dict get $outcomes $index]
+            set figures_run {}
+            dict for {figure value} [dict get $outcome figures] {
+                lappend figures_run $figure $value
+            }
+            lappend items [json::write object \
+                index [expr {$index + 1}] \
+                folder [String [dict get $run folder]] \
+                conditions [Object [dict get $run point]] \
+                sample [dict get $run sample] \
+                seed [expr {[dict get $run sample] > 0 ? [dict get $run sample] : $gaiter::bench::nominal_seed}] \
+                status [String [expr {[llength [dict get $outcome errors]] ? "error" : "done"}]] \
+                errors [json::write array {*}[lmap cause [dict get $outcome errors] {String $cause}]] \
+                figures [json::write object {*}$figures_run]]
+        }
+        lappend blocks [json::write object \
+            name [String $name] \
+            display [String [dict get $parameter display]] \
+            skip [String [dict get $parameter skip]] \
+            template [String [dict get $parameter template]] \
+            conditions [json::write object {*}$conditions] \
+            figures [json::write object {*}$figures] \
+            samples [dict get $parameter samples] \
+            runs [json::write array {*}$items]]
+    }
+    json::write object \
+        datasheet [String [dict get $header datasheet]] \
+        name [String [dict get $header name]] \
+        command [String [dict get $header command]] \
+        date [String [dict get $header date]] \
+        commit [String [dict get $header commit]] \
+        parameters [json::write array {*}$blocks]
+}
+
+# the figures of each parameter and the runs that failed, for the terminal
+proc gaiter::bench::Table {results} {
+    set lines {}
+    foreach parameter [dict get $results parameters] {
+        set name [dict get $parameter name]
+        if {[dict get $parameter skip] ne ""} {
+            lappend lines "$name: skipped, [dict get $parameter skip]"
+            continue
+        }
+        dict for {figure summary} [gaiter::report::summarise $parameter] {
+            set limits [lmap which {minimum typical maximum} {
+                if {[dict get $summary $which] eq ""} {
+                    string cat -
+                } else {
+                    dict get $summary $which
+                }
+            }]
+            set values [lmap which {least typical_value greatest} {
+                if {[dict get $summary $which] eq ""} {
+                    string cat -
+                } else {
+                    format %.4g [dict get $summary $which]
+                }
+            }]
+            set line [format "%-24s %-14s limits %s, runs %d, values %s %s, %s" $name $figure \
+                [join $limits /] [dict get $summary runs] [join $values /] [dict get $summary unit] \
+                [dict get $summary verdict]]
+            if {[dict get $parameter samples] > 0 && [dict get $summary sigma] ne ""} {
+                append line [format ", mean %.4g, sigma %.4g" [dict get $summary mean] [dict get $summary sigma]]
+                if {[dict get $summary worst] ne ""} {
+                    append line ", worst in run [dict get $summary worst]"
+                }
+            }
+            lappend lines $line
+        }
+        foreach run [dict get $parameter runs] {
+            if {[llength [dict get $run errors]]} {
+                lappend lines "  run [dict get $run index] ([dict get $run folder]): [join [dict get $run errors] {; }]"
+            }
+        }
+    }
+    join $lines \n
+}
+
+proc gaiter::bench::main {here arguments} {
+    variable runs
+    variable queue
+    variable running
+    variable done
+    variable failed
+    variable total
+    variable outcomes
+    variable program
+    variable jobs
+    global env
+
+    set root [pwd]
+    set options [Options $here $arguments]
+    set path [dict get $options datasheet]
+    set datasheet [gaiter::datasheet::load $path]
+    set all [gaiter::datasheet::parameters $datasheet]
+    set kit [file join $env(PDK_ROOT) [dict get $datasheet PDK]]
+
+    # the parameters asked for
+    set chosen [dict get $options parameters]
+    if {[llength $chosen] == 0} {
+        set chosen [dict keys $all]
+    }
+    foreach name $chosen {
+        if {![dict exists $all $name]} {
+            Usage "$path has no parameter $name"
+        }
+    }
+
+    # folders of the datasheet
+    set top [file normalize [file join [file dirname $path] \
+        [Get $datasheet . paths root]]]
+    set benches [file normalize [file join $top [Get $datasheet benches paths testbench]]]
+    set netlists [file normalize [file join $top [Get $datasheet netlist paths netlist]]]
+
+    # the workers
+    set available [cores]
+    set jobs [dict get $options jobs]
+    if {$jobs eq ""} {
+        set jobs $available
+    } elseif {$jobs > $available} {
+        puts stderr "gaiter run: -j $jobs is more than the $available cores; $available workers run"
+        set jobs $available
+    }
+
+    set corners {}
+    if {[llength [dict get $options corners]]} {
+        set table [Corners $root [dict get $options limits]]
+        set corners [lmap name [dict get $options corners] {Corner $table $name}]
+    }
+
+    set out [dict get $options out]
+    if {$out eq ""} {
+        set out [file join $root build gaiter run [dict get $datasheet name]]
+    }
+    file delete -force [file join $out runs] [file join $out results.json]
+    file mkdir [file join $out runs]
+
+    # the runs of every parameter
+    set runs {}
+    set plan {}
+    set waiting {}
+    set outcomes [dict create]
+    set parameters [dict create]
+    if {[dict get $options backend] eq "cace"} {
+        set names {}
+        foreach name $chosen {
+            set parameter [dict get $all $name]
+            dict set parameter samples 0
+            dict unset parameter conditions samples
+            dict set parameters $name $parameter
+            if {[dict get $parameter skip] ne ""} {
+                puts stderr "gaiter run: $name is skipped: [dict get $parameter skip]"
+            } else {
+                lappend names $name
+            }
+        }
+        if {[llength $names]} {
+            puts stderr "gaiter run: [join $names {, }] through CACE on $jobs workers"
+            foreach record [gaiter::cace::run $root $path $names $out $jobs] {
+                set name [dict get $record parameter]
+                set index [llength $runs]
+                set run [dict create parameter $name point [dict get $record point] corner "" sample 0 \
+                    folder [dict get $record folder] spec [dict get $parameters $name spec]]
+                lappend runs $run
+                lappend plan [list $index $name $run]
+                dict set outcomes $index [dict create errors [dict get $record errors] figures [dict get $record figures]]
+            }
+        }
+        set chosen {}
+    }
+    foreach name $chosen {
+        set parameter [dict get $all $name]
+        dict set parameter samples 0
+        if {[dict get $parameter skip] ne ""} {
+            puts stderr "gaiter run: $name is skipped: [dict get $parameter skip]"
+            dict set parameters $name $parameter
+            continue
+        }
+        set template [file join $benches [dict get $parameter template]]
+        set expect [dict keys [dict get $parameter spec]]
+        if {[catch {
+            if {![file readable $template]} {
+                Fail "its bench $template does not exist"
+            }
+            set includes [Netlists $template [Contents $template] $netlists]
+            lassign [Plan $name $parameter $corners [dict get $options samples]] samples planned
+        } message]} {
+            # a parameter that cannot be run fails as one run with the reason
+            set index [llength $runs]
+            set run [dict create parameter $name point {} corner "" sample 0 folder "" expect $expect \
+                spec [dict get $parameter spec]]
+            lappend runs $run
+            lappend plan [list $index $name $run]
+            dict set outcomes $index [dict create errors [list $message] figures {}]
+            dict unset parameter conditions samples
+            dict set parameters $name $parameter
+            puts stderr "gaiter run: $name cannot run: $message"
+            continue
+        }
+        dict set parameter samples $samples
+
+        # what the conditions were, with the corners where they replaced them
+        if {[llength $corners]} {
+            set conditions [dict get $parameter conditions]
+            dict set conditions corner [dict create values [lmap corner $corners {dict get $corner name}] \
+                typical [expr {"tt" in [lmap corner $corners {dict get $corner name}] ? "tt" : ""}] unit "" description ""]
+            foreach {key unit} {temperature °C vdd V} {
+                set typical [Get $conditions "" $key typical]
+                set values [lsort -unique -real [lmap corner $corners {
+                    if {![dict exists $corner $key]} continue
+                    dict get $corner $key
+                }]]
+                if {[llength $values]} {
+                    dict set conditions $key [dict create values $values typical $typical unit $unit description ""]
+                }
+            }
+            dict set parameter conditions $conditions
+        }
+        dict unset parameter conditions samples
+        dict set parameters $name $parameter
+
+        foreach run $planned {
+            set index [llength $runs]
+            set folder [file join $out runs $name-[expr {$index + 1}]]
+            file mkdir $folder
+            set text [Deck $kit $template [dict get $run point] [dict get $run corner] [dict get $run sample] $includes]
+            set channel [open [file join $folder deck.sp] w]
+            puts -nonewline $channel $text
+            close $channel
+            set channel [open [file join $folder .spiceinit] w]
+            puts -nonewline $channel $gaiter::ngspice::init
+            close $channel
+            dict set run folder $folder
+            dict set run expect $expect
+            dict set run spec [dict get $parameter spec]
+            lappend runs $run
+            lappend plan [list $index $name $run]
+            lappend waiting $index
+        }
+    }
+
+    # run them on the pool
+    set total [llength $waiting]
+    set done 0
+    set failed 0
+    set running 0
+    if {$total} {
+        set program [gaiter::ngspice::Find ngspice]
+        if {$program eq ""} {
+            Fail "ngspice is not on PATH"
+        }
+        puts stderr "gaiter run: $total runs on [expr {min($jobs, $total)}] workers"
+        set first [expr {min($jobs, $total)}]
+        set queue [lrange $waiting $first end]
+        set ::gaiter::bench::finished 0
+        foreach index [lrange $waiting 0 [expr {$first - 1}]] {
+            Start $index
+        }
+        if {!$::gaiter::bench::finished} {
+            vwait ::gaiter::bench::finished
+        }
+    }
+
+    # the results
+    set header [dict create datasheet [file join [file tail [file dirname $path]] [file tail $path]] \
+        name [dict get $datasheet name] \
+        command [join [concat bin/gaiter run $arguments] " "] \
+        date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1] \
+        commit [Commit $root]]
+    set text [Results $header $parameters $plan $outcomes]
+    set channel [open [file join $out results.json] w]
+    puts $channel $text
+    close $channel
+
+    set results [json::json2dict $text]
+    puts [Table $results]
+    puts "results: [file join $out results.json]"
+    gaiter::report::verdict $results
+}

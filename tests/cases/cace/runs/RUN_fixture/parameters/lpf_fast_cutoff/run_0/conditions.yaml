@@ -1,0 +1,7 @@
+DUT_path: /tmp/cace-fixture/build/netlist/schematic/flicker_detector.spice
+N: 0
+corner: tt
+filename: lpf
+simpath: /tmp/cace-fixture/runs/RUN_fixture/parameters/lpf_fast_cutoff/run_0
+temperature: '27'
+vdd: '1.0'

@@ -18,23 +18,34 @@ The targets of the main job can also be run one at a time.
 | `make layout` | Magic draws each cell from its netlist's sizes into build/layout/CELL/ |
 | `make check-cutoff` | holds the predicted cut-offs against a fresh .ac run on the bias and against the datasheet targets |
 | `make check-bias` | holds the predicted sink current against a fresh run of the bias bench at tt |
+| `make check-cace` | runs lpf_fast_cutoff through gaiter's ngspice runs and through CACE, and holds fc_fast_hz of the two within 0.1 % |
 | `make corners` | runs the lpf, bias and bias_start benches on the extracted cells at all six corners, the last at eight flicker phases |
 | `make mismatch` | runs the lpf bench over 30 mismatch samples at tt and holds the sigma of slow minus fast against a Pelgrom hand calculation |
 | `make signoff` | runs `signoff run signoff/flicker_clock.toml` |
 
-`bin/gaiter predict cace/flicker_detector.yaml sizing/lpf.tcl` prints the sizes and predicted figures without writing anything, and so does the same command with sizing/bias.tcl.
+`bin/gaiter predict cace/flicker_detector.yaml sizing/lpf.tcl` prints the sizes and predicted figures without writing anything, and so does the same command with sizing/bias.tcl. `bin/gaiter size` refuses to write sizes whose predicted figures miss the datasheet's typical values by more than 1.5 times, or whose devices alone take more area than the detector's budget of 10,000 um2.
+
+The datasheet itself is read and run with three more commands, which the gaiter manual in doc/ describes.
+
+    bin/gaiter read cace/flicker_detector.yaml                       # the parameters, limits and conditions
+    bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff --corner tt,ss_cold,ff_hot
+    bin/gaiter report build/gaiter/run/flicker_detector/results.json # Markdown and plots
+
+`gaiter run` runs each parameter's bench over its conditions on all cores and exits non-zero on any miss, failed run or missing figure. Its figures are the designer's view while working. Sign-off is only what the `signoff` command says.
 
 ## Tools
 
-gaiter needs Tcl 8.6 with tcllib, ngspice 45, xschem, Magic, Netgen and the sky130A kit under $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only the line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is an open item listed in signoff/pending.
+gaiter needs Tcl 8.6 with tcllib, ngspice 45, xschem, Magic, Netgen, gnuplot and the sky130A kit under $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only the line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is an open item listed in signoff/pending.
 
-CACE itself is not used yet. gaiter reads its datasheet format and runs the benches with plain ngspice.
+gaiter reads CACE's datasheet format and runs the benches with plain ngspice from Tcl. CACE 2.13.0, installed by .ci/run into build/cace-venv, is a second back end of `gaiter run` (`--backend cace`), used by `make check-cace`. The note CACE trial in doc/ says what it needed and where it falls short.
+
+The TOML reader of lib/gaiter/toml.tcl is the project's own. A version that read the file with Python's tomllib and converted it with tcllib's json package gave the same dicts for the limits file, but failed eight of the reader's tests. tomllib words its errors differently, reports one unterminated array on the line after, and accepts `[spec.row]`, a dotted table that the reader refuses. Each load also started a Python interpreter, at about 170 ms against 12 ms.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner and schematic writer, and bin/ready, which finds t_ready in a run of the start bench |
+| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner, sweeps, bench runner, report, CACE back end and schematic writer, and bin/ready, which finds t_ready in a run of the start bench |
 | cace/ | the detector's datasheet |
 | study/ | short ngspice decks behind design choices, run as `study/run DECK CORNER` |
 | sizing/ | the sizing rule of each block |
@@ -43,4 +54,4 @@ CACE itself is not used yet. gaiter reads its datasheet format and runs the benc
 | benches/ | ngspice decks that gaiter and signoff run |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, their inputs and the planted faults |
-| doc/ | the cell description and the design review table |
+| doc/ | the manual of the tool, the cell descriptions, the CACE trial and the design review table |

@@ -1,0 +1,44 @@
+# Datasheet cases
+
+The datasheets here were written for tests/datasheet.test and tests/gaiter.test. Each holds one shape of the CACE datasheet that gaiter must read, and the tests make the garbled variants of each shape from them. lpf.yaml is the small datasheet of the first tests.
+
+## Reading a datasheet
+
+`gaiter::datasheet::load` parses the file, checks every parameter, figure, limit and condition against the keys of cace_format 5.2 (CACE reference manual, Datasheet Format), and checks that the kit is a folder under $PDK_ROOT. A shape it does not know fails with a message that names the file and the key. `gaiter::datasheet::parameters` then gives each parameter in datasheet order with its tool, template, variables, conditions and the limits of each figure, and `gaiter::datasheet::table` gives the text that `gaiter read` prints.
+
+The figures of a parameter are the ones its spec names. When the spec is empty or absent, the figures are the named variables of its ngspice tool, and each is measured and printed but held to no limit. A variable given as null or - in CACE is a column that is no figure, and gaiter keeps it as -.
+
+## Conditions
+
+The runs of a parameter take every combination of its condition values. A condition gives its values in one of three ways.
+
+| The condition gives | The values are |
+|---|---|
+| enumerate | the list in its order, with the typical value put first when the list lacks it |
+| step | the range from minimum to maximum, with the typical value put first when the range lacks it |
+| minimum, typical, maximum | the distinct values among them, in that order |
+
+A linear step adds the stepsize, or 1 when none is given. A logarithmic step multiplies by the stepsize, or by 2 when none is given, and so needs a minimum above zero and a stepsize above 1. Both stop at the maximum and cut the last step short, as CACE does. A step may give at most 1000 values. The source of CACE converts the minimum, maximum and stepsize of a stepped condition to whole numbers, while gaiter steps in real numbers.
+
+Values keep the text of the datasheet, and words such as tt stay words. Numbers compare by value, so 1 and 1.0 are one value. A condition without a typical value counts its first value as typical, and the table marks the typical value with an asterisk.
+
+A parameter's own entry for a condition replaces the default_conditions entry of the same name whole, so its unit and description are empty when it gives none. The source of CACE replaces the values the same way but keeps the default's description, display and unit when the parameter's entry leaves them out.
+
+## Limits
+
+A limit is a number or any, given bare or as `value`. Any, like an absent limit, holds the figure to nothing. gaiter judges a minimum against the least value of the runs and a maximum against the greatest, which are CACE's default calculations, so it accepts `calculation` and `limit` only with those values. A typical value is a target for sizing and is never judged, so `fail: true` on a typical fails to load. A minimum or maximum with `fail: false` is printed in brackets and not judged.
+
+## Shapes
+
+| Case | Shape | Result |
+|---|---|---|
+| empty_figure.yaml | a figure with only a unit, an empty figure `{}`, and `spec: {}` | loads, with the figures held to no limit |
+| flat_spec.yaml | minimum, typical and maximum directly under spec, as before named figures | loads, with the figure named by the one named variable, or by the parameter when there is none |
+| string_conditions.yaml | conditions given as words, with enumerate and with minimum, typical and maximum | loads |
+| enumerate.yaml | enumerate with the typical inside, outside and absent | loads |
+| step.yaml | linear and logarithmic steps, with and without stepsize | loads |
+| other_tools.yaml | magic_area, klayout_drc, netgen_lvs and an ngspice tool without a template | loads, with those parameters skipped and the reason given |
+| limit_keys.yaml | limits with fail, calculation and limit | loads |
+| replace.yaml | parameter conditions narrower and wider than the defaults | loads |
+
+Limits directly under spec fail to load when the tool names more than one variable, since the figure is then not known. An unknown key at the level of a parameter, figure, limit or condition fails to load, and so do enumerate together with minimum, maximum or step, a stepsize without step, and a step whose maximum is below its minimum.
