@@ -71,3 +71,30 @@ Results
 -------
 
 ``gaiter run`` writes FOLDER/results.json. It names the datasheet, the command, the date and the commit, and holds for each parameter its conditions as run, its limits and every run with its conditions, sample, seed, status, causes and figures. ``gaiter report`` reads it.
+
+Speed
+-----
+
+The filter parameters at the six corners of the specification make 12 runs of the lpf bench, each an operating point and an .ac sweep of about 0.4 s. They were timed three times with each worker count on this machine's 8 cores, with little else running (load average under 1.3), by these commands.
+
+.. code-block:: sh
+
+   /usr/bin/time -f "%e s" bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff lpf_slow_cutoff \
+       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold -j 1 --out build/gaiter/run/benchmark-j1
+   /usr/bin/time -f "%e s" bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff lpf_slow_cutoff \
+       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold -j 8 --out build/gaiter/run/benchmark-j8
+
+.. list-table::
+   :header-rows: 1
+
+   * - Workers
+     - Wall time of the three runs (s)
+     - Median (s)
+   * - 1
+     - 4.35, 4.56, 4.31
+     - 4.35
+   * - 8
+     - 0.92, 0.86, 0.96
+     - 0.92
+
+Eight workers ran the 12 runs 4.7 times faster than one. The runs come in two rounds of at most eight, and the command's own start, 0.12 s to 0.15 s in three runs of ``bin/gaiter run cace/flicker_detector.yaml detector_area``, which runs nothing, is not shared out, so the ratio stays under 8. This is a measurement of the machine at one time and gates nothing.

@@ -188,6 +188,21 @@ test bench-2.4 {samples repeat each point with its own seed} -body {
     list $samples [lmap run $runs {list [dict get $run point] [dict get $run sample]}]
 } -result {3 {{{vdd 0.9} 1} {{vdd 0.9} 2} {{vdd 0.9} 3} {{vdd 1.1} 1} {{vdd 1.1} 2} {{vdd 1.1} 3}}}
 
+test bench-2.5 {a folder that a live run holds fails, and a stale lock is taken} -body {
+    set held [makeDirectory divider-held]
+    set channel [open [file join $held run.lock] w]
+    puts $channel [pid]
+    close $channel
+    set live [gaiter run [file join $cases divider.yaml] area --out $held]
+    set stale [makeDirectory divider-stale]
+    set channel [open [file join $stale run.lock] w]
+    puts $channel 999999999
+    close $channel
+    set taken [gaiter run [file join $cases divider.yaml] area --out $stale]
+    list [lindex $live 0] [string match "*is in use by gaiter run process [pid]*" [lindex $live 2]] \
+        [lindex $taken 0] [file exists [file join $stale run.lock]]
+} -result {1 1 0 0}
+
 # The kit's sigma of the threshold of a 1 um by 1 um nfet_01v8, from its
 # mismatch expressions, against 30 samples. The sample sigma of 30 draws
 # lies within 1.3 times of the true one with a chance of about 97 %; the

@@ -45,6 +45,13 @@ proc gaiter::bench::IsCount {text} {
     expr {[regexp {^[0-9]+$} $text] && [scan $text %d] > 0}
 }
 
+proc gaiter::bench::Count {count word} {
+    if {$count == 1} {
+        return "1 $word"
+    }
+    return "$count ${word}s"
+}
+
 proc gaiter::bench::Contents {path} {
     if {[catch {
         set channel [open $path r]
@@ -373,8 +380,10 @@ proc gaiter::bench::Start {index} {
     set run [lindex $runs $index]
     set folder [dict get $run folder]
     set here [pwd]
-    cd $folder
-    set failure [catch {open |[list $program -b deck.sp 2>@1] r} channel]
+    set failure [catch {
+        cd $folder
+        open |[list $program -b deck.sp 2>@1] r
+    } channel]
     cd $here
     if {$failure} {
         Finish $index [list "ngspice did not run: $channel"]
@@ -384,6 +393,33 @@ proc gaiter::bench::Start {index} {
     set logs($index) ""
     fconfigure $channel -blocking 0 -translation binary
     fileevent $channel readable [list gaiter::bench::Read $channel $index]
+}
+
+# An error inside the event loop would leave the pool waiting for runs
+# that never start, so it stops the pool.
+proc gaiter::bench::Stopped {message options} {
+    variable stopped
+    set stopped $message
+    set ::gaiter::bench::finished 1
+}
+
+# Two commands writing one folder would delete each other's runs.
+proc gaiter::bench::Lock {out} {
+    file mkdir $out
+    set path [file join $out run.lock]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return $path
+        }
+        set owner [string trim [Contents $path]]
+        if {[regexp {^[0-9]+$} $owner] && [file exists /proc/$owner]} {
+            Fail "$out is in use by gaiter run process $owner"
+        }
+        file delete $path
+    }
+    Fail "$out: cannot take run.lock"
 }
 
 proc gaiter::bench::Read {channel index} {
@@ -421,20 +457,27 @@ proc gaiter::bench::Finish {index causes} {
 
     set run [lindex $runs $index]
     set folder [dict get $run folder]
+    set log ""
     if {[info exists logs($index)]} {
+        set log $logs($index)
+        unset logs($index)
+    }
+    if {[catch {
         set channel [open [file join $folder run.log] w]
         fconfigure $channel -translation binary
-        puts -nonewline $channel $logs($index)
+        puts -nonewline $channel $log
         close $channel
-        unset logs($index)
-    } else {
-        close [open [file join $folder run.log] w]
+    } message]} {
+        lappend causes "cannot write run.log: $message"
     }
 
     # figures and failures from the log
     set figures [dict create]
     set errors {}
-    if {[catch {gaiter::ngspice::judge $folder $causes [dict get $run expect]} result]} {
+    if {[catch {gaiter::ngspice::judge $folder $causes [dict get $run expect]} result options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "GAITER"} {
+            set result "$folder: $result"
+        }
         set prefix "$folder: "
         if {[string first $prefix $result] == 0} {
             set result [string range $result [string length $prefix] end]
@@ -607,14 +650,6 @@ proc gaiter::bench::Table {results} {
 }
 
 proc gaiter::bench::main {here arguments} {
-    variable runs
-    variable queue
-    variable running
-    variable done
-    variable failed
-    variable total
-    variable outcomes
-    variable program
     variable jobs
     global env
 
@@ -662,6 +697,26 @@ proc gaiter::bench::main {here arguments} {
     if {$out eq ""} {
         set out [file join $root build gaiter run [dict get $datasheet name]]
     }
+    set lock [Lock $out]
+    try {
+        Main $root $path $options $datasheet $all $chosen $kit $benches $netlists $corners $out $arguments
+    } finally {
+        file delete $lock
+    }
+}
+
+proc gaiter::bench::Main {root path options datasheet all chosen kit benches netlists corners out arguments} {
+    variable runs
+    variable queue
+    variable running
+    variable done
+    variable failed
+    variable total
+    variable outcomes
+    variable program
+    variable jobs
+    variable stopped
+
     file delete -force [file join $out runs] [file join $out results.json]
     file mkdir [file join $out runs]
 
@@ -779,15 +834,21 @@ proc gaiter::bench::main {here arguments} {
         if {$program eq ""} {
             Fail "ngspice is not on PATH"
         }
-        puts stderr "gaiter run: $total runs on [expr {min($jobs, $total)}] workers"
+        set workers [expr {min($jobs, $total)}]
+        puts stderr "gaiter run: [Count $total run] on [Count $workers worker]"
         set first [expr {min($jobs, $total)}]
         set queue [lrange $waiting $first end]
         set ::gaiter::bench::finished 0
+        set stopped ""
+        interp bgerror {} gaiter::bench::Stopped
         foreach index [lrange $waiting 0 [expr {$first - 1}]] {
             Start $index
         }
         if {!$::gaiter::bench::finished} {
             vwait ::gaiter::bench::finished
+        }
+        if {$stopped ne ""} {
+            Fail "the worker pool stopped after $done of $total runs: $stopped"
         }
     }
 
