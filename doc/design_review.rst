@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the plan's review, the cases of the second review of the plan, and the reviews of the filter cell, the bias cell and its start sequence as built. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, and the review of the bench runner of the tool. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
 
 Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
 
@@ -337,3 +337,112 @@ The second review ran ss_cold, sf_cold and ff_hot at the eight phases, extra pha
      - none
      - None.
      - The rows start_falls and boost_rises, and the supply step in Crossings, section "Supply step".
+
+Review of gaiter run
+--------------------
+
+The change under review was the bench runner: ``gaiter read``, ``gaiter run`` and ``gaiter report`` with the datasheet's parameters, the worker pool, the deck header, the corners, the mismatch samples and the judgement, at commit 019f57e. One fresh reviewer saw only the requirements (the issue that asked for the runner, the plan's section on the tool and the project's rules for checks) and the change. It ran the runner on the detector's datasheet and on datasheets and benches of its own, and compared the deck headers and fc_fast_hz with ``signoff sim`` on the schematic at ss_cold, ff_hot and fs_hot. Those decks are not in the repository. It did not run ``-j 4`` or ``-j 8``, the whole test suite, the cace back end, the clock parameters, the extracted netlists or ``signoff run``.
+
+For the runner a serious finding is one that gives a wrong figure or verdict that a designer would trust, and a minor one a gap, a margin or a message.
+
+The headers matched signoff's line for line in the process section, the resistor and capacitor files, ``.temp`` and ``.param vdd``, and fc_fast_hz agreed with ``signoff sim`` at the three corners (69.279 Hz, 128.69 Hz and 124.25 Hz). ``-j 1`` and ``-j 3`` gave the same figures in the same order at the six corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A corner threw away a parameter's own supply and temperature
+     - With ``--corner ss_cold,ff_hot`` clock_edges_055 planned 0.9 V and 1.1 V in place of 0.55 V, and clock_edges_wide_temp 0 °C and 70 °C in place of -40 °C and 85 °C. With a bare process only the first temperature of a range without a typical value was run.
+     - serious
+     - Fixed. A corner of the limits file sets temperature, vdd and params only where the parameter gives none of its own, and a bare process replaces only the process.
+     - tests/bench.test 1.10 and 1.10.1.
+   * - The typical value under mismatch was a random sample
+     - ``--samples 5`` on lpf_fast_cutoff showed 59.5 Hz at typical, the draw of seed 1, where the nominal run gives 93.91 Hz.
+     - serious
+     - Fixed. Each point has a nominal run with the mismatch switch off, and the typical value comes from it.
+     - tests/bench.test 2.4 and 3.1, tests/report.test.
+   * - Mean and sigma mixed the conditions into the mismatch
+     - Ten samples at each of 0, 27 and 70 °C gave a sigma of 25.3 mV where each point had 4.93 mV.
+     - serious
+     - Fixed. Mean and sigma are taken over the samples of each point, and the point with the largest sigma is reported.
+     - tests/report.test.
+   * - A bench's own .param default overrode the condition
+     - A divider bench with ``.param vdd=1.0`` printed 0.5 V at the 0.9 V, 1.0 V and 1.1 V runs, so the 1.1 V run that should miss passed. benches/bias_start.sp holds ``.param step=0`` in the same way.
+     - serious
+     - Fixed. The conditions are written before the bench's ``.end``, as signoff writes them.
+     - tests/bench.test 1.13 and 2.4.1.
+   * - A figure printed twice kept its last value
+     - A bench printing out_v = 2.0 and then 0.5 against a maximum of 1.0 passed.
+     - serious
+     - Fixed. A run that prints a figure of its spec more than once fails.
+     - tests/bench.test 1.14.
+   * - No run has a limit, and a stopped command leaves ngspice running
+     - A bench with an endless control loop ran on. Killing ngspice failed the run correctly. Killing gaiter left ngspice at full load with parent 1.
+     - minor
+     - Open. ngspice has no limit by count on a run. The gaiter manual, section "Runs", says so.
+     - None.
+   * - A condition in words stopped the whole command
+     - A parameter with ``mode: enumerate [fast, slow]`` stopped every parameter, with no results.json.
+     - minor
+     - Fixed. That parameter fails as one run with the reason.
+     - tests/bench.test 1.16.
+   * - A figure named in another case was lost
+     - A spec figure Out_V with a bench printing out_v passed the pool and failed in the report with no cause.
+     - minor
+     - Fixed. The figure is kept under the spec's spelling, and the report matches names without case.
+     - tests/bench.test 1.15, tests/report.test.
+   * - The progress line and the verdict disagreed
+     - The detector's datasheet ended with "47 done, 0 failed" while eight parameters failed. The count of failed runs read a limit written 010 as 8.
+     - minor
+     - Fixed. A parameter that cannot run counts as a failed run, and limits are read as decimal.
+     - tests/bench.test 1.5.
+   * - Conditions that the bench never reads were passed and reported
+     - lpf_fast_cutoff carried iu = 6e-12 A, which the lpf bench does not use, and the report listed it.
+     - minor
+     - Fixed. Only the conditions that the bench names are run, as in CACE, and each one left out is named.
+     - tests/bench.test 1.17.
+   * - A corner's params never took effect over the default conditions
+     - A corner whose params set amp = 3000 gave ``.param amp=1000`` from the datasheet.
+     - minor
+     - Fixed. A corner's params win over the default conditions, and a parameter's own conditions win over the corner.
+     - tests/bench.test 1.10.1 and 1.18.
+   * - A parameter's own condition lost the default's unit
+     - clock_edges_wide_temp had no unit for its temperature.
+     - minor
+     - Fixed. The default's unit and description stand when the parameter's entry gives none.
+     - tests/datasheet.test 3.9, 3.10 and 3.12.
+   * - The Pelgrom test was weaker than its comment said
+     - A lone device takes the first draw of each seed, and the draws of seeds 1 to 30 have a standard deviation of 1.196, so every 30-sample run of a one-device figure reads 1.196 times its sigma. 400 devices in one run gave 4.264 mV for the nfet (0.943 of the hand calculation) and 6.081 mV for a pfet_01v8 of W = 2 um and L = 0.5 um (1.038).
+     - minor
+     - Fixed. bench-3.2 holds 400 devices in one run within 10 %, and the comment of bench-3.1 says what 30 samples read.
+     - tests/bench.test 3.1 and 3.2.
+   * - The tests and the pool used every core
+     - bench-1.2, 1.5 and 3.1 ran without ``-j``, and the cores were counted from /proc/cpuinfo.
+     - minor
+     - Fixed. The tests pass ``-j 2``, and the cores are those that nproc gives.
+     - tests/bench.test.
+   * - The report did not follow corners, and a parameter that made no run read as run once
+     - A six-corner run listed vdd and temperature as sweeps and plotted six lone points. clock_edges read as run once on a bench that does not exist.
+     - minor
+     - Fixed in the report. See tests/report.test.
+     - tests/report.test.
+   * - The run record did not pin what was simulated
+     - Untracked files were not counted as changes, and the netlists under build/ were not recorded.
+     - minor
+     - Fixed. results.json holds the md5 digest of each bench and netlist, and any untracked file marks the tree as changed.
+     - None.
+   * - The report of signoff's report.json has other columns
+     - Its table has the columns worst, at, values, least and greatest, where the datasheet table has the limits, least, typical and greatest.
+     - minor
+     - Kept, since signoff gives no run at the typical point. The gaiter manual says so.
+     - tests/report.test.
+   * - The cace back end makes no samples
+     - By reading. The samples condition is gaiter's own.
+     - minor
+     - The gaiter manual says so.
+     - None.

@@ -30,7 +30,7 @@ The options of ``gaiter run`` are these.
    * - Option
      - Effect
    * - ``-j N``
-     - runs N ngspice processes at once. The default is the count of cores, and a larger N is cut to it.
+     - runs N ngspice processes at once. The default is the count of cores that the process may use, as nproc gives it, and a larger N is cut to it.
    * - ``--corner LIST``
      - runs the named corners in place of the datasheet's corner, temperature and vdd, as described below
    * - ``--samples N``
@@ -45,37 +45,43 @@ The options of ``gaiter run`` are these.
 Runs
 ----
 
-Each parameter whose tool is ngspice names a bench, its template, which gaiter takes from the datasheet's testbench path (benches/ for the detector). The bench is the same plain ngspice deck that signoff runs. gaiter makes one deck a run from it by adding, after the title line, the kit's model section for the run's process, a ``.temp`` line, a ``.param`` line for every other condition, and an ``.include`` of the netlist of each cell that the bench instantiates. The netlists are taken from the datasheet's netlist path, build/netlist/ for the detector, and a cell without a netlist fails the parameter with the reason.
+Each parameter whose tool is ngspice names a bench, its template, which gaiter takes from the datasheet's testbench path (benches/ for the detector). The bench is the same plain ngspice deck that signoff runs. gaiter makes one deck a run from it. After the title line it adds the kit's model section for the run's process, a ``.temp`` line and an ``.include`` of the netlist of each cell that the bench instantiates. Before the bench's ``.end`` it adds a ``.param`` line for every other condition, so that a condition overrides a default that the bench gives itself, as it does under signoff. The netlists are taken from the datasheet's netlist path, build/netlist/ for the detector, and a cell without a netlist fails the parameter with the reason.
 
-A parameter's own conditions replace the default conditions of the same name whole. The runs of a parameter take every combination of the values of its conditions, the first condition varying slowest. A condition's values are its enumerate list, its stepped range, or else the distinct values among its minimum, typical and maximum. The datasheet cases in tests/cases/datasheet give each shape. The filter parameters of the detector set vdd and temperature to their typical values only, since their limits hold at the typical corner, so ``gaiter run cace/flicker_detector.yaml lpf_fast_cutoff`` is one run.
+A parameter's own conditions replace the values of the default conditions of the same name, and keep the default's unit and description when they give none. Only the conditions that the bench names in a brace expression, such as ``{vdd}``, are run, as in CACE, and each one left out is named on standard error. The corner and the temperature are always run. The runs of a parameter take every combination of the values of its conditions, the first condition varying slowest. A condition's values are its enumerate list, its stepped range, or else the distinct values among its minimum, typical and maximum. The datasheet cases in tests/cases/datasheet give each shape. The filter parameters of the detector set vdd and temperature to their typical values only, since their limits hold at the typical corner, so ``gaiter run cace/flicker_detector.yaml lpf_fast_cutoff`` is one run.
 
-Every run has its own folder under runs/ with its deck, its .spiceinit and its log. ngspice runs with one thread, and each run keeps a fixed seed, which is the sample number under mismatch and 12 otherwise. A progress line on standard error counts the runs done, failed and left after each run.
+Every run has its own folder under runs/ with its deck, its .spiceinit and its log. ngspice runs with one thread, and each run keeps a fixed seed, which is the sample number under mismatch and 12 otherwise. A progress line on standard error counts the runs done, failed and left after each run. The folder is locked while a command writes it, and a second command on the same folder fails.
 
-A run fails when ngspice exits with an error, when its log holds an error or a failed measure, or when it does not print a figure of the parameter's spec. A parameter whose bench does not exist fails as one run with that reason, and the other parameters still run. A parameter whose tool is not ngspice, such as the magic_area of detector_area, is listed and skipped with the reason, and does not fail the command.
+A run fails when ngspice exits with an error, when its log holds an error or a failed measure, when it does not print a figure of the parameter's spec, or when it prints one more than once, as a measure in a loop would. A parameter whose bench does not exist, or whose deck cannot be written, fails as one run with that reason, and the other parameters still run. A condition in words, other than the corner, cannot be a ``.param`` and fails its parameter in this way. A parameter whose tool is not ngspice, such as the magic_area of detector_area, is listed and skipped with the reason, and does not fail the command.
 
 Each figure is held to its minimum and maximum, and a value equal to a limit passes. A typical value is a target and is never judged, so a figure with only a typical, such as iu_pa of bias_sink_current, is measured and printed. The exit status is 0 when every figure of every run meets its limits, and 1 on any miss, failed run or missing figure. The terminal table gives, for each figure, its limits, the count of runs, the least, typical and greatest values and the verdict, and under it every failed run with its causes.
+
+No run has a limit. A run that never ends holds its worker, and the command waits for it. If the command itself is stopped, its ngspice processes run on and its lock stays until a later command finds its process gone.
 
 Corners
 -------
 
-``--corner`` takes a comma-separated list. A name of a corner in the limits file, such as ss_cold, sets the process, the temperature, vdd, and the resistor and capacitor models of that corner, and the corner's params fill the conditions that the parameter does not give. A bare process name, such as ff, sets only the process, with vdd and temperature at their typical values. The runs then take every combination of the corners and the other conditions.
+``--corner`` takes a comma-separated list, and each corner takes the place of the process of the datasheet. A name of a corner in the limits file, such as ss_cold, also sets the resistor and capacitor models of that corner, and its temperature, vdd and params wherever the parameter does not give its own. A parameter that sets its own supply or temperature, such as clock_edges_055 at 0.55 V or the filter parameters at 1.0 V and 27 °C, is therefore run at the corner's process and models but at its own conditions. A bare process name, such as ff, sets only the process, and the other conditions take all their values. The runs then take every combination of the corners and the other conditions.
 
 Mismatch
 --------
 
-A parameter runs mismatch samples when ``--samples N`` is given or when it has a samples condition, as clock_edges_mismatch has. Each point is then run N times with the kit's mismatch switch on, sample n with seed n. The terminal table and the report add the mean, the sample sigma and the run of the worst sample, which is the one with the least margin to the limits.
+A parameter runs mismatch samples when ``--samples N`` is given or when it has a samples condition, as clock_edges_mismatch has. Each point is then run once with the kit's mismatch switch off, sample 0, and N times with it on, sample n with seed n. Every sample and every nominal run is held to the limits. The typical value is that of the nominal run at the typical point. The mean and the sample sigma are taken over the samples of each point, and the terminal table and the report give those of the point with the largest sigma and name that point. The report also gives the worst run, nominal or sample, which is the one with the least margin to the limits, with its point. The samples condition is gaiter's own, and the cace back end drops it, so a parameter with samples runs once there.
 
-The threshold of a 1 um by 1 um nfet_01v8, run by ``bin/gaiter run tests/cases/run/threshold.yaml --samples 300``, had a sigma of 4.68 mV against 4.52 mV by the Pelgrom hand calculation of lib/gaiter/pelgrom.tcl, from the kit's mismatch expressions. The unit test bench-3.1 holds the 30 samples of the same case within 1.3 times of the hand calculation.
+A lone device takes the first normal draw of each seed, and those of seeds 1 to 30 have a standard deviation of 1.196 rather than 1. Thirty samples of a one-device figure therefore read 1.196 times its sigma, and a small count of samples is a coarse estimate in general. The threshold of a 1 um by 1 um nfet_01v8 had a sigma of 5.41 mV in the 30 samples of tests/cases/run/threshold.yaml, 4.68 mV in 300 samples (``bin/gaiter run tests/cases/run/threshold.yaml --samples 300``), and 4.83 mV over 400 devices in one run (the deck of the unit test bench-3.2), against 4.52 mV by the Pelgrom hand calculation of lib/gaiter/pelgrom.tcl from the kit's mismatch expressions. bench-3.1 holds the 30 samples within 1.3 times of the hand calculation, and bench-3.2 holds the 400 devices within 10 %.
 
 Results
 -------
 
-``gaiter run`` writes FOLDER/results.json. It names the datasheet, the command, the date and the commit, and holds for each parameter its conditions as run, its limits and every run with its conditions, sample, seed, status, causes and figures. ``gaiter report`` reads it.
+``gaiter run`` writes FOLDER/results.json. It names the datasheet, the command, the date and the commit, with a note when the tree differs from the commit, and the md5 digest of each bench and netlist that the runs read, since the netlists under build/ are in no commit. It holds for each parameter its conditions as run, its limits and every run with its conditions, sample, seed, status, causes and figures. ``gaiter report`` reads it.
+
+``gaiter report RESULTS`` writes report.md beside the results.json, or the file that ``--out`` names, with its plots beside it. The report names the command, date and commit of the run. Each parameter has one table with a row a figure, giving the conditions that were swept, the limits, the least value, the value at the typical point, the greatest value and pass or fail, and under mismatch the mean, sigma, their point and the worst run. The conditions that took one value are listed under the table. Named corners are shown as one condition, each with the vdd and temperature it ran at. Each figure is plotted with gnuplot against every numeric condition that varies within a corner, one line for each combination of the others. A parameter that could not run says why, and a skipped one says which tool it names.
+
+``gaiter report`` on signoff's report.json prints one table of the spec rows, with signoff's own columns (the worst value and where it fell, the count of values, the least and greatest, and the result), and not the columns of the datasheet table, since signoff gives no run at the typical point.
 
 Speed
 -----
 
-The filter parameters at the six corners of the specification make 12 runs of the lpf bench, each an operating point and an .ac sweep of about 0.4 s. They were timed three times with each worker count on this machine's 8 cores, with little else running (load average under 1.3), by these commands.
+The filter parameters at the six corners of the specification make 12 runs of the lpf bench, each an operating point and an .ac sweep of about 0.35 s. The filter parameters keep their own 1.0 V and 27 °C, so the corners set the process and models only. They were timed three times with each worker count on this machine's 8 cores, with little else running (load average under 0.8), by these commands.
 
 .. code-block:: sh
 
@@ -91,10 +97,10 @@ The filter parameters at the six corners of the specification make 12 runs of th
      - Wall time of the three runs (s)
      - Median (s)
    * - 1
-     - 4.35, 4.56, 4.31
-     - 4.35
+     - 4.15, 3.95, 4.00
+     - 4.00
    * - 8
-     - 0.92, 0.86, 0.96
-     - 0.92
+     - 0.90, 0.89, 0.87
+     - 0.89
 
-Eight workers ran the 12 runs 4.7 times faster than one. The runs come in two rounds of at most eight, and the command's own start, 0.12 s to 0.15 s in three runs of ``bin/gaiter run cace/flicker_detector.yaml detector_area``, which runs nothing, is not shared out, so the ratio stays under 8. This is a measurement of the machine at one time and gates nothing.
+Eight workers ran the 12 runs 4.5 times faster than one. The runs come in two rounds of at most eight, and the command's own start, 0.16 s to 0.18 s in three runs of ``bin/gaiter run cace/flicker_detector.yaml detector_area``, which runs nothing, is not shared out, so the ratio stays under 8. This is a measurement of the machine at one time and gates nothing.

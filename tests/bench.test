@@ -67,7 +67,7 @@ test bench-1.1 {each supply of the datasheet is run and 1.1 V misses} -body {
 # 1k over 1k in parallel with the load: 1/3 at 1 kohm, 0.49975 at 1 Mohm
 test bench-1.2 {an enumerated condition is crossed with the supplies and all pass} -body {
     set out [makeDirectory divider-ratio]
-    lassign [gaiter run [file join $cases divider.yaml] ratio --out $out] status
+    lassign [gaiter run [file join $cases divider.yaml] ratio -j 2 --out $out] status
     set ratio [parameter [results $out] ratio]
     set values [figures $ratio ratio]
     set loads [lmap run [dict get $ratio runs] {dict get $run conditions load}]
@@ -78,7 +78,7 @@ test bench-1.2 {an enumerated condition is crossed with the supplies and all pas
 
 test bench-1.3 {a figure the bench never prints fails the run} -body {
     set out [makeDirectory divider-unprinted]
-    lassign [gaiter run [file join $cases divider.yaml] unprinted --out $out] status output
+    lassign [gaiter run [file join $cases divider.yaml] unprinted -j 2 --out $out] status output
     set run [lindex [dict get [parameter [results $out] unprinted] runs] 0]
     list $status [dict get $run status] [lsearch -inline [dict get $run errors] *nothing_v*] \
         [regexp {nothing_v was not printed} $output]
@@ -86,19 +86,20 @@ test bench-1.3 {a figure the bench never prints fails the run} -body {
 
 test bench-1.4 {an ngspice error fails the run} -body {
     set out [makeDirectory divider-broken]
-    lassign [gaiter run [file join $cases divider.yaml] broken --out $out] status
+    lassign [gaiter run [file join $cases divider.yaml] broken -j 2 --out $out] status
     set run [lindex [dict get [parameter [results $out] broken] runs] 0]
     list $status [dict get $run status] [expr {[lsearch -glob [dict get $run errors] *rror*] >= 0}]
 } -result {1 error 1}
 
 test bench-1.5 {a missing bench fails its parameter and the others still run} -body {
     set out [makeDirectory divider-missing]
-    lassign [gaiter run [file join $cases divider.yaml] missing ratio --out $out] status output stderr_text
+    lassign [gaiter run [file join $cases divider.yaml] missing ratio -j 2 --out $out] status output stderr_text
     set divider_results [results $out]
     set missing [lindex [dict get [parameter $divider_results missing] runs] 0]
     list $status [dict get $missing status] [string match *nothing.sp* [dict get $missing errors]] \
-        [llength [dict get [parameter $divider_results ratio] runs]]
-} -result {1 error 1 6}
+        [llength [dict get [parameter $divider_results ratio] runs]] \
+        [regexp {7 done, 1 failed, 0 left} [lindex [split [string trim $stderr_text] \n] end]]
+} -result {1 error 1 6 1}
 
 test bench-1.6 {a parameter of another tool is listed and skipped} -body {
     set out [makeDirectory divider-area]
@@ -125,7 +126,7 @@ test bench-1.8 {the progress line counts runs done, failed and left} -body {
 test bench-1.9 {a corner of the limits file sets process, temperature, supply and res and cap} -body {
     set out [makeDirectory divider-corner]
     lassign [gaiter run [file join $cases divider.yaml] half --corner ss_cold,tt \
-        --limits [file join $project signoff flicker_clock.limits.toml] --out $out] status
+        --limits [file join $project signoff flicker_clock.limits.toml] -j 2 --out $out] status
     set half [parameter [results $out] half]
     set first [lindex [dict get $half runs] 0]
     set deck [contents [file join [dict get $first folder] deck.sp]]
@@ -134,13 +135,21 @@ test bench-1.9 {a corner of the limits file sets process, temperature, supply an
         [regexp -line {^\.temp 0$} $deck] [regexp -line {^\.param MC_MM_SWITCH=0$} $deck]
 } -result {0 {corner ss_cold temperature 0 vdd 0.9} {4.500000e-01 5.000000e-01} 1 1 1 1}
 
-test bench-1.10 {a bare process name is a corner at the typical supply and temperature} -body {
+test bench-1.10 {a bare process name replaces only the process} -body {
     set out [makeDirectory divider-process]
-    lassign [gaiter run [file join $cases divider.yaml] half --corner ff --out $out] status
+    lassign [gaiter run [file join $cases divider.yaml] half --corner ff -j 2 --out $out] status
     set runs [dict get [parameter [results $out] half] runs]
-    list $status [llength $runs] [lsort -stride 2 [dict get [lindex $runs 0] conditions]] \
+    list $status [lmap run $runs {lsort -stride 2 [dict get $run conditions]}] \
         [string match *parameters_fet_ff.spice* [contents [file join [dict get [lindex $runs 0] folder] deck.sp]]]
-} -result {0 1 {corner ff temperature 27 vdd 1.0} 1}
+} -result {1 {{corner ff temperature 27 vdd 0.9} {corner ff temperature 27 vdd 1.0} {corner ff temperature 27 vdd 1.1}} 1}
+
+test bench-1.10.1 {a corner of the limits file leaves a parameter's own supply alone} -body {
+    set out [makeDirectory divider-own]
+    lassign [gaiter run [file join $cases divider.yaml] low --corner ss_cold,ff_hot \
+        --limits [file join $project signoff flicker_clock.limits.toml] -j 2 --out $out] status
+    set runs [dict get [parameter [results $out] low] runs]
+    list $status [lmap run $runs {lsort -stride 2 [dict get $run conditions]}] [figures [parameter [results $out] low] out_v]
+} -result {0 {{corner ss_cold temperature 0 vdd 0.55} {corner ff_hot temperature 70 vdd 0.55}} {2.750000e-01 2.750000e-01}}
 
 test bench-1.11 {usage errors exit 2} -body {
     set outcomes {}
@@ -161,6 +170,54 @@ test bench-1.12 {an unknown corner and a missing datasheet fail} -body {
         [lrange [gaiter run [file join $cases nothing.yaml] --out [makeDirectory divider-nothing]] 0 0]
 } -result {1 1}
 
+test bench-1.13 {a condition overrides the default that a bench gives itself} -body {
+    set out [makeDirectory divider-shadowed]
+    lassign [gaiter run [file join $cases divider.yaml] shadowed -j 2 --out $out] status
+    list $status [figures [parameter [results $out] shadowed] out_v]
+} -result {1 {4.500000e-01 5.000000e-01 5.500000e-01}}
+
+test bench-1.14 {a figure printed twice fails its run} -body {
+    set out [makeDirectory divider-twice]
+    lassign [gaiter run [file join $cases divider.yaml] twice -j 2 --out $out] status
+    set run [lindex [dict get [parameter [results $out] twice] runs] 0]
+    list $status [dict get $run errors]
+} -result {1 {{out_v is printed 2 times}}}
+
+test bench-1.15 {a spec figure in another case is judged under its own name} -body {
+    set out [makeDirectory divider-case]
+    lassign [gaiter run [file join $cases divider.yaml] mixed_case -j 2 --out $out] status output stderr_text
+    list $status [figures [parameter [results $out] mixed_case] Out_V] \
+        [regexp {3 done, 0 failed, 0 left} $stderr_text]
+} -result {0 {4.500000e-01 5.000000e-01 5.500000e-01} 1}
+
+test bench-1.16 {a condition in words that the bench uses fails its parameter only} -body {
+    set out [makeDirectory divider-worded]
+    lassign [gaiter run [file join $cases divider.yaml] worded half -j 2 --out $out] status
+    set divider_results [results $out]
+    set worded [lindex [dict get [parameter $divider_results worded] runs] 0]
+    list $status [dict get $worded errors] [llength [dict get [parameter $divider_results half] runs]]
+} -result {1 {{condition mode = "fast" is not a number, so it cannot be a .param}} 3}
+
+test bench-1.17 {a condition that the bench does not name is not run} -body {
+    set out [makeDirectory divider-unused]
+    lassign [gaiter run [file join $cases divider.yaml] half -j 2 --out $out] status output stderr_text
+    set half [parameter [results $out] half]
+    list [llength [dict get $half runs]] [dict exists $half conditions gain] \
+        [regexp {divider.sp does not use the condition gain} $stderr_text]
+} -result {3 0 1}
+
+# 1k over 1k in parallel with the load: 1/3 at 1 kohm, 0.49975 at 1 Mohm
+test bench-1.18 {a corner's params win over the default conditions and lose to the parameter's own} -body {
+    set out [makeDirectory divider-params]
+    lassign [gaiter run [file join $cases divider.yaml] default_load ratio --corner tt,loaded \
+        --limits [file join $cases loads.limits.toml] -j 2 --out $out] status
+    set divider_results [results $out]
+    list $status \
+        [lmap run [dict get [parameter $divider_results default_load] runs] {dict get $run conditions load}] \
+        [lmap value [figures [parameter $divider_results default_load] ratio] {format %.4f $value}] \
+        [lmap run [dict get [parameter $divider_results ratio] runs] {dict get $run conditions load}]
+} -result {0 {1e6 1e3} {0.4998 0.3333} {1e3 1e6 1e3 1e6}}
+
 test bench-2.1 {the kit section of a slow corner with high resistors and capacitors} -body {
     set text [gaiter::bench::Models [file join $env(PDK_ROOT) sky130A] ss high high 1]
     list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] \
@@ -180,13 +237,20 @@ test bench-2.3 {a cell without a netlist fails} -body {
     gaiter::bench::Netlists bench.sp "title\nxdut a b flicker_nothing\nxm a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1" [makeDirectory empty-netlists]
 } -returnCodes error -match glob -result {bench.sp instantiates flicker_nothing, and */flicker_nothing.spice does not exist; run make netlist}
 
-test bench-2.4 {samples repeat each point with its own seed} -body {
+test bench-2.4 {samples repeat each point with its own seed beside the nominal run} -body {
     set parameter [dict create conditions [dict create \
         vdd [dict create values {0.9 1.1} typical 0.9 unit V description ""] \
-        samples [dict create values 3 typical 3 unit "" description ""]]]
-    lassign [gaiter::bench::Plan test $parameter {} ""] samples runs
+        samples [dict create values 2 typical 2 unit "" description ""]]]
+    lassign [gaiter::bench::Plan test $parameter {} "" {} vdd] samples runs
     list $samples [lmap run $runs {list [dict get $run point] [dict get $run sample]}]
-} -result {3 {{{vdd 0.9} 1} {{vdd 0.9} 2} {{vdd 0.9} 3} {{vdd 1.1} 1} {{vdd 1.1} 2} {{vdd 1.1} 3}}}
+} -result {2 {{{vdd 0.9} 0} {{vdd 0.9} 1} {{vdd 0.9} 2} {{vdd 1.1} 0} {{vdd 1.1} 1} {{vdd 1.1} 2}}}
+
+test bench-2.4.1 {conditions are passed after the bench, before its end} -body {
+    set template [makeFile "title\n.param vdd=1.0\nv1 a 0 {vdd}\n.control\nop\n.endc\n.end\n" template.sp]
+    set text [gaiter::bench::Deck [file join $env(PDK_ROOT) sky130A] $template {vdd 0.9 corner tt temperature 27} "" 0 {}]
+    set lines [split $text \n]
+    lrange $lines end-4 end
+} -result {.control op .endc {.param vdd=0.9} .end}
 
 test bench-2.5 {a folder that a live run holds fails, and a stale lock is taken} -body {
     set held [makeDirectory divider-held]
@@ -204,22 +268,56 @@ test bench-2.5 {a folder that a live run holds fails, and a stale lock is taken}
 } -result {1 1 0 0}
 
 # The kit's sigma of the threshold of a 1 um by 1 um nfet_01v8, from its
-# mismatch expressions, against 30 samples. The sample sigma of 30 draws
-# lies within 1.3 times of the true one with a chance of about 97 %; the
-# seeds are fixed, so the outcome is the same on every run. These 30 give
-# 5.41 mV against 4.52 mV; bin/gaiter run tests/cases/run/threshold.yaml
-# --samples 300 gave 4.68 mV.
+# mismatch expressions, against 30 samples. A lone device takes the first
+# normal draw of each seed, and those of seeds 1 to 30 have a standard
+# deviation of 1.196, so these samples read 1.196 times the kit's sigma:
+# 5.41 mV against 4.52 mV. bin/gaiter run tests/cases/run/threshold.yaml
+# --samples 300 gave 4.68 mV. The test holds the seed path and the
+# statistics; 3.2 holds the hand calculation more tightly.
 test bench-3.1 {the sigma of 30 threshold samples follows the Pelgrom hand calculation} -body {
     set out [makeDirectory threshold]
-    lassign [gaiter run [file join $cases threshold.yaml] --out $out] status output
+    lassign [gaiter run [file join $cases threshold.yaml] -j 2 --out $out] status output
     set threshold [parameter [results $out] threshold]
-    set summary [dict get [gaiter::report::summarise $threshold] vth_v]
+    set samples [lsearch -all -inline -not -index 5 [lmap run [dict get $threshold runs] {
+        list index [dict get $run index] seed [dict get $run seed] sample [dict get $run sample] vth [dict get $run figures vth_v]
+    }] 0]
+    set values [lmap run $samples {lindex $run 7}]
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($sum / ($count - 1))}]
     set hand [gaiter::pelgrom::sigma_vth nfet_01v8 1 1 1]
-    set ratio [expr {[dict get $summary sigma] / $hand}]
+    set ratio [expr {$sigma / $hand}]
     set seeds [lsort -unique [lmap run [dict get $threshold runs] {dict get $run seed}]]
-    set deck [contents [file join [dict get [lindex [dict get $threshold runs] 0] folder] deck.sp]]
-    list $status [llength [dict get $threshold runs]] [llength $seeds] \
-        [expr {$ratio > 1 / 1.3 && $ratio < 1.3}] [regexp -line {^\.param MC_MM_SWITCH=1$} $deck]
-} -result {0 30 30 1 1}
+    set decks [lmap run [dict get $threshold runs] {contents [file join [dict get $run folder] deck.sp]}]
+    list $status [llength [dict get $threshold runs]] $count [llength $seeds] \
+        [expr {$ratio > 1 / 1.3 && $ratio < 1.3}] \
+        [llength [lsearch -all -regexp $decks {\n\.param MC_MM_SWITCH=1\n}]] \
+        [llength [lsearch -all -regexp $decks {\n\.param MC_MM_SWITCH=0\n}]]
+} -result {0 31 30 30 1 30 1}
+
+# 400 devices in one run each take their own draw, so their spread is
+# the kit's sigma within about 3.5 % for one standard error. The deck is
+# typed out here.
+test bench-3.2 {the spread of 400 devices in one run follows the Pelgrom hand calculation} -body {
+    set lines [list "400 nfet_01v8 under mismatch" \
+        [gaiter::bench::Models [file join $env(PDK_ROOT) sky130A] tt typical typical 1] \
+        ".option seed=1" "vgate gate 0 dc 0.6" "vdrain drain 0 dc 0.5"]
+    for {set index 0} {$index < 400} {incr index} {
+        lappend lines "xdevice$index drain gate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1"
+    }
+    lappend lines .control op "let total = 0" "let squares = 0"
+    for {set index 0} {$index < 400} {incr index} {
+        lappend lines "let threshold = @m.xdevice$index.msky130_fd_pr__nfet_01v8\[vth\]" \
+            "let total = total + threshold" "let squares = squares + threshold * threshold"
+    }
+    lappend lines "let sigma_v = sqrt((squares - total * total / 400) / 399)" "print sigma_v" .endc .end
+    set figures [gaiter::ngspice::run [join $lines \n] -name test-threshold-spread -root [makeDirectory spread] -expect sigma_v]
+    set ratio [expr {[dict get $figures sigma_v] / [gaiter::pelgrom::sigma_vth nfet_01v8 1 1 1]}]
+    expr {$ratio > 0.9 && $ratio < 1.1}
+} -result 1
 
 cleanupTests

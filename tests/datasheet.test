@@ -238,16 +238,16 @@ test datasheet-3.8 {a limit with fail: false is not judged, and a typical is nev
     dict get [described limit_keys.yaml] current spec
 } -result {idd_na {minimum {} typical 50 maximum 100 unit nA}}
 
-test datasheet-3.9 {an own entry narrower than the default replaces it whole} -body {
+test datasheet-3.9 {an own entry narrower than the default replaces its values and keeps its unit} -body {
     set conditions [dict get [described replace.yaml] narrow conditions]
     list [dict keys $conditions] [dict get $conditions vdd] [dict get $conditions temperature values]
-} -result {{vdd corner temperature amp} {values 0.9 typical 0.9 unit {} description {}} {0 27 70}}
+} -result {{vdd corner temperature amp} {values 0.9 typical 0.9 unit V description supply} {0 27 70}}
 
-test datasheet-3.10 {an own entry wider than the default replaces it whole} -body {
+test datasheet-3.10 {an own entry wider than the default replaces its values and keeps its unit} -body {
     set conditions [dict get [described replace.yaml] wide conditions]
     list [dict keys $conditions] [dict get $conditions vdd values] [dict get $conditions corner] \
         [dict get $conditions temperature]
-} -result {{vdd corner temperature} {0.9 1.0 1.1} {values {tt ss ff} typical tt unit {} description {process corner}} {values {-40 85} typical {} unit {} description {}}}
+} -result {{vdd corner temperature} {0.9 1.0 1.1} {values {tt ss ff} typical tt unit {} description {process corner}} {values {-40 85} typical {} unit °C description {}}}
 
 test datasheet-3.11 {the detector's parameters in datasheet order} -body {
     dict keys [gaiter::datasheet::parameters [gaiter::datasheet::load $detector]]
@@ -258,10 +258,10 @@ test datasheet-3.12 {the detector's fast filter cut-off} -body {
 } -result [list display {Fast filter cut-off} description {cut-off of the fast filter at the typical corner} \
     tool ngspice template lpf.sp variables fc_fast_hz skip {} \
     conditions [list \
-        vdd {values 1.0 typical 1.0 unit V description {}} \
+        vdd {values 1.0 typical 1.0 unit V description {1 V rail}} \
         vddh {values 3.3 typical 3.3 unit V description {3.3 V domain of the level shifter}} \
-        temperature {values 27 typical 27 unit °C description {}} \
-        corner {values tt typical tt unit {} description {}} \
+        temperature {values 27 typical 27 unit °C description {ambient temperature}} \
+        corner {values tt typical tt unit {} description {process corner}} \
         vin {values 0.5 typical 0.5 unit V description {DC level of the light receiver output}} \
         amp {values 0.05 typical 0.05 unit V description {flicker amplitude on the receiver output}} \
         iu {values 6e-12 typical 6e-12 unit A description {current of each filter sink, the typical value of bias_sink_current}}] \

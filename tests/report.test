@@ -158,7 +158,7 @@ proc with_path {folder script} {
 test report-1.1 {values inside the limits pass} -body {
     outcome [parameter {90 100 110} -vdd {0.9 1.0 1.1}] \
         verdict runs missing misses least greatest typical_value mean sigma
-} -result {pass 3 {} {} 90 110 100 100 10}
+} -result {pass 3 {} {} 90 110 100 {} {}}
 
 test report-1.2 {a value just past the maximum fails} -body {
     outcome [parameter {100 150.001}] verdict misses
@@ -266,14 +266,45 @@ test report-4.2 {no run at the typical conditions gives no typical value} -body 
     outcome [parameter {90 110} -vdd {0.9 1.1}] typical_value
 } -result {{}}
 
-test report-4.3 {of mismatch samples only the first is typical} -body {
-    list [outcome [parameter {103 101} -samples 2 -sample {2 1}] typical_value] \
-        [outcome [parameter {103} -samples 2 -sample {2}] typical_value]
+test report-4.3 {the typical value is the nominal run, never a mismatch sample} -body {
+    list [outcome [parameter {103 101 99} -samples 2 -sample {1 0 2}] typical_value] \
+        [outcome [parameter {103 99} -samples 2 -sample {1 2}] typical_value]
 } -result {101 {{}}}
 
-test report-4.4 {one value has no sigma} -body {
-    outcome [parameter {100}] mean sigma
-} -result {100 {}}
+test report-4.4 {one sample has a mean and no sigma} -body {
+    outcome [parameter {100 98} -samples 1 -sample {0 1}] mean sigma point points
+} -result {98 {} {corner=tt vdd=1.0 temperature=27} 1}
+
+test report-4.5 {without samples there is no mean, sigma or point} -body {
+    outcome [parameter {90 110} -vdd {0.9 1.1}] mean sigma point points
+} -result {{} {} {} 2}
+
+# Two points with a nominal run and two samples each. At vdd 0.9 the
+# samples are 92 and 112, at vdd 1.1 they are 97 and 99.
+test report-4.6 {mean and sigma are those of the point with the larger sigma, given first} -body {
+    outcome [parameter {100 92 112 100 97 99} -samples 2 -sample {0 1 2 0 1 2} -vdd {0.9 0.9 0.9 1.1 1.1 1.1}] \
+        mean sigma point points
+} -result {102 14.1421 {corner=tt vdd=0.9 temperature=27} 2}
+
+test report-4.7 {mean and sigma are those of the point with the larger sigma, given last} -body {
+    outcome [parameter {100 97 99 100 92 112} -samples 2 -sample {0 1 2 0 1 2} -vdd {1.1 1.1 1.1 0.9 0.9 0.9}] \
+        mean sigma point points
+} -result {102 14.1421 {corner=tt vdd=0.9 temperature=27} 2}
+
+test report-4.8 {the worst run is a sample at a point that is not typical} -body {
+    outcome [parameter {100 101 99 110 145 120} -samples 2 -sample {0 1 2 0 1 2} -vdd {1.0 1.0 1.0 1.1 1.1 1.1}] \
+        worst worst_value typical_value verdict
+} -result {5 145 100 pass}
+
+test report-4.9 {the worst run is a nominal run when it is nearest the limits} -body {
+    outcome [parameter {100 101 99 148 145 120} -samples 2 -sample {0 1 2 0 1 2} -vdd {1.0 1.0 1.0 1.1 1.1 1.1}] \
+        worst worst_value
+} -result {4 148}
+
+test report-4.10 {a nominal run outside the limits fails with every sample inside} -body {
+    outcome [parameter {100 101 99 151 145 120} -samples 2 -sample {0 1 2 0 1 2} -vdd {1.0 1.0 1.0 1.1 1.1 1.1}] \
+        verdict misses greatest mean sigma
+} -result {fail 4 151 132.5 17.6777}
 
 test report-5.1 {a figure that is not a number fails} -body {
     gaiter::report::summarise [parameter {90 abc}]
@@ -310,6 +341,35 @@ test report-5.8 {a parameter without figures fails} -body {
     dict set parameter figures {}
     gaiter::report::summarise $parameter
 } -returnCodes error -result {parameter cutoff has no figures}
+
+test report-4.11 {with one sample at each point the first point gives the mean} -body {
+    outcome [parameter {100 98 100 90} -samples 1 -sample {0 1 0 1} -vdd {0.9 0.9 1.1 1.1}] mean sigma point
+} -result {98 {} {corner=tt vdd=0.9 temperature=27}}
+
+test report-4.12 {1 and 1.0 are the same point} -body {
+    outcome [parameter {100 92 112} -samples 2 -sample {0 1 2} -vdd {1.0 1 1.00}] sigma point points
+} -result {14.1421 {corner=tt vdd=1.0 temperature=27} 1}
+
+# the parameter with its figure fc named as given
+proc spelled {parameter name} {
+    dict set parameter figures [dict create $name [dict get $parameter figures fc]]
+    return $parameter
+}
+
+test report-5.9 {a figure printed in another case is the spec's figure} -body {
+    set summary [dict get [gaiter::report::summarise [spelled [parameter {90 110}] Fc]] Fc]
+    lmap key {verdict missing least greatest} {dict get $summary $key}
+} -result {pass {} 90 110}
+
+test report-5.10 {of two spellings the spec's own is taken} -body {
+    set parameter [changed [spelled [parameter {90}] FC] 0 figures {fc 200 FC 100}]
+    set summary [dict get [gaiter::report::summarise $parameter] FC]
+    lmap key {verdict least} {dict get $summary $key}
+} -result {pass 100}
+
+test report-5.11 {two spellings that are not the spec's fail} -body {
+    gaiter::report::summarise [changed [spelled [parameter {90}] Fc] 0 figures {fc 200 FC 100}]
+} -returnCodes error -result {parameter cutoff: run 1 holds Fc as fc and FC}
 
 test report-6.1 {pass, measured and skipped give 0 and name the skipped} -body {
     set area [dict replace [parameter {} -skip "its tool is magic_area, not ngspice"] name area]
@@ -368,30 +428,28 @@ test report-7.5 {the plot has a line for each value of the other condition} -bod
 
 test report-7.6 {mismatch samples add mean, sigma and the worst sample, and failures are explained} -body {
     holds $markdown \
-        "The parameter spread was run 4 times on the bench lpf.sp, with 4 mismatch samples at each condition point." \
-        "| figure | unit | conditions | minimum | typical | maximum | runs | least | at typical | greatest | mean | sigma | worst | result |" \
-        "| ratio |  |  |  | 10 | 10.5 | 4 | 9.8 | 10.2 | 10.9 | 10.3 | 0.556776 | 10.9 in run 10 | fail |" \
+        "The parameter spread was run 5 times on the bench lpf.sp, with a nominal run and 4 mismatch samples at its one condition point." \
+        "| figure | unit | conditions | minimum | typical | maximum | runs | least | at typical | greatest | mean | sigma | point | worst | result |" \
+        "| ratio |  |  |  | 10 | 10.5 | 5 | 9.8 | 10.1 | 10.9 | 10.3 | 0.556776 | corner=tt vdd=1.0 temperature=27 | 10.9 in run 11 at corner=tt vdd=1.0 temperature=27 | fail |" \
         "The conditions were fixed at corner = tt, vdd = 1.0 V and temperature = 27." \
-        "- Run 9 ended in error, because ngspice exited with status 1 and ratio was not printed." \
-        "- The figure ratio is outside its limits in run 10."
+        "- Run 10 ended in error, because ngspice exited with status 1 and ratio was not printed." \
+        "- The figure ratio is outside its limits in run 11."
 } -result {1 1 1 1 1 1}
 
 test report-7.7 {a skipped parameter gets one line with its reason} -body {
     holds $markdown "## Layout area" "The parameter area was not run (its tool is magic_area, not ngspice)."
 } -result {1 1}
 
-test report-7.8 {conditions that only the runs hold are listed and plotted} -body {
+test report-7.8 {conditions that only the runs hold go beside the named corners that set them} -body {
     lassign [report [file join $cases corners.json] --out corners/report.md] status
     set text [slurp [file join $report_scratch corners report.md]]
     list $status {*}[holds $text \
-        "| fc_hz | Hz | corner = ss_cold, tt, ff_hot<br>vdd = 0.9, 1.0, 1.1<br>temperature = 0, 27, 70 | 66.7 | 100 | 150 | 3 | 80 | 100 | 100 | fail |" \
-        "| ratio |  | corner = ss_cold, tt, ff_hot<br>vdd = 0.9, 1.0, 1.1<br>temperature = 0, 27, 70 |  |  |  | 3 |  |  |  | fail |" \
+        "| fc_hz | Hz | corner = ss_cold (0.9, 0), tt (1.0, 27), ff_hot (1.1, 70) | 66.7 | 100 | 150 | 3 | 80 | 100 | 100 | fail |" \
+        "| ratio |  | corner = ss_cold (0.9, 0), tt (1.0, 27), ff_hot (1.1, 70) |  |  |  | 3 |  |  |  | fail |" \
         "- The figure fc_hz is missing from run 3." \
-        "- The figure ratio is missing from runs 1, 2 and 3." \
-        "!\[fc_hz against vdd\](cutoff-fc_hz-vdd.png)" \
-        "No run gave ratio, so it is not plotted against vdd."] \
-        [regexp -all -line {^# corner = } [slurp [file join $report_scratch corners cutoff-fc_hz-vdd.dat]]]
-} -result {0 1 1 1 1 1 1 2}
+        "- The figure ratio is missing from runs 1, 2 and 3."] \
+        [regexp -line {against} $text] [llength [glob -nocomplain -directory [file join $report_scratch corners] *.png]]
+} -result {0 1 1 1 1 0 0}
 
 test report-7.9 {by default the Markdown goes beside the results} -body {
     file copy -force [file join $cases swept.json] [write [file join $report_scratch beside results.json] ""]
@@ -433,6 +491,47 @@ test report-7.12 {with no path and no run the usage says so} -setup {
 } -cleanup {
     cd $saved
 } -result {{GAITER USAGE} {there is no build/gaiter/run/*/results.json, so name the results}}
+
+test report-7.13 {the Markdown gives the point of the largest sigma and of the worst run} -body {
+    lassign [report [file join $cases mismatch.json] --out mismatch/report.md] status
+    set text [slurp [file join $report_scratch mismatch report.md]]
+    list $status {*}[holds $text \
+        "The parameter half was run 8 times on the bench divider.sp, with a nominal run and 3 mismatch samples at each of its 2 condition points." \
+        "| out_v | V | temperature = 27, 70 °C | 0.45 | 0.5 | 0.55 | 8 | 0.455 | 0.5 | 0.503 | 0.473333 | 0.0175594 | corner=tt temperature=70 vdd=1.0 | 0.455 in run 6 at corner=tt temperature=70 vdd=1.0 | pass |" \
+        "!\[out_v against temperature\](half-out_v-temperature.png)"]
+} -result {0 1 1 1}
+
+test report-7.14 {a parameter that could not run says why and draws nothing} -body {
+    lassign [report [file join $cases unrun.json] --out unrun/report.md] status
+    set text [slurp [file join $report_scratch unrun report.md]]
+    list $status {*}[holds $text \
+        "The parameter clock_edges could not run, because its bench benches/clock.sp does not exist, so each of its figures fails." \
+        "| edges |  | vdd = 0.9, 1.0, 1.1 V | 1 | 1 | 1 | 1 |  |  |  | fail |"] \
+        [regexp {was run|ended in error|plotted} $text] [glob -nocomplain -directory [file join $report_scratch unrun] *.dat]
+} -result {0 1 1 0 {}}
+
+test report-7.15 {named corners carry their vdd and temperature, and a supply swept within a corner is plotted} -body {
+    lassign [report [file join $cases named_corners.json] --out named/report.md] status
+    set text [slurp [file join $report_scratch named report.md]]
+    list $status {*}[holds $text \
+        "| out_v | V | corner = tt (1.0 V, 27 °C), ss_cold (0.9 V, 0 °C), ff_hot (1.1 V, 70 °C) | 0.45 |  | 0.55 | 3 | 0.45 | 0.5 | 0.55 | pass |" \
+        "| Out_V | V | vdd = 0.55, 0.6 V<br>corner = tt (27 °C), ss_cold (0 °C), ff_hot (70 °C) | 0.25 |  | 0.35 | 6 | 0.275 | 0.3 | 0.3 | pass |" \
+        "!\[Out_V against vdd\](low-Out_V-vdd.png)"] \
+        [lsort [lmap path [glob -directory [file join $report_scratch named] *.png] {file tail $path}]] \
+        [regexp -all -line {^# corner = [a-z_]+$} [slurp [file join $report_scratch named low-Out_V-vdd.dat]]]
+} -result {0 1 1 1 low-Out_V-vdd.png 3}
+
+test report-7.16 {bare processes leave vdd and temperature as conditions of their own} -body {
+    write [file join $report_scratch bare.json] \
+        [string map {ss_cold ss ff_hot ff} [slurp [file join $cases corners.json]]]
+    lassign [report bare.json --out bare/report.md] status
+    set text [slurp [file join $report_scratch bare report.md]]
+    list $status {*}[holds $text \
+        "| fc_hz | Hz | corner = ss, tt, ff<br>vdd = 0.9, 1.0, 1.1<br>temperature = 0, 27, 70 | 66.7 | 100 | 150 | 3 | 80 | 100 | 100 | fail |" \
+        "!\[fc_hz against vdd\](cutoff-fc_hz-vdd.png)" \
+        "No run gave ratio, so it is not plotted against vdd."] \
+        [regexp -all -line {^# corner = } [slurp [file join $report_scratch bare cutoff-fc_hz-vdd.dat]]]
+} -result {0 1 1 1 2}
 
 test report-8.1 {the signoff table of pass and pending rows} -body {
     lassign [report [file join $fixtures report.json]] status text
@@ -500,6 +599,12 @@ test report-9.5 {a results file with a missing key fails and writes nothing} -bo
     list {*}[gaiter report tests/cases/report/missing_key.json --out [file join $report_scratch missing_key.md]] \
         [file exists [file join $report_scratch missing_key.md]]
 } -result {1 {gaiter report: tests/cases/report/missing_key.json: parameter cutoff: a run has no key status} 0}
+
+test report-9.10 {a run without a folder fails} -body {
+    write [file join $report_scratch nofolder.json] \
+        [string map {{"folder": "cutoff-1", } {}} [slurp [file join $cases swept.json]]]
+    report nofolder.json
+} -returnCodes error -result {nofolder.json: parameter cutoff: run 1 has no key folder}
 
 test report-9.6 {two paths and an unknown option are usage errors} -body {
     list [lindex [gaiter report a.json b.json] 0] [lindex [gaiter report --plot] 0] [lindex [gaiter report a.json --out] 0]

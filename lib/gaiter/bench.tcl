@@ -1,4 +1,5 @@
 package require json::write
+package require md5
 
 namespace eval gaiter::bench {
     variable processes {tt ss ff sf fs}
@@ -63,8 +64,16 @@ proc gaiter::bench::Contents {path} {
     return $text
 }
 
-# the cores of this machine, from the kernel's list of processors
+# The cores that this process may use, as nproc counts them from its
+# affinity mask, or else the kernel's list of processors.
 proc gaiter::bench::cores {} {
+    if {![catch {exec nproc} count] && [regexp {^[0-9]+$} $count] && $count > 0} {
+        return $count
+    }
+    return [Processors]
+}
+
+proc gaiter::bench::Processors {} {
     set count 0
     if {![catch {open /proc/cpuinfo r} channel]} {
         foreach line [split [read $channel] \n] {
@@ -176,9 +185,11 @@ proc gaiter::bench::Corner {corners name} {
 }
 
 # Every run of one parameter: each combination of its condition values,
-# with the named corners in place of its corner, temperature and vdd, and
-# each combination repeated for every mismatch sample.
-proc gaiter::bench::Plan {name parameter corners samples} {
+# and with the named corners, each corner in place of the process. A corner
+# of the limits file also sets the temperature, vdd and params that the
+# parameter does not give itself. Under mismatch each point has its
+# nominal run, sample 0, and the samples 1 to N.
+proc gaiter::bench::Plan {name parameter corners samples own used} {
     set conditions [dict get $parameter conditions]
     if {$samples eq "" && [dict exists $conditions samples]} {
         set samples [dict get $conditions samples typical]
@@ -194,49 +205,62 @@ proc gaiter::bench::Plan {name parameter corners samples} {
     }
     dict unset conditions samples
 
-    # the axes of the grid
-    set axes [dict create]
-    dict for {condition body} $conditions {
-        if {[llength $corners] && $condition in {corner temperature vdd}} {
-            continue
-        }
-        dict set axes $condition [dict get $body values]
+    set numbers 0
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        lappend numbers $sample
     }
-    if {[llength $corners]} {
-        dict set axes corner [lmap corner $corners {dict get $corner name}]
+    if {[llength $corners] == 0} {
+        set corners [list ""]
     }
-    set points [gaiter::sweep::grid $axes]
 
     set runs {}
-    foreach point $points {
-        set corner ""
-        if {[llength $corners]} {
-            foreach candidate $corners {
-                if {[dict get $candidate name] eq [dict get $point corner]} {
-                    set corner $candidate
+    foreach corner $corners {
+        # what the corner fixes
+        set fixed [dict create]
+        if {$corner ne ""} {
+            dict set fixed corner [dict get $corner name]
+            if {[dict exists $corner temperature]} {
+                foreach key {temperature vdd} {
+                    if {$key ni $own && ($key eq "temperature" || $key in $used)} {
+                        dict set fixed $key [dict get $corner $key]
+                    }
                 }
-            }
-            foreach key {temperature vdd} {
-                if {[dict exists $corner $key]} {
-                    dict set point $key [dict get $corner $key]
-                } elseif {[dict exists $conditions $key]} {
-                    dict set point $key [Typical [dict get $conditions $key]]
+                dict for {key value} [dict get $corner params] {
+                    if {$key ni $own && $key in $used} {
+                        dict set fixed $key $value
+                    }
                 }
             }
         }
-        # sample 0 is the run without mismatch
-        set numbers 0
-        if {$samples > 0} {
-            set numbers {}
-            for {set sample 1} {$sample <= $samples} {incr sample} {
-                lappend numbers $sample
+
+        # the axes of the grid
+        set axes [dict create]
+        dict for {condition body} $conditions {
+            if {![dict exists $fixed $condition]} {
+                dict set axes $condition [dict get $body values]
             }
         }
-        foreach sample $numbers {
-            lappend runs [dict create parameter $name point $point corner $corner sample $sample]
+        foreach point [gaiter::sweep::grid $axes] {
+            set point [dict merge $point $fixed]
+            foreach sample $numbers {
+                lappend runs [dict create parameter $name point $point corner $corner sample $sample]
+            }
         }
     }
     list $samples $runs
+}
+
+# The conditions that a bench names in a brace expression, as {vdd} or
+# {vdd / 2}. ngspice reads names without case.
+proc gaiter::bench::Used {text names} {
+    set used {}
+    foreach name $names {
+        set word [regsub -all {[^A-Za-z0-9_]} $name {\\&}]
+        if {[regexp -nocase "\\{\[^{}\]*\\m$word\\M\[^{}\]*\\}" $text]} {
+            lappend used $name
+        }
+    }
+    return $used
 }
 
 proc gaiter::bench::Typical {condition} {
@@ -314,19 +338,20 @@ proc gaiter::bench::Netlists {template text folder} {
     return $includes
 }
 
+# The bench with the models and temperature after its title, and the
+# conditions as .param lines at its end, where they override a default
+# that the bench gives itself, as they do under signoff.
 proc gaiter::bench::Deck {kit template point corner sample includes} {
     set text [Contents $template]
-    set lines [split $text \n]
+    set lines [split [string trimright $text \n] \n]
 
     set process [Get $point tt corner]
     set res typical
     set cap typical
-    set params {}
     if {$corner ne ""} {
         set process [dict get $corner process]
         set res [dict get $corner res]
         set cap [dict get $corner cap]
-        set params [dict get $corner params]
     }
 
     set header [list [Models $kit $process $res $cap [expr {$sample > 0}]]]
@@ -337,20 +362,25 @@ proc gaiter::bench::Deck {kit template point corner sample includes} {
         lappend header ".temp [dict get $point temperature]"
     }
 
-    # the corner's parameters fill only what the conditions leave open
-    set values $params
+    set parameters {}
     dict for {name value} $point {
-        if {$name ni $gaiter::bench::special} {
-            dict set values $name $value
+        if {$name in $gaiter::bench::special} {
+            continue
         }
-    }
-    dict for {name value} $values {
         if {![IsNumber $value]} {
             Fail "condition $name = \"$value\" is not a number, so it cannot be a .param"
         }
-        lappend header ".param $name=$value"
+        lappend parameters ".param $name=$value"
     }
-    join [list [lindex $lines 0] {*}$header {*}$includes {*}[lrange $lines 1 end]] \n
+
+    set body [lrange $lines 1 end]
+    set last [lsearch -regexp -nocase $body {^\s*\.end\s*$}]
+    if {$last < 0} {
+        lappend body {*}$parameters
+    } else {
+        set body [linsert $body $last {*}$parameters]
+    }
+    join [list [lindex $lines 0] {*}$header {*}$includes {*}$body] \n
 }
 
 proc gaiter::bench::Label {run} {
@@ -491,6 +521,23 @@ proc gaiter::bench::Finish {index causes} {
     } else {
         set figures $result
     }
+
+    # A figure printed twice, as by a measure in a loop, has no one value.
+    foreach figure [dict get $run expect] {
+        set count [Printed $log $figure]
+        if {$count > 1} {
+            lappend errors "$figure is printed $count times"
+        }
+    }
+
+    # each figure under the spelling of the spec
+    foreach figure [dict get $run expect] {
+        set name [string tolower $figure]
+        if {$name ne $figure && [dict exists $figures $name]} {
+            dict set figures $figure [dict get $figures $name]
+            dict unset figures $name
+        }
+    }
     dict set outcomes $index [dict create errors $errors figures $figures]
 
     incr done
@@ -509,18 +556,33 @@ proc gaiter::bench::Finish {index causes} {
     }
 }
 
+# how often a log prints a figure as name = value
+proc gaiter::bench::Printed {log figure} {
+    set count 0
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=} $line -> name] && [string equal -nocase $name $figure]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # whether any figure of a run is outside its limits or missing
 proc gaiter::bench::Misses {run figures} {
     dict for {figure limits} [dict get $run spec] {
-        set name [string tolower $figure]
+        set name $figure
         if {![dict exists $figures $name]} {
             return 1
         }
-        set value [dict get $figures $name]
-        if {[dict get $limits minimum] ne "" && $value < [dict get $limits minimum]} {
+
+        # scan, since expr would read 010 as octal
+        set value [scan [dict get $figures $name] %g]
+        set minimum [dict get $limits minimum]
+        set maximum [dict get $limits maximum]
+        if {$minimum ne "" && $value < [scan $minimum %g]} {
             return 1
         }
-        if {[dict get $limits maximum] ne "" && $value > [dict get $limits maximum]} {
+        if {$maximum ne "" && $value > [scan $maximum %g]} {
             return 1
         }
     }
@@ -532,10 +594,22 @@ proc gaiter::bench::Commit {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD 2>/dev/null} commit]} {
         return "no commit (not a git checkout)"
     }
-    if {![catch {exec git -C $root status --porcelain --untracked-files=no 2>/dev/null} changes] && $changes ne ""} {
+    if {[catch {exec git -C $root status --porcelain 2>/dev/null} changes]} {
+        append commit " with a state that git status could not read"
+    } elseif {$changes ne ""} {
         append commit " with uncommitted changes"
     }
     return $commit
+}
+
+# The benches and netlists of a run, with their digests, since the
+# netlists under build/ are in no commit.
+proc gaiter::bench::Inputs {paths} {
+    set pairs {}
+    foreach path $paths {
+        lappend pairs $path [string tolower [md5::md5 -hex -file $path]]
+    }
+    return $pairs
 }
 
 proc gaiter::bench::String {text} {
@@ -602,6 +676,9 @@ proc gaiter::bench::Results {header parameters runs outcomes} {
         command [String [dict get $header command]] \
         date [String [dict get $header date]] \
         commit [String [dict get $header commit]] \
+        inputs [json::write array {*}[lmap {file digest} [dict get $header inputs] {
+            json::write object path [String $file] md5 [String $digest]
+        }]] \
         parameters [json::write array {*}$blocks]
 }
 
@@ -633,7 +710,8 @@ proc gaiter::bench::Table {results} {
                 [join $limits /] [dict get $summary runs] [join $values /] [dict get $summary unit] \
                 [dict get $summary verdict]]
             if {[dict get $parameter samples] > 0 && [dict get $summary sigma] ne ""} {
-                append line [format ", mean %.4g, sigma %.4g" [dict get $summary mean] [dict get $summary sigma]]
+                append line [format ", mean %.4g, sigma %.4g at %s" [dict get $summary mean] [dict get $summary sigma] \
+                    [dict get $summary point]]
                 if {[dict get $summary worst] ne ""} {
                     append line ", worst in run [dict get $summary worst]"
                 }
@@ -724,6 +802,8 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
     set runs {}
     set plan {}
     set waiting {}
+    set unrun 0
+    set inputs {}
     set outcomes [dict create]
     set parameters [dict create]
     if {[dict get $options backend] eq "cace"} {
@@ -762,53 +842,89 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             continue
         }
         set template [file join $benches [dict get $parameter template]]
-        set expect [dict keys [dict get $parameter spec]]
+        set spec [dict get $parameter spec]
+        set expect [dict keys $spec]
+        set own {}
+        catch {set own [dict keys [dict get $datasheet parameters $name conditions]]}
         if {[catch {
             if {![file readable $template]} {
                 Fail "its bench $template does not exist"
             }
-            set includes [Netlists $template [Contents $template] $netlists]
-            lassign [Plan $name $parameter $corners [dict get $options samples]] samples planned
+            set text [Contents $template]
+            set includes [Netlists $template $text $netlists]
+
+            # conditions that the bench does not name are not run, as in CACE
+            set conditions [dict get $parameter conditions]
+            set named [lmap condition [dict keys $conditions] {
+                if {$condition in $gaiter::bench::special} continue
+                set condition
+            }]
+            set offered [concat $named vdd]
+            foreach corner $corners {
+                if {[dict exists $corner params]} {
+                    lappend offered {*}[dict keys [dict get $corner params]]
+                }
+            }
+            set used [Used $text [lsort -unique $offered]]
+            foreach condition $named {
+                if {$condition ni $used} {
+                    puts stderr "gaiter run: $name: [file tail $template] does not use the condition $condition, which is not run"
+                    dict unset conditions $condition
+                }
+            }
+            dict set parameter conditions $conditions
+            lassign [Plan $name $parameter $corners [dict get $options samples] $own $used] samples planned
+
+            # every deck is written before any run starts
+            set decks {}
+            foreach run $planned {
+                lappend decks [Deck $kit $template [dict get $run point] [dict get $run corner] [dict get $run sample] $includes]
+            }
         } message]} {
             # a parameter that cannot be run fails as one run with the reason
             set index [llength $runs]
-            set run [dict create parameter $name point {} corner "" sample 0 folder "" expect $expect \
-                spec [dict get $parameter spec]]
+            set run [dict create parameter $name point {} corner "" sample 0 folder "" expect $expect spec $spec]
             lappend runs $run
             lappend plan [list $index $name $run]
             dict set outcomes $index [dict create errors [list $message] figures {}]
             dict unset parameter conditions samples
             dict set parameters $name $parameter
+            incr unrun
             puts stderr "gaiter run: $name cannot run: $message"
             continue
         }
         dict set parameter samples $samples
+        lappend inputs $template {*}[lmap line $includes {lindex $line 1}]
 
-        # what the conditions were, with the corners where they replaced them
-        if {[llength $corners]} {
-            set conditions [dict get $parameter conditions]
-            dict set conditions corner [dict create values [lmap corner $corners {dict get $corner name}] \
-                typical [expr {"tt" in [lmap corner $corners {dict get $corner name}] ? "tt" : ""}] unit "" description ""]
-            foreach {key unit} {temperature °C vdd V} {
-                set typical [Get $conditions "" $key typical]
-                set values [lsort -unique -real [lmap corner $corners {
-                    if {![dict exists $corner $key]} continue
-                    dict get $corner $key
-                }]]
-                if {[llength $values]} {
-                    dict set conditions $key [dict create values $values typical $typical unit $unit description ""]
+        # the conditions as the runs hold them, since corners set some
+        set declared [dict get $parameter conditions]
+        set conditions [dict create]
+        foreach run $planned {
+            dict for {condition value} [dict get $run point] {
+                if {![dict exists $conditions $condition]} {
+                    dict set conditions $condition [dict create values {} \
+                        typical [Get $declared "" $condition typical] \
+                        unit [Get $declared [Get {temperature °C vdd V} "" $condition] $condition unit] \
+                        description [Get $declared "" $condition description]]
+                }
+                if {$value ni [dict get $conditions $condition values]} {
+                    dict with conditions $condition {
+                        lappend values $value
+                    }
                 }
             }
-            dict set parameter conditions $conditions
         }
-        dict unset parameter conditions samples
+        if {[llength $corners]} {
+            set names [lmap corner $corners {dict get $corner name}]
+            dict set conditions corner typical [expr {"tt" in $names ? "tt" : ""}]
+        }
+        dict set parameter conditions $conditions
         dict set parameters $name $parameter
 
-        foreach run $planned {
+        foreach run $planned text $decks {
             set index [llength $runs]
             set folder [file join $out runs $name-[expr {$index + 1}]]
             file mkdir $folder
-            set text [Deck $kit $template [dict get $run point] [dict get $run corner] [dict get $run sample] $includes]
             set channel [open [file join $folder deck.sp] w]
             puts -nonewline $channel $text
             close $channel
@@ -817,26 +933,25 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             close $channel
             dict set run folder $folder
             dict set run expect $expect
-            dict set run spec [dict get $parameter spec]
+            dict set run spec $spec
             lappend runs $run
             lappend plan [list $index $name $run]
             lappend waiting $index
         }
     }
 
-    # run them on the pool
-    set total [llength $waiting]
-    set done 0
-    set failed 0
+    # run them on the pool; a parameter that cannot run counts as a failed run
+    set total [expr {[llength $waiting] + $unrun}]
+    set done $unrun
+    set failed $unrun
     set running 0
-    if {$total} {
+    if {[llength $waiting]} {
         set program [gaiter::ngspice::Find ngspice]
         if {$program eq ""} {
             Fail "ngspice is not on PATH"
         }
-        set workers [expr {min($jobs, $total)}]
-        puts stderr "gaiter run: [Count $total run] on [Count $workers worker]"
-        set first [expr {min($jobs, $total)}]
+        set first [expr {min($jobs, [llength $waiting])}]
+        puts stderr "gaiter run: [Count [llength $waiting] run] on [Count $first worker]"
         set queue [lrange $waiting $first end]
         set ::gaiter::bench::finished 0
         set stopped ""
@@ -857,7 +972,8 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         name [dict get $datasheet name] \
         command [join [concat bin/gaiter run $arguments] " "] \
         date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1] \
-        commit [Commit $root]]
+        commit [Commit $root] \
+        inputs [Inputs [lsort -unique $inputs]]]
     set text [Results $header $parameters $plan $outcomes]
     set channel [open [file join $out results.json] w]
     puts $channel $text

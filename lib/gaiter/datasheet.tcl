@@ -565,14 +565,21 @@ proc gaiter::datasheet::parameters {datasheet} {
             set skip ""
         }
 
-        # the parameter's own entry replaces the default one whole
+        # The parameter's own entry replaces the values of the default one
+        # whole. Its unit and description, when it gives none, are the
+        # default's, as in CACE.
         set conditions [dict create]
         set own [Text $body conditions]
         foreach {source entries} [list default_conditions $defaults "parameters $name conditions" $own] {
             dict for {condition entry} $entries {
                 lassign [Values $entry "$source $condition"] values typical
-                dict set conditions $condition [dict create values $values typical $typical \
-                    unit [Text $entry unit] description [Text $entry description]]
+                set words [dict create unit [Text $entry unit] description [Text $entry description]]
+                dict for {word text} $words {
+                    if {$text eq "" && [dict exists $conditions $condition $word]} {
+                        dict set words $word [dict get $conditions $condition $word]
+                    }
+                }
+                dict set conditions $condition [dict merge [dict create values $values typical $typical] $words]
             }
         }
 

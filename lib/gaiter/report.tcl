@@ -11,6 +11,9 @@ namespace eval gaiter::report {
 
     # the PNG terminal of this machine's gnuplot, found on first use
     variable terminal ""
+
+    # the processes of the kit, which a corner condition may name bare
+    variable processes {tt ss ff sf fs}
 }
 
 proc gaiter::report::Fail {message} {
@@ -148,6 +151,87 @@ proc gaiter::report::Format {value} {
     format %.6g $value
 }
 
+# The figure of a run by the spec's name, as {found value}. ngspice
+# prints names in any case, so a name that differs only in case is the
+# same figure.
+proc gaiter::report::Figure {run figure what} {
+    set figures [dict get $run figures]
+    if {[dict exists $figures $figure]} {
+        return [list 1 [dict get $figures $figure]]
+    }
+    set found [lmap name [dict keys $figures] {
+        if {![string equal -nocase $name $figure]} continue
+        set name
+    }]
+    if {[llength $found] > 1} {
+        Fail "$what: run [dict get $run index] holds $figure as [Join $found]"
+    }
+    if {[llength $found] == 0} {
+        return {0 {}}
+    }
+    list 1 [dict get $figures [lindex $found 0]]
+}
+
+# the conditions of a run as one name, such as corner=tt temperature=70
+proc gaiter::report::PointName {conditions} {
+    join [lmap {condition value} $conditions {string cat $condition = $value}]
+}
+
+proc gaiter::report::SamePoint {first second} {
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        return 0
+    }
+    dict for {condition value} $first {
+        if {![Same $value [dict get $second $condition]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The condition points of the runs in the order they first appear, and
+# for each run the position of its point.
+proc gaiter::report::Points {runs} {
+    set points {}
+    set positions {}
+    foreach run $runs {
+        set conditions [dict get $run conditions]
+        set position [llength $points]
+        for {set known 0} {$known < [llength $points]} {incr known} {
+            if {[SamePoint $conditions [lindex $points $known]]} {
+                set position $known
+                break
+            }
+        }
+        if {$position == [llength $points]} {
+            lappend points $conditions
+        }
+        lappend positions $position
+    }
+    list $points $positions
+}
+
+# mean and sample deviation as numbers, "" where there are too few values
+proc gaiter::report::Spread {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        return {{} {}}
+    }
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+    }
+    set mean [expr {$total / $count}]
+    if {$count == 1} {
+        return [list $mean ""]
+    }
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($squares / ($count - 1))}]
+}
+
 proc gaiter::report::summarise {parameter} {
     Keys $parameter {name skip conditions figures samples runs} "a parameter"
     set name [dict get $parameter name]
@@ -158,8 +242,9 @@ proc gaiter::report::summarise {parameter} {
     if {![IsDict $figures] || [dict size $figures] == 0} {
         Fail "$what has no figures"
     }
-    if {![IsCount [dict get $parameter samples]]} {
-        Fail "$what: samples is \"[dict get $parameter samples]\", not a count"
+    set samples [dict get $parameter samples]
+    if {![IsCount $samples]} {
+        Fail "$what: samples is \"$samples\", not a count"
     }
     if {$skip ne "" && [llength $runs] > 0} {
         Fail "$what is skipped but holds [Plural [llength $runs] run]"
@@ -201,6 +286,7 @@ proc gaiter::report::summarise {parameter} {
             }
         }
     }
+    lassign [Points $runs] points positions
 
     set summary {}
     dict for {figure spec} $figures {
@@ -220,7 +306,7 @@ proc gaiter::report::summarise {parameter} {
         }
 
         # values, and the run nearest its limits
-        set values {}
+        set sampled [lrepeat [llength $points] {}]
         set missing {}
         set misses {}
         set least ""
@@ -229,18 +315,20 @@ proc gaiter::report::summarise {parameter} {
         set worst ""
         set worst_value ""
         set worst_margin ""
-        foreach run $runs {
+        foreach run $runs position $positions {
             set index [dict get $run index]
-            if {[dict get $run status] eq "error" || ![dict exists $run figures $figure]} {
+            lassign [Figure $run $figure $what] found value
+            if {[dict get $run status] eq "error" || !$found} {
                 lappend missing $index
                 continue
             }
-            set value [dict get $run figures $figure]
             if {![IsNumber $value]} {
                 Fail "$what: run $index: $figure is \"$value\", not a number"
             }
             set number [Number $value]
-            lappend values $number
+            if {[dict get $run sample] > 0} {
+                lset sampled $position [concat [lindex $sampled $position] $number]
+            }
 
             if {$least eq "" || $number < [Number $least]} {
                 set least $value
@@ -270,8 +358,8 @@ proc gaiter::report::summarise {parameter} {
                 set worst_value $value
             }
 
-            # the run at the typical point
-            if {$typical_value eq "" && [dict get $run sample] <= 1} {
+            # the nominal run at the typical point, never a mismatch sample
+            if {$typical_value eq "" && [dict get $run sample] == 0} {
                 set at_typical 1
                 dict for {condition value_typical} $typical {
                     if {![dict exists $run conditions $condition]
@@ -286,23 +374,28 @@ proc gaiter::report::summarise {parameter} {
             }
         }
 
-        # mean and sample deviation
+        # Mean and sigma are those of the mismatch samples at one point,
+        # the point of the largest sigma, or the first point with a sample
+        # when no point has two. Without samples they stay empty, since a
+        # spread over conditions is no mismatch sigma.
         set mean ""
         set sigma ""
-        set count [llength $values]
-        if {$count > 0} {
-            set total 0.0
-            foreach value $values {
-                set total [expr {$total + $value}]
-            }
-            set average [expr {$total / $count}]
-            set mean [Format $average]
-            if {$count > 1} {
-                set squares 0.0
-                foreach value $values {
-                    set squares [expr {$squares + ($value - $average) ** 2}]
+        set point ""
+        if {$samples > 0} {
+            set chosen 0
+            set largest ""
+            foreach values $sampled conditions $points {
+                lassign [Spread $values] point_mean point_sigma
+                if {$point_mean eq ""} {
+                    continue
                 }
-                set sigma [Format [expr {sqrt($squares / ($count - 1))}]]
+                if {!$chosen || ($point_sigma ne "" && ($largest eq "" || $point_sigma > $largest))} {
+                    set chosen 1
+                    set mean [Format $point_mean]
+                    set sigma [expr {$point_sigma eq "" ? "" : [Format $point_sigma]}]
+                    set largest $point_sigma
+                    set point [PointName $conditions]
+                }
             }
         }
 
@@ -330,7 +423,8 @@ proc gaiter::report::summarise {parameter} {
             minimum $minimum typical [dict get $spec typical] maximum $maximum unit [dict get $spec unit] \
             runs [llength $runs] missing $missing \
             least $least greatest $greatest typical_value $typical_value \
-            mean $mean sigma $sigma worst $worst worst_value $worst_value \
+            mean $mean sigma $sigma point $point points [llength $points] \
+            worst $worst worst_value $worst_value \
             misses $misses verdict $verdict reason $reason]
     }
     return $summary
@@ -358,21 +452,15 @@ proc gaiter::report::verdict {results} {
     return $failed
 }
 
-# Every condition of the parameter with the values run, in the order of
-# the results. A condition that only the runs hold, such as the
-# temperature of a corner, takes its values from the runs.
+# Every condition of the parameter with the values its runs hold. A corner
+# can set a condition to values that its declaration does not list, so the
+# runs give the values and the declaration gives their unit and order. A
+# condition that no run holds, as in a parameter that could not run, keeps
+# its declared values.
 proc gaiter::report::Conditions {parameter} {
-    set conditions {}
-    dict for {condition body} [dict get $parameter conditions] {
-        dict set conditions $condition [dict create values [dict get $body values] unit [dict get $body unit]]
-    }
-    set declared [dict keys $conditions]
     set found {}
     foreach run [dict get $parameter runs] {
         dict for {condition value} [dict get $run conditions] {
-            if {$condition in $declared} {
-                continue
-            }
             set values [expr {[dict exists $found $condition] ? [dict get $found $condition] : {}}]
             if {![Among $value $values]} {
                 lappend values $value
@@ -380,10 +468,84 @@ proc gaiter::report::Conditions {parameter} {
             dict set found $condition $values
         }
     }
+
+    set conditions {}
+    dict for {condition body} [dict get $parameter conditions] {
+        set values [dict get $body values]
+        if {[dict exists $found $condition]} {
+            set run [dict get $found $condition]
+            set values [concat \
+                [lmap value $values {if {![Among $value $run]} continue; set value}] \
+                [lmap value $run {if {[Among $value $values]} continue; set value}]]
+        }
+        dict set conditions $condition [dict create values $values unit [dict get $body unit]]
+    }
     dict for {condition values} $found {
-        dict set conditions $condition [dict create values $values unit ""]
+        if {![dict exists $conditions $condition]} {
+            dict set conditions $condition [dict create values $values unit ""]
+        }
     }
     return $conditions
+}
+
+# The vdd and temperature that each corner of the limits file set, as
+# condition, corner and value, for each of the two that holds one value
+# in every corner. Bare processes leave both to the datasheet, so they
+# tie nothing.
+proc gaiter::report::Tied {parameter conditions} {
+    variable processes
+    if {![dict exists $conditions corner]} {
+        return {}
+    }
+    set names [lmap corner [dict get $conditions corner values] {
+        if {$corner in $processes} continue
+        set corner
+    }]
+    if {[llength $names] == 0} {
+        return {}
+    }
+
+    set tied {}
+    foreach condition {vdd temperature} {
+        if {![dict exists $conditions $condition]} {
+            continue
+        }
+        set by_corner {}
+        set single 1
+        foreach run [dict get $parameter runs] {
+            if {![dict exists $run conditions corner]} {
+                continue
+            }
+            set corner [dict get $run conditions corner]
+            set value ""
+            if {[dict exists $run conditions $condition]} {
+                set value [dict get $run conditions $condition]
+            }
+            if {![dict exists $by_corner $corner]} {
+                dict set by_corner $corner $value
+            } elseif {![Same [dict get $by_corner $corner] $value]} {
+                set single 0
+                break
+            }
+        }
+        if {$single && [dict size $by_corner] > 0} {
+            dict set tied $condition $by_corner
+        }
+    }
+    return $tied
+}
+
+# each corner's name with what it set, as ss_cold (0.9 V, 0 °C)
+proc gaiter::report::CornerLabels {corners tied conditions} {
+    lmap corner $corners {
+        set settings {}
+        dict for {condition by_corner} $tied {
+            if {[dict exists $by_corner $corner] && [dict get $by_corner $corner] ne ""} {
+                lappend settings [string trim "[dict get $by_corner $corner] [dict get $conditions $condition unit]"]
+            }
+        }
+        expr {[llength $settings] > 0 ? "$corner ([join $settings {, }])" : $corner}
+    }
 }
 
 proc gaiter::report::Values {condition body} {
@@ -449,7 +611,8 @@ proc gaiter::report::Plot {folder parameter figure condition conditions swept} {
     # points by line
     set lines {}
     foreach run [dict get $parameter runs] {
-        if {[dict get $run status] eq "error" || ![dict exists $run figures $figure]} {
+        lassign [Figure $run $figure "parameter $name"] found value
+        if {[dict get $run status] eq "error" || !$found} {
             continue
         }
         set key {}
@@ -465,7 +628,7 @@ proc gaiter::report::Plot {folder parameter figure condition conditions swept} {
         if {![IsNumber $x]} {
             Fail "parameter $name: run [dict get $run index] has $condition \"$x\", not a number"
         }
-        dict lappend lines [join $key {, }] [list [Number $x] $x [dict get $run figures $figure]]
+        dict lappend lines [join $key {, }] [list [Number $x] $x $value]
     }
     if {[dict size $lines] == 0} {
         return ""
@@ -548,6 +711,20 @@ plot [join $clauses ", \\\n     "]
     return $base.png
 }
 
+# A parameter whose bench is missing, or whose deck could not be
+# written, holds one run without a folder and with the reason.
+proc gaiter::report::Unrun {runs} {
+    if {[llength $runs] == 0} {
+        return 0
+    }
+    foreach run $runs {
+        if {[dict get $run folder] ne ""} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc gaiter::report::Parameter {parameter summary folder} {
     set name [dict get $parameter name]
     set display [dict get $parameter display]
@@ -561,23 +738,58 @@ proc gaiter::report::Parameter {parameter summary folder} {
     # what was run
     set runs [dict get $parameter runs]
     set samples [dict get $parameter samples]
+    set unrun [Unrun $runs]
     if {[llength $runs] == 0} {
         lappend lines "The parameter $name holds no run, so each of its figures fails." ""
+    } elseif {$unrun} {
+        set reasons {}
+        foreach run $runs {
+            foreach error [dict get $run errors] {
+                set error [string trimright $error .]
+                if {$error ni $reasons} {
+                    lappend reasons $error
+                }
+            }
+        }
+        if {[llength $reasons] == 0} {
+            lappend reasons "no cause was given"
+        }
+        lappend lines "The parameter $name could not run, because [Join $reasons], so each of its figures fails." ""
     } else {
         set times [expr {[llength $runs] == 1 ? "once" : "[llength $runs] times"}]
         set line "The parameter $name was run $times on the bench [dict get $parameter template]"
         if {$samples > 0} {
-            append line ", with [Plural $samples {mismatch sample}] at each condition point"
+            lassign [Points $runs] points positions
+            set nominal [lrepeat [llength $points] 0]
+            foreach run $runs position $positions {
+                if {[dict get $run sample] == 0} {
+                    lset nominal $position 1
+                }
+            }
+            set where [expr {[llength $points] == 1 ? "at its one condition point"
+                : "at each of its [llength $points] condition points"}]
+            if {0 ni $nominal} {
+                append line ", with a nominal run and [Plural $samples {mismatch sample}] $where"
+            } else {
+                append line ", with [Plural $samples {mismatch sample}] $where"
+            }
         }
         lappend lines "$line." ""
     }
 
-    # swept and fixed conditions
+    # swept and fixed conditions, with what a named corner set beside its name
     set conditions [Conditions $parameter]
+    set tied [Tied $parameter $conditions]
     set swept {}
     set sweeps {}
     set fixed {}
     dict for {condition body} $conditions {
+        if {[dict exists $tied $condition]} {
+            continue
+        }
+        if {$condition eq "corner" && [dict size $tied] > 0} {
+            dict set body values [CornerLabels [dict get $body values] $tied $conditions]
+        }
         set count [llength [dict get $body values]]
         if {$count > 1} {
             lappend swept $condition
@@ -590,7 +802,7 @@ proc gaiter::report::Parameter {parameter summary folder} {
     # table
     set header {figure unit conditions minimum typical maximum runs least "at typical" greatest}
     if {$samples > 0} {
-        lappend header mean sigma worst
+        lappend header mean sigma point worst
     }
     lappend header result
     lappend lines [Row $header] [Rule [llength $header]]
@@ -610,13 +822,24 @@ proc gaiter::report::Parameter {parameter summary folder} {
             set worst ""
             if {[dict get $outcome worst] ne ""} {
                 set worst "[Format [dict get $outcome worst_value]] in run [dict get $outcome worst]"
+                foreach run $runs {
+                    if {[dict get $run index] == [dict get $outcome worst]
+                            && [dict size [dict get $run conditions]] > 0} {
+                        append worst " at [PointName [dict get $run conditions]]"
+                    }
+                }
             }
-            lappend cells [dict get $outcome mean] [dict get $outcome sigma] $worst
+            lappend cells [dict get $outcome mean] [dict get $outcome sigma] [dict get $outcome point] $worst
         }
         lappend cells [dict get $outcome verdict]
         lappend lines [Row $cells]
     }
     lappend lines ""
+    if {$samples > 0} {
+        lappend lines "The mean and sigma of a figure are taken over the mismatch samples of each condition point,\
+            and the table gives those of the point with the largest sigma.\
+            The worst run is the one with the least margin to the limits among all runs, nominal runs included." ""
+    }
     if {[llength $fixed] > 0} {
         set other [expr {[llength $swept] > 0 ? "other " : ""}]
         lappend lines "The ${other}conditions were fixed at [Join $fixed]." ""
@@ -625,7 +848,7 @@ proc gaiter::report::Parameter {parameter summary folder} {
     # why a figure failed
     set causes {}
     foreach run $runs {
-        if {[dict get $run status] eq "error"} {
+        if {[dict get $run status] eq "error" && !$unrun} {
             set errors [lmap error [dict get $run errors] {string trimright $error .}]
             if {[llength $errors] == 0} {
                 set errors {"no cause was given"}
@@ -655,6 +878,9 @@ proc gaiter::report::Parameter {parameter summary folder} {
     }
 
     # plots against each numeric swept condition
+    if {$unrun} {
+        return $lines
+    }
     foreach condition $swept {
         set numeric 1
         foreach value [dict get $conditions $condition values] {
@@ -689,6 +915,9 @@ proc gaiter::report::Datasheet {results folder shown} {
         foreach parameter $parameters {
             Keys $parameter {name display skip template conditions figures samples runs} "a parameter"
             lappend summaries [summarise $parameter]
+            foreach run [dict get $parameter runs] {
+                Keys $run {folder} "parameter [dict get $parameter name]: run [dict get $run index]"
+            }
         }
     } message]} {
         Fail "$shown: $message"

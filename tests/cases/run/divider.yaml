@@ -19,6 +19,14 @@ default_conditions:
   temperature:
     unit: °C
     typical: 27
+  load:
+    unit: ohm
+    typical: 1e6
+  gain:
+    description: a condition that no bench names
+    minimum: 1
+    typical: 2
+    maximum: 3
 
 parameters:
   half:
@@ -87,6 +95,87 @@ parameters:
       ngspice:
         template: nothing.sp
         variables: [out_v]
+
+  shadowed:
+    description: the divider's output, from a bench with a default vdd of its own
+    spec:
+      out_v:
+        unit: V
+        minimum:
+          value: 0.45
+        maximum:
+          value: 0.5
+    tool:
+      ngspice:
+        template: shadowed.sp
+        variables: [out_v]
+
+  twice:
+    description: a bench that prints its figure twice
+    spec:
+      out_v:
+        maximum:
+          value: 1
+    tool:
+      ngspice:
+        template: twice.sp
+        variables: [out_v]
+
+  mixed_case:
+    description: the divider's output under a name in another case
+    spec:
+      Out_V:
+        minimum:
+          value: 0.45
+        maximum:
+          value: 0.55
+    tool:
+      ngspice:
+        template: divider.sp
+        variables: [Out_V]
+
+  worded:
+    description: a condition in words that the bench uses as a value
+    spec:
+      out_v:
+        maximum:
+          value: 1
+    conditions:
+      mode:
+        enumerate: [fast, slow]
+    tool:
+      ngspice:
+        template: worded.sp
+        variables: [out_v]
+
+  low:
+    description: the divider's output on a supply of its own
+    spec:
+      out_v:
+        unit: V
+        maximum:
+          value: 0.3
+    conditions:
+      vdd:
+        unit: V
+        typical: 0.55
+    tool:
+      ngspice:
+        template: divider.sp
+        variables: [out_v]
+
+  default_load:
+    description: output over vdd with the load of the default conditions or of the corner
+    spec:
+      ratio:
+        minimum:
+          value: 0.3
+        maximum:
+          value: 0.5
+    tool:
+      ngspice:
+        template: loaded.sp
+        variables: [ratio]
 
   area:
     description: a figure of another tool

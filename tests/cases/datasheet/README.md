@@ -22,7 +22,7 @@ A linear step adds the stepsize, or 1 when none is given. A logarithmic step mul
 
 Values keep the text of the datasheet, and words such as tt stay words. Numbers compare by value, so 1 and 1.0 are one value. A condition without a typical value counts its first value as typical, and the table marks the typical value with an asterisk.
 
-A parameter's own entry for a condition replaces the default_conditions entry of the same name whole, so its unit and description are empty when it gives none. The source of CACE replaces the values the same way but keeps the default's description, display and unit when the parameter's entry leaves them out.
+A parameter's own entry for a condition replaces the values of the default_conditions entry of the same name whole. When it gives no unit or description, those of the default stand, as the source of CACE keeps them.
 
 ## Limits
 
