@@ -312,6 +312,16 @@ proc gaiter::bench::Models {kit process res cap mismatch} {
     join $lines \n
 }
 
+# a path below the project's root as the project names it
+proc gaiter::bench::Relative {root path} {
+    set root [file normalize $root]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
 # the subcircuits that the deck instantiates and the netlists that hold them
 proc gaiter::bench::Netlists {template text folder} {
     set includes {}
@@ -848,10 +858,10 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         catch {set own [dict keys [dict get $datasheet parameters $name conditions]]}
         if {[catch {
             if {![file readable $template]} {
-                Fail "its bench $template does not exist"
+                Fail "its bench [Relative $root $template] does not exist"
             }
             set text [Contents $template]
-            set includes [Netlists $template $text $netlists]
+            set includes [Netlists [Relative $root $template] $text $netlists]
 
             # conditions that the bench does not name are not run, as in CACE
             set conditions [dict get $parameter conditions]
@@ -931,7 +941,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             set channel [open [file join $folder .spiceinit] w]
             puts -nonewline $channel $gaiter::ngspice::init
             close $channel
-            dict set run folder $folder
+            dict set run folder [Relative $root $folder]
             dict set run expect $expect
             dict set run spec $spec
             lappend runs $run
