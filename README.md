@@ -31,7 +31,7 @@ The datasheet itself is read and run with three more commands, which the gaiter 
     bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff --corner tt,ss_cold,ff_hot
     bin/gaiter report build/gaiter/run/flicker_detector/results.json # Markdown and plots
 
-`gaiter run` runs each parameter's bench over its conditions on all cores and exits non-zero on any miss, failed run or missing figure. Its figures are the designer's view while working. Sign-off is only what the `signoff` command says.
+`gaiter run` runs each parameter's bench over its conditions on all cores and exits non-zero on any miss, failed run or missing figure. It runs on the schematic netlists, and its figures are the designer's view while working. Sign-off is only what the `signoff` command says. doc/datasheet/ holds the report of `bin/gaiter run cace/flicker_detector.yaml` with its plots, as `gaiter report` wrote it, in which the clock parameters fail because their bench is not built yet.
 
 ## Tools
 
@@ -54,4 +54,4 @@ The TOML reader of lib/gaiter/toml.tcl is the project's own. A version that read
 | benches/ | ngspice decks that gaiter and signoff run |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, their inputs and the planted faults |
-| doc/ | the manual of the tool, the cell descriptions, the CACE trial and the design review table |
+| doc/ | the manual of the tool, the cell descriptions, the detector's datasheet report, the CACE trial and the design review table |
