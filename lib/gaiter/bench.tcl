@@ -831,10 +831,27 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         }
         if {[llength $names]} {
             puts stderr "gaiter run: [join $names {, }] through CACE on $jobs workers"
+            # the conditions that each bench names, as the plain runs keep them
+            set kept [dict create]
+            foreach name $names {
+                set template [file join $benches [dict get $parameters $name template]]
+                set offered [lmap condition [dict keys [dict get $parameters $name conditions]] {
+                    if {$condition in $gaiter::bench::special} continue
+                    set condition
+                }]
+                set used [concat corner temperature [Used [Contents $template] $offered]]
+                dict set kept $name $used
+                dict set parameters $name conditions [dict filter [dict get $parameters $name conditions] script {condition body} {
+                    expr {$condition in $used}
+                }]
+            }
             foreach record [gaiter::cace::run $root $path $names $out $jobs] {
                 set name [dict get $record parameter]
                 set index [llength $runs]
-                set run [dict create parameter $name point [dict get $record point] corner "" sample 0 \
+                set point [dict filter [dict get $record point] script {condition value} {
+                    expr {$condition in [dict get $kept $name]}
+                }]
+                set run [dict create parameter $name point $point corner "" sample 0 \
                     folder [dict get $record folder] spec [dict get $parameters $name spec]]
                 lappend runs $run
                 lappend plan [list $index $name $run]
