@@ -4,7 +4,7 @@ namespace import -force ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
 set cases [file join $tests cases cace]
-foreach part {datasheet ngspice cace} {
+foreach part {datasheet ngspice bench cace} {
     source [file join $project lib gaiter $part.tcl]
 }
 

@@ -250,6 +250,42 @@ proc gaiter::bench::Plan {name parameter corners samples own used} {
     list $samples $runs
 }
 
+# The conditions of a parameter that its bench does not name, which are
+# not run, as in CACE. The corner and the temperature are always run.
+proc gaiter::bench::Unnamed {conditions text} {
+    set named [lmap condition [dict keys $conditions] {
+        if {$condition in $gaiter::bench::special} continue
+        set condition
+    }]
+    set used [Used $text $named]
+    lmap condition $named {
+        if {$condition in $used} continue
+        set condition
+    }
+}
+
+# The conditions as a parameter's runs hold them, since corners set some,
+# with the typical value, unit and description that were declared.
+proc gaiter::bench::Held {declared points} {
+    set conditions [dict create]
+    foreach point $points {
+        dict for {condition value} $point {
+            if {![dict exists $conditions $condition]} {
+                dict set conditions $condition [dict create values {} \
+                    typical [Get $declared "" $condition typical] \
+                    unit [Get $declared [Get {temperature °C vdd V} "" $condition] $condition unit] \
+                    description [Get $declared "" $condition description]]
+            }
+            if {$value ni [dict get $conditions $condition values]} {
+                dict with conditions $condition {
+                    lappend values $value
+                }
+            }
+        }
+    }
+    return $conditions
+}
+
 # The conditions that a bench names in a brace expression, as {vdd} or
 # {vdd / 2}. ngspice reads names without case.
 proc gaiter::bench::Used {text names} {
@@ -322,9 +358,9 @@ proc gaiter::bench::Relative {root path} {
     return $path
 }
 
-# the subcircuits that the deck instantiates and the netlists that hold them
-proc gaiter::bench::Netlists {template text folder} {
-    set includes {}
+# the subcircuits of the project that a deck instantiates
+proc gaiter::bench::Cells {text} {
+    set cells {}
     foreach line [split $text \n] {
         if {![regexp -nocase {^x\S*\s} $line]} {
             continue
@@ -334,16 +370,22 @@ proc gaiter::bench::Netlists {template text folder} {
             set word
         }]
         set cell [lindex $words end]
-        if {[string match sky130_* $cell]} {
-            continue
+        if {![string match sky130_* $cell] && $cell ni $cells} {
+            lappend cells $cell
         }
+    }
+    return $cells
+}
+
+# the netlists that hold the cells of a deck
+proc gaiter::bench::Netlists {template text folder} {
+    set includes {}
+    foreach cell [Cells $text] {
         set path [file join $folder $cell.spice]
         if {![file readable $path]} {
             Fail "$template instantiates $cell, and $path does not exist; run make netlist"
         }
-        if {".include $path" ni $includes} {
-            lappend includes ".include $path"
-        }
+        lappend includes ".include $path"
     }
     return $includes
 }
@@ -512,29 +554,13 @@ proc gaiter::bench::Finish {index causes} {
     }
 
     # figures and failures from the log
-    set figures [dict create]
-    set errors {}
-    if {[catch {gaiter::ngspice::judge $folder $causes [dict get $run expect]} result options]} {
-        if {[lindex [dict get $options -errorcode] 0] ne "GAITER"} {
-            set result "$folder: $result"
-        }
-        set prefix "$folder: "
-        if {[string first $prefix $result] == 0} {
-            set result [string range $result [string length $prefix] end]
-        }
-        set errors [split [string map [list "; " \x1f] $result] \x1f]
-
-        # the figures that were printed still count where they were read
-        catch {
-            set figures [gaiter::ngspice::judge $folder {} {}]
-        }
-    } else {
-        set figures $result
-    }
+    set outcome [gaiter::ngspice::reading $log $causes [dict get $run expect]]
+    set figures [dict get $outcome figures]
+    set errors [dict get $outcome causes]
 
     # A figure printed twice, as by a measure in a loop, has no one value.
     foreach figure [dict get $run expect] {
-        set count [Printed $log $figure]
+        set count [Get [dict get $outcome counts] 0 [string tolower $figure]]
         if {$count > 1} {
             lappend errors "$figure is printed $count times"
         }
@@ -564,17 +590,6 @@ proc gaiter::bench::Finish {index causes} {
     } elseif {$done == $total} {
         set ::gaiter::bench::finished 1
     }
-}
-
-# how often a log prints a figure as name = value
-proc gaiter::bench::Printed {log figure} {
-    set count 0
-    foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=} $line -> name] && [string equal -nocase $name $figure]} {
-            incr count
-        }
-    }
-    return $count
 }
 
 # whether any figure of a run is outside its limits or missing
@@ -831,31 +846,23 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         }
         if {[llength $names]} {
             puts stderr "gaiter run: [join $names {, }] through CACE on $jobs workers"
-            # the conditions that each bench names, as the plain runs keep them
-            set kept [dict create]
-            foreach name $names {
-                set template [file join $benches [dict get $parameters $name template]]
-                set offered [lmap condition [dict keys [dict get $parameters $name conditions]] {
-                    if {$condition in $gaiter::bench::special} continue
-                    set condition
-                }]
-                set used [concat corner temperature [Used [Contents $template] $offered]]
-                dict set kept $name $used
-                dict set parameters $name conditions [dict filter [dict get $parameters $name conditions] script {condition body} {
-                    expr {$condition in $used}
-                }]
-            }
             foreach record [gaiter::cace::run $root $path $names $out $jobs] {
                 set name [dict get $record parameter]
                 set index [llength $runs]
-                set point [dict filter [dict get $record point] script {condition value} {
-                    expr {$condition in [dict get $kept $name]}
-                }]
-                set run [dict create parameter $name point $point corner "" sample 0 \
+                set run [dict create parameter $name point [dict get $record point] corner "" sample 0 \
                     folder [dict get $record folder] spec [dict get $parameters $name spec]]
                 lappend runs $run
                 lappend plan [list $index $name $run]
                 dict set outcomes $index [dict create errors [dict get $record errors] figures [dict get $record figures]]
+            }
+            foreach name $names {
+                set points [lmap item $plan {
+                    if {[lindex $item 1] ne $name} continue
+                    dict get [lindex $item 2] point
+                }]
+                if {[llength $points]} {
+                    dict set parameters $name conditions [Held [dict get $parameters $name conditions] $points]
+                }
             }
         }
         set chosen {}
@@ -880,26 +887,22 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             set text [Contents $template]
             set includes [Netlists [Relative $root $template] $text $netlists]
 
-            # conditions that the bench does not name are not run, as in CACE
+            # conditions that the bench does not name are not run
             set conditions [dict get $parameter conditions]
-            set named [lmap condition [dict keys $conditions] {
-                if {$condition in $gaiter::bench::special} continue
-                set condition
-            }]
-            set offered [concat $named vdd]
+            foreach condition [Unnamed $conditions $text] {
+                puts stderr "gaiter run: $name: [file tail $template] does not use the condition $condition, which is not run"
+                dict unset conditions $condition
+            }
+            dict set parameter conditions $conditions
+
+            # the supply and the corners' params that the bench names
+            set offered [concat [dict keys $conditions] vdd]
             foreach corner $corners {
                 if {[dict exists $corner params]} {
                     lappend offered {*}[dict keys [dict get $corner params]]
                 }
             }
             set used [Used $text [lsort -unique $offered]]
-            foreach condition $named {
-                if {$condition ni $used} {
-                    puts stderr "gaiter run: $name: [file tail $template] does not use the condition $condition, which is not run"
-                    dict unset conditions $condition
-                }
-            }
-            dict set parameter conditions $conditions
             lassign [Plan $name $parameter $corners [dict get $options samples] $own $used] samples planned
 
             # every deck is written before any run starts
@@ -923,24 +926,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         dict set parameter samples $samples
         lappend inputs $template {*}[lmap line $includes {lindex $line 1}]
 
-        # the conditions as the runs hold them, since corners set some
-        set declared [dict get $parameter conditions]
-        set conditions [dict create]
-        foreach run $planned {
-            dict for {condition value} [dict get $run point] {
-                if {![dict exists $conditions $condition]} {
-                    dict set conditions $condition [dict create values {} \
-                        typical [Get $declared "" $condition typical] \
-                        unit [Get $declared [Get {temperature °C vdd V} "" $condition] $condition unit] \
-                        description [Get $declared "" $condition description]]
-                }
-                if {$value ni [dict get $conditions $condition values]} {
-                    dict with conditions $condition {
-                        lappend values $value
-                    }
-                }
-            }
-        }
+        set conditions [Held [dict get $parameter conditions] [lmap run $planned {dict get $run point}]]
         if {[llength $corners]} {
             set names [lmap corner $corners {dict get $corner name}]
             dict set conditions corner typical [expr {"tt" in $names ? "tt" : ""}]

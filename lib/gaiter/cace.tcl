@@ -69,23 +69,16 @@ proc gaiter::cace::program {root} {
     return $path
 }
 
-# the subcircuits that a bench instantiates, as bench.tcl finds them
-proc gaiter::cace::Cells {text} {
-    set cells {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^x\S*\s} $line]} {
-            continue
-        }
-        set words [lmap word [regexp -all -inline {\S+} $line] {
-            if {[string first = $word] >= 0} continue
-            set word
-        }]
-        set cell [lindex $words end]
-        if {![string match sky130_* $cell] && $cell ni $cells} {
-            lappend cells $cell
-        }
+# a folder of the datasheet's paths, below its root
+proc gaiter::cace::Folder {path datasheet key default} {
+    set root .
+    if {[dict exists $datasheet paths root]} {
+        set root [dict get $datasheet paths root]
     }
-    return $cells
+    if {[dict exists $datasheet paths $key]} {
+        set default [dict get $datasheet paths $key]
+    }
+    file normalize [file join [file dirname $path] $root $default]
 }
 
 # Each bench writes every variable of the chosen parameters that run it
@@ -290,10 +283,8 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
     variable reserved
     set step "build the CACE copy"
 
-    set top [file normalize [file join [file dirname $path] \
-        [expr {[dict exists $datasheet paths root] ? [dict get $datasheet paths root] : "."}]]]
-    set benches [file join $top [expr {[dict exists $datasheet paths testbench] ? [dict get $datasheet paths testbench] : "benches"}]]
-    set schematics [file join $top [expr {[dict exists $datasheet paths schematic] ? [dict get $datasheet paths schematic] : "xschem"}]]
+    set benches [Folder $path $datasheet testbench benches]
+    set schematics [Folder $path $datasheet schematic xschem]
     set kit [file join $::env(PDK_ROOT) [dict get $datasheet PDK]]
     set library [file join $kit libs.tech combined sky130.lib.spice]
     if {![file readable $library]} {
@@ -354,7 +345,7 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
             Fail $step "$source: $schematic"
         }
         Write $target $schematic
-        foreach cell [Cells $text] {
+        foreach cell [gaiter::bench::Cells $text] {
             if {$cell ni $cells} {
                 lappend cells $cell
             }
@@ -562,6 +553,20 @@ proc gaiter::cace::run {root path names out jobs} {
         set parameters [gaiter::datasheet::parameters $datasheet]
     } message]} {
         Fail $step $message
+    }
+
+    # only the conditions that each bench names are run, as by gaiter run
+    set benches [Folder $path $datasheet testbench benches]
+    foreach name $names {
+        if {![dict exists $parameters $name template]} {
+            continue
+        }
+        set source [file join $benches [dict get $parameters $name template]]
+        if {[file readable $source]} {
+            set conditions [dict get $parameters $name conditions]
+            set unnamed [gaiter::bench::Unnamed $conditions [Contents $source]]
+            dict set parameters $name conditions [dict remove $conditions {*}$unnamed]
+        }
     }
 
     # the copy

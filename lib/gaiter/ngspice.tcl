@@ -1,5 +1,5 @@
 namespace eval gaiter::ngspice {
-    namespace export run count prepare judge
+    namespace export run count prepare judge reading
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable runs 0
@@ -149,10 +149,6 @@ proc gaiter::ngspice::prepare {text name {top ""}} {
 # figures it printed. The causes already found, any failure line of the
 # log and any expected figure not printed fail the run.
 proc gaiter::ngspice::judge {folder causes expect} {
-    variable failures
-
-    # read the log
-    set figures [dict create]
     if {[catch {
         set channel [open [file join $folder run.log] r]
         set log [read $channel]
@@ -160,6 +156,21 @@ proc gaiter::ngspice::judge {folder causes expect} {
     } message]} {
         Fail "$folder: cannot read run.log: $message"
     }
+    set outcome [reading $log $causes $expect]
+    if {[llength [dict get $outcome causes]]} {
+        Fail "$folder: [join [dict get $outcome causes] {; }]"
+    }
+    return [dict get $outcome figures]
+}
+
+# What a log says: the figures it prints under lower-case names, how many
+# times it prints each name, and the causes that void the run, added to
+# the causes already found.
+proc gaiter::ngspice::reading {log causes expect} {
+    variable failures
+
+    set figures [dict create]
+    set counts [dict create]
     foreach line [split $log \n] {
         foreach pattern $failures {
             if {[regexp -- $pattern $line]} {
@@ -168,11 +179,13 @@ proc gaiter::ngspice::judge {folder causes expect} {
             }
         }
         if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=\s*(\S+)} $line -> figure value]} {
+            set figure [string tolower $figure]
+            dict incr counts $figure
             if {![IsNumber $value]} {
                 lappend causes "[string trim $line]: $value is not a number"
                 continue
             }
-            dict set figures [string tolower $figure] $value
+            dict set figures $figure $value
         }
     }
 
@@ -182,11 +195,7 @@ proc gaiter::ngspice::judge {folder causes expect} {
             lappend causes "$figure was not printed"
         }
     }
-
-    if {[llength $causes]} {
-        Fail "$folder: [join $causes {; }]"
-    }
-    return $figures
+    dict create figures $figures counts $counts causes $causes
 }
 
 package provide gaiter::ngspice 0.1
