@@ -379,7 +379,7 @@ proc written {} {
     lmap path [list $lpf::schematic $lpf::unit_schematic $lpf::record] {contents $path}
 }
 
-# By hand, the schematic's unit of 24 um by 0.25 um and 2 um by 4 um is
+# Hand calculation: the schematic's unit of 24 um by 0.25 um and 2 um by 4 um is
 # 14 um2, eleven units 154 um2, two capacitors of 21.69 um by 20 um
 # 867.6 um2 and the join 0.42 um by 4 um 1.68 um2, 1023.28 um2 in all.
 test sizing-9.1 {the cell area adds every unit, capacitor and switch} -body {

@@ -51,7 +51,7 @@ test sweep-2.1 {the fit finds the slope and ratio of exact points} -body {
     list [format %.6f [dict get $fit slope]] [format %.6f [dict get $fit ratio]] [expr {[dict get $fit error] < 1e-12}]
 } -result {10.000000 0.010000 1}
 
-# By hand, 1/y against 1/x through (1, 0.1), (0.5, 0.05) and (0.2, 0.045)
+# Hand calculation: 1/y against 1/x through (1, 0.1), (0.5, 0.05) and (0.2, 0.045)
 # has slope 0.07194 and intercept 0.02424, so the fit has slope 13.901 and
 # ratio 0.33688. It gives 10.40, 16.61 and 25.89 at x = 1, 2 and 5, so the
 # worst miss is 16.95 % at x = 2, between a smaller one on either side.
@@ -127,7 +127,7 @@ test sweep-4.2 {a start that meets the condition is kept} -body {
     gaiter::sweep::search width 24 1.25 4 {expr {1}}
 } -result 24
 
-# By hand: 24 times 1.25 is 30, then 37.5, then 46.875 up to 46.88, then
+# Hand calculation: 24 times 1.25 is 30, then 37.5, then 46.875 up to 46.88, then
 # 58.6 exactly.
 test sweep-4.3 {with places each value is rounded up from the last} -body {
     set tried {}
