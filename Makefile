@@ -6,18 +6,23 @@ XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x -r --tcl 'set undo_type mem
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .SECONDEXPANSION:
-.PHONY: all size netlist layout check-cutoff check-bias check-cace corners mismatch signoff test
+.PHONY: all size netlist layout check-cutoff check-bias check-comparator check-schmitt check-cace corners mismatch signoff test
 
-all: size netlist layout check-cutoff check-bias signoff
+all: size netlist layout check-cutoff check-bias check-comparator check-schmitt signoff
 
 size:
 	bin/gaiter size cace/flicker_detector.yaml sizing/lpf.tcl
 	bin/gaiter size cace/flicker_detector.yaml sizing/bias.tcl
+	bin/gaiter size cace/flicker_detector.yaml sizing/comparator.tcl
+	bin/gaiter size cace/flicker_detector.yaml sizing/schmitt.tcl
 
-netlist: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
+netlist: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice \
+    build/netlist/flicker_comparator.spice build/netlist/flicker_schmitt.spice
 
 build/netlist/flicker_lpf.spice: xschem/flicker_lpf.sch xschem/flicker_lpf.sym xschem/flicker_lpf_unit.sch xschem/flicker_lpf_unit.sym xschem/xschemrc
 build/netlist/flicker_bias.spice: xschem/flicker_bias.sch xschem/flicker_bias.sym xschem/xschemrc
+build/netlist/flicker_comparator.spice: xschem/flicker_comparator.sch xschem/flicker_comparator.sym xschem/xschemrc
+build/netlist/flicker_schmitt.spice: xschem/flicker_schmitt.sch xschem/flicker_schmitt.sym xschem/xschemrc
 
 build/netlist/%.spice:
 	mkdir -p build/netlist $(HOME)/.xschem
@@ -25,7 +30,8 @@ build/netlist/%.spice:
 	$(XSCHEM) -o build/netlist -N $*.spice xschem/$*.sch
 	grep -q '^\.subckt $* ' $@
 
-layout: build/layout/flicker_lpf/flicker_lpf.gds build/layout/flicker_bias/flicker_bias.gds
+layout: build/layout/flicker_lpf/flicker_lpf.gds build/layout/flicker_bias/flicker_bias.gds \
+    build/layout/flicker_comparator/flicker_comparator.gds build/layout/flicker_schmitt/flicker_schmitt.gds
 
 build/layout/%.gds: layout/$$(*F).tcl layout/drawing.tcl build/netlist/$$(*F).spice
 	rm -rf $(@D) && mkdir -p $(@D)
@@ -37,6 +43,12 @@ check-cutoff: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 
 check-bias: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 	bin/gaiter check cace/flicker_detector.yaml sizing/bias.tcl
+
+check-comparator: netlist
+	bin/gaiter check cace/flicker_detector.yaml sizing/comparator.tcl
+
+check-schmitt: build/netlist/flicker_schmitt.spice
+	bin/gaiter check cace/flicker_detector.yaml sizing/schmitt.tcl
 
 check-cace: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 	bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff -j 2 --out build/gaiter/run/plain
@@ -59,5 +71,5 @@ signoff: layout
 
 test:
 	tclsh tests/run.tcl
-	$(MAKE) size netlist layout check-cutoff check-bias check-cace mismatch
+	$(MAKE) size netlist layout check-cutoff check-bias check-comparator check-schmitt check-cace mismatch
 	signoff run signoff/flicker_clock.toml

@@ -46,42 +46,5 @@ lappend devices {*}[stack triode 10 source] {*}[stack control 15 cgate]
 
 set ports {vdd vss nbias pbias start}
 
-proc attributes {name model width length fingers} {
-    join [list "name=$name" "L=$length" "W=$width" "nf=$fingers" "mult=1" \
-        {ad="'int((nf+1)/2) * W/nf * 0.29'"} \
-        {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
-        {as="'int((nf+2)/2) * W/nf * 0.29'"} \
-        {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
-        {nrd="'0.29 / W'" nrs="'0.29 / W'"} \
-        "sa=0 sb=0 sd=0" "model=$model" "spiceprefix=X"] \n
-}
-
-set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}" \
-    "T {Typed out by xschem/generate_flicker_bias.tcl. make size writes the sizes.} -300 -300 0 0 0.3 0.3 {}"]
-set label 0
-set column 0
-set row 0
-foreach {name model drain gate source body width length fingers} $devices {
-    set x [expr {$column * 200}]
-    set y [expr {$row * 120}]
-    lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {[attributes $name $model $width $length $fingers]}"
-
-    # pins: the drain is above the gate on an nfet and below it on a pfet
-    set top [expr {[string match n* $model] ? $drain : $source}]
-    set bottom [expr {[string match n* $model] ? $source : $drain}]
-    foreach {dx dy net flip} [list 20 -30 $top 1 20 30 $bottom 1 20 0 $body 1 -20 0 $gate 0] {
-        lappend lines "C {devices/lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l[incr label] sig_type=std_logic lab=$net}"
-    }
-    if {[incr row] == 8} {
-        set row 0
-        incr column
-    }
-}
-set y -150
-foreach port $ports {
-    lappend lines "C {devices/iopin.sym} -300 [incr y 30] 0 0 {name=p[incr pin] lab=$port}"
-}
-
-set channel [open [file join [file dirname [info script]] flicker_bias.sch] w]
-puts $channel [join $lines \n]
-close $channel
+source [file join [file dirname [info script]] typing.tcl]
+type_out [file join [file dirname [info script]] flicker_bias.sch] generate_flicker_bias.tcl $devices $ports
