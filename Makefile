@@ -61,6 +61,9 @@ corners: layout
 	signoff sim signoff/flicker_clock.toml bias --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 	signoff sim signoff/flicker_clock.toml bias_start --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold \
 	    --at phase=0,45,90,135,180,225,270,315
+	signoff sim signoff/flicker_clock.toml comparator --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml schmitt --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml chain --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 
 mismatch: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt --samples 30

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The specification's corners pair the slow processes with 0 C and 0.9 V and the fast ones with 70 C and 1.1 V. The ranges also allow the crossings below, which were run once outside CI on the extracted cells of this release, with the start sequence in flicker_bias. Each run is a ``signoff sim`` of one bench at one corner with one value moved, as the table gives it. Neither cell has a resistor or a MiM capacitor, so the res and cap crossings do not apply to them.
+The specification's corners pair the slow processes with 0 C and 0.9 V and the fast ones with 70 C and 1.1 V. The ranges also allow the crossings below, which were run once outside CI on the extracted cells of this release, with the start sequence in flicker_bias. Each run is a ``signoff sim`` of one bench at one corner with one value moved, as the table gives it. No cell has a resistor or a MiM capacitor, so the res and cap crossings do not apply to them.
 
 Bias bench
 ----------
@@ -97,6 +97,83 @@ The start bench ran once at each crossing on the extracted cells, at the eight f
      - 15.94 to 28.40
 
 Every release is within the 25 ms of start_release and every t_ready within the 35 ms of start_ready. At sf and 70 C the timer runs on the hot corner's higher current and releases at 7.33 ms, close to ff_hot, while the nfet is fast. There the slow output sits 10.7 mV to 33.1 mV above its settled mean 1 ms after the release, since the short boost leaves the outputs above their level.
+
+Chain and comparator benches
+----------------------------
+
+The chain bench and the comparator bench ran once at each crossing on the extracted cells of flicker_bias, flicker_lpf, flicker_comparator and flicker_schmitt, without mismatch samples. Each row is ``signoff sim signoff/flicker_clock.toml chain --samples 0`` and the same with ``comparator``, with the corner and the moved values of the Run column. The first four figures are the chain's, counted over its eight flicker periods, and the last two the comparator bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - edge errors
+     - comparator (nA)
+     - tail headroom (V)
+     - peak up (mV)
+     - hysteresis (mV)
+     - delay (us)
+   * - ss at 0 C and 1.1 V
+     - ``--corner ss_cold --at vdd=1.1``
+     - 0
+     - 34.24
+     - 0.336
+     - 18.94
+     - 7.52
+     - 81.9
+   * - ss at 70 C and 0.9 V
+     - ``--corner ss_cold --at temp=70``
+     - 0
+     - 33.35
+     - 0.056
+     - 17.29
+     - 8.39
+     - 78.8
+   * - ff at 70 C and 0.9 V
+     - ``--corner ff_hot --at vdd=0.9``
+     - 0
+     - 52.85
+     - 0.135
+     - 21.77
+     - 8.97
+     - 56.7
+   * - sf at 70 C and 0.9 V
+     - ``--corner sf_cold --at temp=70``
+     - 0
+     - 32.55
+     - 0.040
+     - 18.73
+     - 7.98
+     - 70.4
+   * - sf at 70 C and 1.1 V
+     - ``--corner sf_cold --at temp=70 --at vdd=1.1``
+     - 0
+     - 48.51
+     - 0.210
+     - 19.68
+     - 8.36
+     - 57.6
+   * - fs at 0 C and 1.1 V
+     - ``--corner fs_cold --at vdd=1.1``
+     - 0
+     - 42.82
+     - 0.457
+     - 18.50
+     - 5.49
+     - 76.9
+   * - fs at 70 C and 0.9 V
+     - ``--corner fs_hot --at vdd=0.9``
+     - 0
+     - 49.08
+     - 0.166
+     - 23.07
+     - 9.09
+     - 68.2
+
+Every crossing gave one rising and one falling edge in each of the eight periods, and the window and the comparator's current stayed within comparator_hysteresis and comparator_current. At fs, 0 C and 1.1 V the window of 5.49 mV is the narrowest of all runs, 0.49 mV inside the row.
+
+The tail's headroom falls below the 0.1 V that comparator_headroom holds at the specification's corners when a slow pfet meets 70 C and 0.9 V, with 0.040 V at sf and 0.056 V at ss. There the filters hold the inputs higher than at 0 C, while the slow pfet keeps the pair's source-gate voltage up. At sf the slow output's mean over the counted periods rose from 0.124 V at 0 C to 0.338 V at 70 C, and the pair's source-gate voltage fell only from 0.644 V to 0.510 V, so the tail rose from 0.768 V to 0.848 V on a rail of 0.9 V. These means came from the chain deck of the sf crossing at 70 C and the same deck at 0 C, which is the sf_cold corner, each run outside signoff with three measurements added. The tail then leaves saturation, but at both crossings it still drew 33 nA and the chain kept its edges. The row is not judged at the crossings, and the miss is recorded here and in the comparator's description.
 
 Supply step
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, and the review of the bench runner of the tool. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, the review of the bench runner of the tool, and the review of the comparator and the Schmitt trigger. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
 
 Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
 
@@ -446,3 +446,60 @@ The headers matched signoff's line for line in the process section, the resistor
      - minor
      - The gaiter manual says so.
      - None.
+
+Review of the comparator and the Schmitt trigger
+------------------------------------------------
+
+The change under review was flicker_comparator and flicker_schmitt as first sized: a tail of five reference units, an input pair of W = 2 um and L = 20 um, a load of 12 diode fingers against 13 cross-coupled ones at L = 6 um, and a pfet_01v8 output mirror. One fresh reviewer saw only the requirements (the issue that asked for the two cells, the plan's section on the comparator, Schmitt trigger and divider, its budgets and the specification's limits) and the schematic netlists of the two cells, of flicker_bias and of flicker_lpf. It ran its own decks at the six corners, with the real filter outputs on the comparator's inputs, the gear method and a maximum step of 10 us in the chain. Those decks are not in the repository. It ran mismatch samples of the chain at tt, ss_cold and sf_cold and of the comparator and the filters at tt. It did not run the extracted cells, the project's benches or rules, the divider or transient noise. The layouts were started while the review ran, before it reported, from the netlists as then sized.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The window collapses when the pair has little voltage across it
+     - With the inputs at a common mode of 0.15 V the window was 0.03 mV at fs_cold and nil at fs_hot, where the pair kept 0.04 V to 0.08 V. At the chain's own inputs at fs_cold (0.24 V) it was 5.00 mV on a ramp of 0.01 mV/ms. Over 30 mismatch samples at tt the window had a sigma of 1.08 mV and a least value of 4.19 mV.
+     - serious
+     - Not fixed. The filters hold the inputs at 0.22 V (fs_cold) to 0.43 V (fs_hot) at the fast-pfet corners, where the pair keeps its voltage, and at 0.10 V to 0.15 V only at sf_cold and ss_cold, where the pfet is slow and the window holds. A cascode on the pair's drains, which the review proposed, needs headroom that the tail does not have at sf_cold. The comparator's description gives the window only at the filters' levels.
+     - The row comparator_hysteresis, on the filters' levels at every corner.
+   * - The delay doubles the window in the chain
+     - The static trip points were 2.5 mV to 3.9 mV from the centre, but in the chain the comparator switched at +7.7 mV to +8.9 mV and -6.6 mV to -8.4 mV, since 153 us to 268 us passed at 5 mV of overdrive. The upward peak of the filters' difference was only +15.6 mV at ss_cold and +16.1 mV at sf_cold. Over 30 mismatch samples the upward margin was 7.05 mV with a sigma of 3.60 mV at ss_cold, about 2.5 % of samples failing.
+     - serious
+     - Fixed as proposed. The tail has ten reference units, the pair W = 4 um at L = 20 um, and the load 1 um fingers at L = 3 um. The comparator bench on the schematic netlists then gave a delay of 42 us to 64 us at 5 mV of overdrive, for 36 nA to 61 nA of current.
+     - The rows chain_edges and chain_edges_mismatch, and delay_us of the comparator bench, which is printed and not judged.
+   * - The bias's mismatch breaks the chain at ss_cold
+     - Sample 8 at ss_cold gave 13 edge errors. The bias drew 3.27 nA against a mean of 14.56 nA, and the fast filter's swing, which follows it, fell to 13.1 mV peak to peak.
+     - serious
+     - Not fixed in this step. It comes from the mismatch of the reference, which no row holds over samples. The chain's mismatch row runs at tt, as the specification's clock_edges_mismatch does.
+     - None. The comparator's description, section "Mismatch", gives the score of 60 samples at ss_cold and sf_cold on each netlist.
+   * - The output mirror's threshold is above the rail at sf_cold
+     - The pfet_01v8 mirror of L = 8 um had a threshold of 1.06 V at sf_cold and carried 0.65 nA, and the output took 57 us to 71 us from 10 % to 90 %.
+     - minor
+     - Fixed. The mirror is a pfet_01v8_lvt.
+     - The row chain_edges at sf_cold.
+   * - The tail's headroom rests on the filters' level
+     - The tail kept 118.8 mV at sf_cold in the chain, about 106 mV with the comparator alone at a common mode of 0.15 V, and 96.7 mV in one of 30 mismatch samples at sf_cold.
+     - minor
+     - Not fixed. The row holds the chain's nominal run at every corner, not its mismatch samples.
+     - The row comparator_headroom.
+   * - The trapezoidal method rings at the Schmitt trigger's edges
+     - With a 20 us step the output undershot by 124 mV at tt and crossed 10 % of vdd 18 times in 8 periods at sf_cold.
+     - minor
+     - Fixed. The benches use the gear method, and the edge counter's dead band runs from 0.35 to 0.65 of vdd.
+     - tests/edges.test and the row chain_edges.
+   * - The first edges after power-up are irregular
+     - Edges came 0.82 ms and 2.19 ms after the ramp at fs_hot, and stayed regular only from 16.7 ms (ff_hot) to 37.5 ms (ss_cold).
+     - minor
+     - Left to the clock bench, whose first edge is the first after which every flicker period gives one edge (second review of the plan, case 1). The chain's count starts at 50 ms.
+     - spec:clock_start, pending.
+   * - The stretch row at 0.55 V cannot work with a pfet input pair
+     - At tt and 0.55 V the tail kept 0.8 mV and the chain gave no edges.
+     - minor
+     - Recorded in the pending row of the clock rows.
+     - signoff/pending.
+
+The review also ran cases that held. At sf_cold the chain gave 8 rising and 8 falling edges with the tail at 118.8 mV or more and the pair at 363 mV or more. At ff_hot the comparator drew 26.15 nA on average and the Schmitt trigger 0.12 nA, and the window was 7.23 mV to 7.42 mV at the chain's common mode of about 0.41 V. At fs_hot the inputs sat at 0.396 V to 0.471 V and both the tail and the pair kept at least 293 mV. With estimated junction areas, which the schematic netlists lack, the ff_hot trip moved by 0.02 mV. Over 30 samples at tt the offset sigma was 2.32 mV for the comparator, 2.36 mV for the filters and 3.44 mV for both. Kickback moved the slow node by at most 0.15 mV and the trip points by 0.1 mV. The Schmitt trigger switched at 56 % to 63 % of vdd rising and 15 % to 28 % falling, and crossed 10 % and 90 % of vdd exactly 16 times in 8 periods at tt and sf_cold. A trial of the faster comparator gave no edge errors over 30 samples at ss_cold and at sf_cold, with an upward margin of 9.87 mV (sigma 4.77 mV) and 10.66 mV (sigma 3.55 mV).

@@ -2,7 +2,7 @@
 
 gaiter is a Tcl sizing tool for nanowatt analog blocks on SKY130. It reads a CACE-style datasheet, sizes devices from equations and ngspice runs, writes the sizes into xschem schematics and runs the datasheet benches. Its first design is the light-flicker clock: a detector on a 1 V rail that turns the 100 Hz flicker of room lighting into a 50 Hz clock, and a level shifter to 3.3 V.
 
-This release holds the first two cells of the detector, from the datasheet through sizing, schematic, layout and sign-off: the filter pair flicker_lpf and its bias flicker_bias, a self-biased picoampere reference that sets the gate of the filter sinks and releases the filters at power-up. The other cells, and the figures of flicker_bias that are not met yet, are listed as open items in signoff/pending.
+This release holds four cells of the detector, from the datasheet through sizing, schematic, layout and sign-off: the filter pair flicker_lpf, its bias flicker_bias, a self-biased picoampere reference that sets the gate of the filter sinks and releases the filters at power-up, the comparator flicker_comparator with built-in hysteresis, and the Schmitt trigger flicker_schmitt. Together they turn the flicker into 100 Hz edges. The other cells, and the figures that are not met yet, are listed as open items in signoff/pending.
 
 ## Use
 
@@ -13,17 +13,19 @@ The targets of the main job can also be run one at a time.
 
 | target | does |
 |---|---|
-| `make size` | runs `bin/gaiter size` with the filter rule and then the bias rule, which write the sizes into xschem/ |
-| `make netlist` | xschem writes build/netlist/flicker_lpf.spice and build/netlist/flicker_bias.spice |
+| `make size` | runs `bin/gaiter size` with the filter, bias, comparator and Schmitt rules in turn, which write the sizes into xschem/ |
+| `make netlist` | xschem writes build/netlist/CELL.spice for each cell |
 | `make layout` | Magic draws each cell from its netlist's sizes into build/layout/CELL/ |
 | `make check-cutoff` | holds the predicted cut-offs against a fresh .ac run on the bias and against the datasheet targets |
 | `make check-bias` | holds the predicted sink current against a fresh run of the bias bench at tt |
+| `make check-comparator` | holds the predicted hysteresis window against a fresh run of the comparator bench at tt |
+| `make check-schmitt` | holds the predicted thresholds against a fresh run of the Schmitt bench at tt |
 | `make check-cace` | runs lpf_fast_cutoff through gaiter's ngspice runs and through CACE, and holds fc_fast_hz of the two within 0.1 % |
-| `make corners` | runs the lpf, bias and bias_start benches on the extracted cells at all six corners, the last at eight flicker phases |
+| `make corners` | runs the lpf, bias, bias_start, comparator, schmitt and chain benches on the extracted cells at all six corners, bias_start at eight flicker phases |
 | `make mismatch` | runs the lpf bench over 30 mismatch samples at tt and holds the sigma of slow minus fast against a Pelgrom hand calculation |
 | `make signoff` | runs `signoff run signoff/flicker_clock.toml` |
 
-`bin/gaiter predict cace/flicker_detector.yaml sizing/lpf.tcl` prints the sizes and predicted figures without writing anything, and so does the same command with sizing/bias.tcl. `bin/gaiter size` refuses to write sizes whose predicted figures miss the datasheet's typical values by more than 1.5 times, or whose devices alone take more area than the detector's budget of 10,000 um2.
+`bin/gaiter predict cace/flicker_detector.yaml sizing/lpf.tcl` prints the sizes and predicted figures without writing anything, and so does the same command with each of the other rules. `bin/gaiter size` refuses to write sizes whose predicted figures miss the datasheet's typical values by more than 1.5 times, or whose devices alone take more area than the detector's budget of 10,000 um2.
 
 The datasheet itself is read and run with three more commands, which the gaiter manual in doc/ describes.
 
@@ -45,11 +47,11 @@ The TOML reader of lib/gaiter/toml.tcl is the project's own. A version that read
 
 | folder | contents |
 |---|---|
-| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner, sweeps, bench runner, report, CACE back end and schematic writer, and bin/ready, which finds t_ready in a run of the start bench |
+| bin/, lib/gaiter/ | the command and its datasheet reader, TOML reader, ngspice runner, sweeps, bench runner, report, CACE back end and schematic writer, bin/ready, which finds t_ready in a run of the start bench, and bin/edges, which counts the Schmitt trigger's edges in a run of the chain bench |
 | cace/ | the detector's datasheet |
 | study/ | short ngspice decks behind design choices, run as `study/run DECK CORNER` |
 | sizing/ | the sizing rule of each block |
-| xschem/ | schematics and symbols, and the script that types out the regular bias schematic |
+| xschem/ | schematics and symbols, and the scripts that type out the bias, comparator and Schmitt schematics |
 | layout/ | Magic scripts that draw each cell |
 | benches/ | ngspice decks that gaiter and signoff run |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
