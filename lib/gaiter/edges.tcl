@@ -23,62 +23,7 @@ proc gaiter::edges::Ready {name args} {
 # the columns of a file that ngspice writes with wr_singlescale,
 # wr_vecnames and wrdata v(in) v(out) v(vdd)
 proc gaiter::edges::read_waveform {path} {
-    set decimal $gaiter::ready::decimal
-
-    set text [Ready Read $path]
-    if {[string trim $text] eq ""} {
-        Fail "$path: the file is empty"
-    }
-    set lines [split $text \n]
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-
-    # header
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns {time in out vdd}
-    set named [expr {[llength $names] == [llength $columns]}]
-    foreach name $names column $columns {
-        if {$name ne $column && $name ne "v($column)"} {
-            set named 0
-        }
-    }
-    if {!$named} {
-        Fail "$path: line 1: the header \"[join $names]\" does not name the four columns time, in, out and vdd"
-    }
-
-    # rows
-    set row "^\\s*($decimal)\\s+$decimal\\s+$decimal\\s+$decimal\\s*\$"
-    set times {}
-    set inputs {}
-    set outputs {}
-    set supplies {}
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        if {![regexp $row $line -> field]} {
-            Ready Row $path $line_number $line $columns
-        }
-
-        # scan reads 010 as ten, where expr would read it as octal
-        lassign [scan $line %e%e%e%e] time input output supply
-        if {max(abs($time), abs($input), abs($output), abs($supply)) == Inf} {
-            Ready Row $path $line_number $line $columns
-        }
-
-        if {$line_number > 2 && $time < [lindex $times end]} {
-            Fail "$path: line $line_number: the time goes backwards, from $previous to $field s"
-        }
-        set previous $field
-        lappend times $time
-        lappend inputs $input
-        lappend outputs $output
-        lappend supplies $supply
-    }
-    if {$line_number < 2} {
-        Fail "$path: no rows after the header"
-    }
-    dict create time $times in $inputs out $outputs vdd $supplies
+    Ready read_columns $path {time in out vdd}
 }
 
 # Times of the rises and falls of out, with the dead band. out is high

@@ -1,5 +1,5 @@
 namespace eval gaiter::ready {
-    namespace export read_waveform periods changes tally count ready_time
+    namespace export read_columns read_waveform periods changes tally count ready_time
 
     # Half the least hysteresis (5 mV) of the comparator that follows the
     # filters, so that a difference that only wiggles inside the band, as
@@ -29,7 +29,7 @@ proc gaiter::ready::IsNumber {text} {
     regexp "^$decimal\$" $text
 }
 
-# the fault of a row that is not four finite numbers
+# the fault of a row that is not one finite number a column
 proc gaiter::ready::Row {path line_number line columns} {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] != [llength $columns]} {
@@ -63,9 +63,11 @@ proc gaiter::ready::Milliseconds {seconds} {
     format %.4f [expr {$seconds * 1e3}]
 }
 
-# the columns of a file that ngspice writes with wr_singlescale,
-# wr_vecnames and wrdata v(in) v(fast) v(slow)
-proc gaiter::ready::read_waveform {path} {
+# The columns of a file that ngspice writes with wr_singlescale and
+# wr_vecnames, as a dict from each column's name to its values. The
+# first column is the time, and the header may name a column NAME or
+# v(NAME).
+proc gaiter::ready::read_columns {path columns} {
     variable decimal
 
     set text [Read $path]
@@ -79,7 +81,6 @@ proc gaiter::ready::read_waveform {path} {
 
     # header
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns {time in fast slow}
     set named [expr {[llength $names] == [llength $columns]}]
     foreach name $names column $columns {
         if {$name ne $column && $name ne "v($column)"} {
@@ -87,15 +88,17 @@ proc gaiter::ready::read_waveform {path} {
         }
     }
     if {!$named} {
-        Fail "$path: line 1: the header \"[join $names]\" does not name the four columns time, in, fast and slow"
+        set count [lindex {zero one two three four five six seven eight nine} [llength $columns]]
+        Fail "$path: line 1: the header \"[join $names]\" does not name the $count columns [join [lrange $columns 0 end-1] {, }] and [lindex $columns end]"
     }
 
     # rows
-    set row "^\\s*($decimal)\\s+$decimal\\s+$decimal\\s+$decimal\\s*\$"
-    set times {}
-    set inputs {}
-    set fasts {}
-    set slows {}
+    set row "^\\s*($decimal)[string repeat "\\s+$decimal" [expr {[llength $columns] - 1}]]\\s*\$"
+    set format [string repeat %e [llength $columns]]
+    set time_column [lindex $columns 0]
+    foreach column $columns {
+        set values($column) {}
+    }
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
@@ -104,24 +107,32 @@ proc gaiter::ready::read_waveform {path} {
         }
 
         # scan reads 010 as ten, where expr would read it as octal
-        lassign [scan $line %e%e%e%e] time input fast slow
-        if {max(abs($time), abs($input), abs($fast), abs($slow)) == Inf} {
+        set numbers [scan $line $format]
+        if {[tcl::mathfunc::max {*}[lmap number $numbers {expr {abs($number)}}]] == Inf} {
             Row $path $line_number $line $columns
         }
 
-        if {$line_number > 2 && $time < [lindex $times end]} {
+        if {$line_number > 2 && [lindex $numbers 0] < [lindex $values($time_column) end]} {
             Fail "$path: line $line_number: the time goes backwards, from $previous to $field s"
         }
         set previous $field
-        lappend times $time
-        lappend inputs $input
-        lappend fasts $fast
-        lappend slows $slow
+        foreach column $columns number $numbers {
+            lappend values($column) $number
+        }
     }
     if {$line_number < 2} {
         Fail "$path: no rows after the header"
     }
-    dict create time $times in $inputs fast $fasts slow $slows
+    set result [dict create]
+    foreach column $columns {
+        dict set result $column $values($column)
+    }
+    return $result
+}
+
+# the columns of a file that ngspice writes with wrdata v(in) v(fast) v(slow)
+proc gaiter::ready::read_waveform {path} {
+    read_columns $path {time in fast slow}
 }
 
 # starts of the flicker periods, where the input rises through its midpoint
