@@ -445,18 +445,9 @@ proc bias::check {datasheet} {
     variable start_bench
 
     set result [read_record]
-    set misses {}
 
     # the rule's sizes are the ones drawn
-    set drawn [gaiter::xschem::read_sizes $schematic]
-    dict for {instance values} [sizes $result] {
-        dict for {key value} $values {
-            set have [dict get $drawn $instance $key]
-            if {$have != $value} {
-                lappend misses "$schematic: $instance $key is $have, the sizing chose $value"
-            }
-        }
-    }
+    set misses [lpf::drawn_misses $schematic [sizes $result]]
     if {[llength $misses]} {
         error [join $misses \n]
     }

@@ -46,17 +46,6 @@ proc comparator::positive {args} {
     }
 }
 
-# the limits of a design row of the sign-off configuration
-proc comparator::row {name} {
-    variable config
-    foreach spec [dict get [gaiter::toml::load $config] spec] {
-        if {[dict get $spec name] eq $name} {
-            return $spec
-        }
-    }
-    error "$config: no row $name"
-}
-
 # sigma of the threshold of sample_devices copies in one run, each of
 # which the kit's mismatch model draws on its own
 proc comparator::threshold_sigma {datasheet width length} {
@@ -274,10 +263,11 @@ proc comparator::design {datasheet} {
     variable pair_width
     variable sample_lengths
     variable centring_passes
+    variable config
 
     set runs_before [gaiter::ngspice::count]
-    set budget [dict get [row chain_offset] max]
-    set hysteresis [row comparator_hysteresis]
+    set budget [dict get [lpf::row $config chain_offset] max]
+    set hysteresis [lpf::row $config comparator_hysteresis]
     set least [dict get $hysteresis min]
     set most [dict get $hysteresis max]
     set target [expr {sqrt($least * $most)}]
@@ -387,7 +377,8 @@ proc comparator::size {datasheet} {
 # every corner's window within the row, before anything is written
 proc comparator::check_prediction {result} {
     variable corners
-    set hysteresis [row comparator_hysteresis]
+    variable config
+    set hysteresis [lpf::row $config comparator_hysteresis]
     set windows [dict get $result windows]
     set misses {}
     foreach corner $corners {
@@ -443,16 +434,7 @@ proc comparator::check {datasheet} {
     variable bench
 
     set result [read_record]
-    set drawn [gaiter::xschem::read_sizes $schematic]
-    set misses {}
-    dict for {instance values} [sizes $result] {
-        dict for {key value} $values {
-            set have [dict get $drawn $instance $key]
-            if {$have != $value} {
-                lappend misses "$schematic: $instance $key is $have, the sizing chose $value"
-            }
-        }
-    }
+    set misses [lpf::drawn_misses $schematic [sizes $result]]
     if {[llength $misses]} {
         error [join $misses \n]
     }

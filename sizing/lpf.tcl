@@ -361,6 +361,31 @@ proc lpf::drawn_sizes {path sizes} {
     return $drawn
 }
 
+# the limits of a design row of the sign-off configuration
+proc lpf::row {config name} {
+    foreach spec [dict get [gaiter::toml::load $config] spec] {
+        if {[dict get $spec name] eq $name} {
+            return $spec
+        }
+    }
+    error "$config: no row $name"
+}
+
+# Where the schematic's sizes differ from the rule's, one line each.
+proc lpf::drawn_misses {path sizes} {
+    set drawn [gaiter::xschem::read_sizes $path]
+    set misses {}
+    dict for {instance values} $sizes {
+        dict for {key value} $values {
+            set have [dict get $drawn $instance $key]
+            if {$have != $value} {
+                lappend misses "$path: $instance $key is $have, the sizing chose $value"
+            }
+        }
+    }
+    return $misses
+}
+
 # Gate area of the devices, W L for every copy, in um2. MOS capacitors
 # count with their gates, and an instance with neither W nor L is a
 # subcell, which the caller adds.
@@ -492,15 +517,7 @@ proc lpf::check {datasheet} {
     }
     set wanted [sizes $result]
     foreach {path part} [list $unit_schematic unit $schematic top] {
-        set drawn [gaiter::xschem::read_sizes $path]
-        dict for {instance values} [dict get $wanted $part] {
-            dict for {key value} $values {
-                set have [dict get $drawn $instance $key]
-                if {$have != $value} {
-                    lappend misses "$path: $instance $key is $have, the sizing chose $value"
-                }
-            }
-        }
+        lappend misses {*}[drawn_misses $path [dict get $wanted $part]]
     }
 
     if {[llength $misses]} {

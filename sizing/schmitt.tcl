@@ -149,15 +149,7 @@ proc schmitt::predict {datasheet} {
 # row's limit is read from the sign-off configuration.
 proc schmitt::check_window {result} {
     variable config
-    set least ""
-    foreach spec [dict get [gaiter::toml::load $config] spec] {
-        if {[dict get $spec name] eq "schmitt_window"} {
-            set least [dict get $spec min]
-        }
-    }
-    if {$least eq ""} {
-        error "$config: no row schmitt_window"
-    }
+    set least [dict get [lpf::row $config schmitt_window] min]
     set window [expr {[dict get $result high_v] - [dict get $result low_v]}]
     if {!($window >= $least)} {
         error [format "the predicted window %.4f V is under %g V, so no size was written" $window $least]
@@ -193,16 +185,7 @@ proc schmitt::compare {name predicted simulated} {
 proc schmitt::check {datasheet} {
     variable schematic
     set result [read_record]
-    set drawn [gaiter::xschem::read_sizes $schematic]
-    set misses {}
-    dict for {instance values} [sizes [dict get $result length]] {
-        dict for {key value} $values {
-            set have [dict get $drawn $instance $key]
-            if {$have != $value} {
-                lappend misses "$schematic: $instance $key is $have, the sizing chose $value"
-            }
-        }
-    }
+    set misses [lpf::drawn_misses $schematic [sizes [dict get $result length]]]
     if {[llength $misses]} {
         error [join $misses \n]
     }

@@ -290,7 +290,7 @@ proc windows {args} {
 
 test comparator-5.1 {the row holds the hysteresis limits of the configuration} -body {
     set comparator::config [file join $project signoff flicker_clock.toml]
-    set row [comparator::row comparator_hysteresis]
+    set row [lpf::row $comparator::config comparator_hysteresis]
     list [dict get $row min] [dict get $row max] [dict get $row unit]
 } -result {5 10 mV}
 
@@ -330,7 +330,7 @@ test comparator-5.7 {a configuration without the row is refused} -body {
 test comparator-5.8 {a missing configuration is refused} -body {
     workspace
     file delete $comparator::config
-    comparator::row comparator_hysteresis
+    lpf::row $comparator::config comparator_hysteresis
 } -returnCodes error -match glob -result {*/flicker_clock.toml: cannot read the file: *}
 
 test comparator-5.9 {a window that is not a number fails} -body {
