@@ -33,7 +33,7 @@ build/netlist/%.spice:
 layout: build/layout/flicker_lpf/flicker_lpf.gds build/layout/flicker_bias/flicker_bias.gds \
     build/layout/flicker_comparator/flicker_comparator.gds build/layout/flicker_schmitt/flicker_schmitt.gds
 
-build/layout/%.gds: layout/$$(*F).tcl layout/drawing.tcl build/netlist/$$(*F).spice
+build/layout/%.gds: layout/$$(*F).tcl layout/drawing.tcl layout/fingers.tcl build/netlist/$$(*F).spice
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && NETLIST=../../netlist/$(*F).spice $(MAGIC) ../../../layout/$(*F).tcl </dev/null
 	test -s $@

@@ -1,35 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] drawing.tcl]
-
-# netlist sizes
-# Returns a dict from instance name to a dict of model, w, l and nf.
-proc netlist_devices {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+flicker_bias\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^x(\S+)\s} $line -> instance]} {
-            continue
-        }
-        if {![regexp {sky130_fd_pr__(\S+)} $line -> model]} {
-            error "$path: no kit model on x$instance"
-        }
-        set size [dict merge [dict create model $model] [line_sizes $path $instance $line]]
-        dict set devices [string tolower $instance] $size
-    }
-    return $devices
-}
+source [file join [file dirname [file normalize [info script]]] fingers.tcl]
 
 proc stack_count {devices name} {
     set count 0
@@ -40,97 +10,6 @@ proc stack_count {devices name} {
         error "no ${name}_0 in the netlist"
     }
     return $count
-}
-
-# via2 with its metal2 stretched along a horizontal wire
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# device generator
-# Each finger is its own one-finger cell with no guard ring, so that fingers
-# of one gate stack into a column under a common poly sheet. The generator
-# places a new cell by its bounding box, so the channel and the poly
-# contact are read back from the cell itself.
-proc device {name model width length args} {
-    box 0 0 0 0
-    set options [dict merge {guard 0 topc 0 botc 0} $args]
-    magic::gencell sky130::sky130_fd_pr__$model $name \
-        w $width l $length nf 1 m 1 {*}$options
-    set cell [instance list celldef $name]
-    set frame [cellname list property $cell FIXED_BBOX]
-    select cell $name
-    lassign [box values] parent_x parent_y
-    select clear
-
-    load $cell
-    select top cell
-    lassign [box values] local_x local_y
-    select clear
-    select area [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $model]
-    set channel [select bbox]
-    set contact {}
-    if {[dict get $options topc] || [dict get $options botc]} {
-        select clear
-        select area polycont
-        set contact [select bbox]
-    }
-    select clear
-    load $::top_cell
-
-    # instance offset and extents in um
-    set dx [expr {($parent_x - $local_x) * 0.005}]
-    set dy [expr {($parent_y - $local_y) * 0.005}]
-    lassign $channel x1 y1 x2 y2
-    set bottom [expr {$y1 * 0.005}]
-    set top [expr {$y2 * 0.005}]
-    set above 0.13
-    set below 0.13
-    set pad {}
-    if {[llength $contact] == 4} {
-        set contact_low [expr {[lindex $contact 1] * 0.005}]
-        set contact_high [expr {[lindex $contact 3] * 0.005}]
-        set pad [expr {($contact_low + $contact_high) / 2.0}]
-        if {$pad > $top} {
-            set above [expr {$contact_high + 0.08 - $top}]
-        } else {
-            set below [expr {$bottom - $contact_low + 0.08}]
-        }
-    }
-    set ring {}
-    if {[llength $frame] == 4} {
-        lassign $frame ring_left ring_bottom ring_right ring_top
-        set ring [list [expr {$ring_bottom * 0.005 - $bottom}] [expr {$ring_top * 0.005 - $top}]]
-    }
-    dict create name $name model $model width $width length $length \
-        x [expr {$dx + ($x1 + $x2) * 0.0025}] bottom [expr {$dy + $bottom}] \
-        top [expr {$dy + $top}] pad [expr {$pad eq "" ? "" : $dy + $pad}] \
-        above $above below $below ring $ring
-}
-
-# Moves a device so that its gate centre is at x and its diffusion starts
-# at bottom.
-proc put {device x bottom} {
-    set dx [expr {round(($x - [dict get $device x]) * 200)}]
-    set dy [expr {round(($bottom - [dict get $device bottom]) * 200)}]
-    select cell [dict get $device name]
-    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-    select clear
-    set shift [expr {$dy * 0.005}]
-    foreach key {x bottom top pad} {
-        set value [dict get $device $key]
-        if {$value ne ""} {
-            dict set device $key [expr {$key eq "x" ? $value + $dx * 0.005 : $value + $shift}]
-        }
-    }
-    dict set device centre [expr {([dict get $device bottom] + [dict get $device top]) / 2.0}]
-    set reach [expr {[dict get $device length] / 2.0 + 0.145}]
-    dict set device left [expr {[dict get $device x] - $reach}]
-    dict set device right [expr {[dict get $device x] + $reach}]
-    return $device
 }
 
 # comb
@@ -190,43 +69,6 @@ proc finger {comb name} {
     dict get [dict get $comb fingers] $name
 }
 
-# tap rings
-# Bars of 0.17 um diffusion, contact and local interconnect on the ring
-# lines, as the kit's guard rings are drawn, with metal1 on the sides
-# named. Rings that share a side are painted together, all diffusion
-# first, since diffusion painted over a contact would erase it.
-proc rings {tap specs} {
-    foreach phase {diffusion contact} {
-        foreach {comb metal} $specs {
-            set left [dict get $comb left]
-            set right [dict get $comb right]
-            set bottom [dict get $comb bottom]
-            set top [dict get $comb top]
-            set bars [dict create \
-                left [list $left $bottom $left $top] right [list $right $bottom $right $top] \
-                bottom [list $left $bottom $right $bottom] top [list $left $top $right $top]]
-            dict for {side bar} $bars {
-                lassign $bar x1 y1 x2 y2
-                if {$phase eq "diffusion"} {
-                    rect ${tap}diff [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-                    rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-                    continue
-                }
-                if {$x1 == $x2} {
-                    set contact [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]]
-                } else {
-                    set contact [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]]
-                }
-                rect ${tap}diffcont {*}$contact
-                if {$side in $metal} {
-                    rect viali {*}$contact
-                    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-                }
-            }
-        }
-    }
-}
-
 # finger wiring
 # Pins sit on a source or drain strip, clear of the poly contact's metal
 # when the finger carries one.
@@ -274,40 +116,7 @@ proc diode {comb side name} {
     rect m1 [expr {$x - 0.115}] [dict get $finger pad] [expr {$x + 0.115}] [dict get $finger centre]
 }
 
-# routing
-# Nets between combs run on vertical metal3 tracks, each pin reaching its
-# track on a horizontal metal2 stub from a via1 on the pin. The stubs of
-# every net are recorded so that clashes stop the script.
-set stubs {}
-
-proc route {net track pins} {
-    global stubs
-    set low ""
-    set high ""
-    foreach pin $pins {
-        lassign $pin x y lower
-        set y [on_grid $y]
-        via1 $x $y [expr {$lower eq "" ? "vertical" : $lower}]
-        segment m2 $x $y $track $y
-        via2 $track $y
-        set left [expr {min($x, $track) - 0.185}]
-        set right [expr {max($x, $track) + 0.185}]
-        foreach stub $stubs {
-            lassign $stub other other_left other_y other_right
-            if {$other ne $net && abs($other_y - $y) < 0.42 && $left < $other_right + 0.14 && $other_left < $right + 0.14} {
-                error "$net stub at $y clashes with $other at $other_y"
-            }
-        }
-        lappend stubs [list $net $left $y $right]
-        set low [expr {$low eq "" ? $y : min($low, $y)}]
-        set high [expr {$high eq "" ? $y : max($high, $y)}]
-    }
-    if {$high - $low < 0.8} {
-        set high [expr {$low + 0.8}]
-    }
-    segment m3 $track [expr {$low - 0.17}] $track [expr {$high + 0.17}] 0.34
-}
-
+# pins for route
 proc pin {comb name side} {
     set finger [finger $comb $name]
     list [dict get $finger $side] [pin_y $finger]
@@ -350,7 +159,7 @@ proc group {devices pad names} {
 }
 
 # layout
-set devices [netlist_devices $env(NETLIST)]
+set devices [netlist_devices $env(NETLIST) flicker_bias]
 set triodes [stack_count $devices triode]
 set controls [stack_count $devices control]
 
@@ -375,7 +184,7 @@ set nfets [comb 0 0 [list \
     [group $devices bottom {diode kick_sense pbias_copy pair}] \
     [group $devices top $stack] \
     [group $devices top release_detect]]]
-rings psub [list $nfets {left right top bottom}]
+rings psub [list [ring_box $nfets] {left right top bottom}]
 
 set pair [finger_names $devices pair]
 bar $nfets left $pair
@@ -417,7 +226,7 @@ set divide [comb $divide_x 0 [list \
 set divider_top [expr {max([dict get $nbias top], [dict get $divide top])}]
 dict set nbias top $divider_top
 dict set divide top $divider_top
-rings psub [list $nbias {left right top bottom} $divide {left right bottom}]
+rings psub [list [ring_box $nbias] {left right top bottom} [ring_box $divide] {left right bottom}]
 
 set nbias_boost [finger_names $devices nbias_boost]
 bar $nbias left $nbias_boost
@@ -502,7 +311,7 @@ set kick_top [expr {[dict get $kick_cap top] + $ring_above}]
 set inverter_line [on_grid [expr {$kick_top + 1.8}]]
 set inverter_x [on_grid [expr {[dict get $pfets right] + 0.715 + [dict get $devices invert_p l] / 2.0}]]
 set inverter [comb $inverter_x $inverter_line [list [group $devices top invert_p]]]
-rings nsub [list $pfets {left right top bottom} $inverter {left right top bottom}]
+rings nsub [list [ring_box $pfets] {left right top bottom} [ring_box $inverter] {left right top bottom}]
 rect nwell [expr {[dict get $pfets left] - 0.265}] [expr {$pfet_line - 0.265}] \
     [expr {[dict get $pfets right] + 0.265}] [expr {[dict get $pfets top] + 0.265}]
 rect nwell [dict get $pfets right] [expr {$inverter_line - 0.265}] \
@@ -518,7 +327,7 @@ set detector_x [on_grid [expr {[dict get $pfets right] + 0.65 + 0.715 + [dict ge
 set detector [comb $detector_x $detector_line [list \
     [group $devices bottom boost_detect] \
     [group $devices top invert_n]]]
-rings psub [list $detector {left right top bottom}]
+rings psub [list [ring_box $detector] {left right top bottom}]
 foreach name {boost_detect invert_n} {
     tie $detector left $name
 }

@@ -1,50 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] drawing.tcl]
-
-# netlist sizes
-# Returns a dict from instance name to a dict of model, w, l and nf.
-proc netlist_devices {path cell} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set inside [expr {$name eq $cell}]
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^x(\S+)\s} $line -> instance]} {
-            continue
-        }
-        if {![regexp {sky130_fd_pr__(\S+)} $line -> model]} {
-            error "$path: no kit model on x$instance"
-        }
-        if {[regexp -nocase {\sm=(\S+)} $line -> multiplier] && $multiplier != 1} {
-            error "$path: x$instance has m=$multiplier, and the layout draws one device for each line"
-        }
-        set size [dict merge [dict create model $model] [line_sizes $path $instance $line]]
-        dict set devices [string tolower $instance] $size
-    }
-    set names {tail input_plus input_minus diode_left diode_right cross_left cross_right
-        sense_left sense_right mirror mirror_out}
-    foreach name $names {
-        if {![dict exists $devices $name]} {
-            error "$path: no x$name in $cell"
-        }
-    }
-    foreach name [dict keys $devices] {
-        if {$name ni $names} {
-            error "$path: x$name in $cell is not drawn by this layout"
-        }
-    }
-    return $devices
-}
+source [file join [file dirname [file normalize [info script]]] fingers.tcl]
 
 # Devices drawn under one poly sheet, in one array or as one another's
 # mirror image must agree in the properties named: model, l, width (of a
@@ -86,84 +41,6 @@ proc finger_list {devices name} {
     return $list
 }
 
-# via2 with its metal2 stretched along a horizontal wire
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# device generator
-# Each finger is its own one-finger cell with no guard ring. The
-# generator places a new cell by its bounding box, so the channel and the
-# poly contact are read back from the cell itself.
-proc device {name model width length pad} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $width l $length nf 1 m 1 guard 0 \
-        topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}]
-    set cell [instance list celldef $name]
-    select cell $name
-    lassign [box values] parent_x parent_y
-    select clear
-
-    load $cell
-    select top cell
-    lassign [box values] local_x local_y
-    select clear
-    select area [dict get {nfet_01v8 nmos nfet_01v8_lvt nmoslvt pfet_01v8 pmos
-        pfet_01v8_lvt pmoslvt pfet_01v8_hvt pmoshvt} $model]
-    lassign [select bbox] x1 y1 x2 y2
-    if {$pad ne ""} {
-        select clear
-        select area polycont
-        lassign [select bbox] - contact_low - contact_high
-    }
-    select clear
-    load $::top_cell
-
-    # offset and extents in um
-    set dx [expr {($parent_x - $local_x) * 0.005}]
-    set dy [expr {($parent_y - $local_y) * 0.005}]
-    set bottom [expr {$dy + $y1 * 0.005}]
-    set top [expr {$dy + $y2 * 0.005}]
-    set finger [dict create name $name width $width length $length \
-        x [expr {$dx + ($x1 + $x2) * 0.0025}] bottom $bottom top $top pad "" above 0.13 below 0.13]
-    if {$pad ne ""} {
-        set low [expr {$dy + $contact_low * 0.005}]
-        set high [expr {$dy + $contact_high * 0.005}]
-        dict set finger pad [expr {($low + $high) / 2.0}]
-        if {$pad eq "top"} {
-            dict set finger above [expr {$high + 0.08 - $top}]
-        } else {
-            dict set finger below [expr {$bottom - $low + 0.08}]
-        }
-    }
-    return $finger
-}
-
-# Moves a finger so that its gate centre is at x and its diffusion starts
-# at bottom.
-proc put {finger x bottom} {
-    set dx [expr {round(($x - [dict get $finger x]) * 200)}]
-    set dy [expr {round(($bottom - [dict get $finger bottom]) * 200)}]
-    select cell [dict get $finger name]
-    if {$dx >= 0} {move e $dx} else {move w [expr {-$dx}]}
-    if {$dy >= 0} {move n $dy} else {move s [expr {-$dy}]}
-    select clear
-    dict set finger x [expr {[dict get $finger x] + $dx * 0.005}]
-    foreach key {bottom top pad} {
-        set value [dict get $finger $key]
-        if {$value ne ""} {
-            dict set finger $key [expr {$value + $dy * 0.005}]
-        }
-    }
-    set reach [expr {[dict get $finger length] / 2.0 + 0.145}]
-    dict set finger centre [expr {([dict get $finger bottom] + [dict get $finger top]) / 2.0}]
-    dict set finger left [expr {[dict get $finger x] - $reach}]
-    dict set finger right [expr {[dict get $finger x] + $reach}]
-    return $finger
-}
-
 # column
 # Fingers of one gate stand one over the other, 0.28 um apart, under one
 # poly sheet whose contact is on the top or the bottom finger. The floor
@@ -177,7 +54,7 @@ proc column {x floor model length pad fingers} {
         if {($pad eq "bottom" && $index == 0) || ($pad eq "top" && $index == $count - 1)} {
             set own $pad
         }
-        set finger [device $name $model $width $length $own]
+        set finger [device $name $model $width $length topc [expr {$own eq "top"}] botc [expr {$own eq "bottom"}]]
         if {$index == 0} {
             set bottom [expr {$floor + [dict get $finger below]}]
         } else {
@@ -212,44 +89,6 @@ proc comb {x line model length groups} {
         bottom $line top [on_grid [expr {$floor - 0.22 + 0.345}]]
 }
 
-proc ring_box {comb} {
-    list [dict get $comb left] [dict get $comb bottom] [dict get $comb right] [dict get $comb top]
-}
-
-# tap rings
-# Bars of 0.17 um tap, contact and local interconnect on the ring lines,
-# as the kit's guard rings are drawn, with metal1 on the sides named.
-# Rings that share a side are painted together, all tap first, since tap
-# painted over a contact would erase it.
-proc rings {tap specs} {
-    foreach phase {tap contact} {
-        foreach {box metal} $specs {
-            lassign $box left bottom right top
-            set bars [dict create \
-                left [list $left $bottom $left $top] right [list $right $bottom $right $top] \
-                bottom [list $left $bottom $right $bottom] top [list $left $top $right $top]]
-            dict for {side bar} $bars {
-                lassign $bar x1 y1 x2 y2
-                if {$phase eq "tap"} {
-                    rect ${tap}diff [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-                    rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-                    continue
-                }
-                if {$x1 == $x2} {
-                    set contact [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]]
-                } else {
-                    set contact [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]]
-                }
-                rect ${tap}diffcont {*}$contact
-                if {$side in $metal} {
-                    rect viali {*}$contact
-                    rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-                }
-            }
-        }
-    }
-}
-
 proc nwell_over {left bottom right top} {
     rect nwell [expr {$left - 0.265}] [expr {$bottom - 0.265}] [expr {$right + 0.265}] [expr {$top + 0.265}]
 }
@@ -279,45 +118,7 @@ proc diode {finger side} {
     rect m1 [expr {$x - 0.115}] $pad [expr {$x + 0.115}] [dict get $finger centre]
 }
 
-# routing
-# Nets between blocks run on vertical metal3 tracks, each pin reaching
-# its track on a horizontal metal2 stub from a via1 on the pin, or on the
-# metal2 of a bus that passes under the track. Stubs and buses are
-# recorded so that clashes stop the script.
-set stubs {}
-
-proc claim {net left y right} {
-    global stubs
-    foreach stub $stubs {
-        lassign $stub other other_left other_y other_right
-        if {$other ne $net && abs($other_y - $y) < 0.42 && $left < $other_right + 0.14 && $other_left < $right + 0.14} {
-            error "$net at $y clashes with $other at $other_y"
-        }
-    }
-    lappend stubs [list $net $left $y $right]
-}
-
-proc route {net track pins} {
-    set low ""
-    set high ""
-    foreach pin $pins {
-        lassign $pin x y lower
-        set y [on_grid $y]
-        if {$lower ne "bus"} {
-            via1 $x $y [expr {$lower eq "" ? "vertical" : $lower}]
-            segment m2 $x $y $track $y
-            claim $net [expr {min($x, $track) - 0.185}] $y [expr {max($x, $track) + 0.185}]
-        }
-        via2 $track $y
-        set low [expr {$low eq "" ? $y : min($low, $y)}]
-        set high [expr {$high eq "" ? $y : max($high, $y)}]
-    }
-    if {$high - $low < 0.8} {
-        set high [expr {$low + 0.8}]
-    }
-    segment m3 $track [expr {$low - 0.17}] $track [expr {$high + 0.17}] 0.34
-}
-
+# pins for route
 proc strip_pin {finger side} {
     list [dict get $finger $side] [dict get $finger centre]
 }
@@ -437,6 +238,21 @@ proc load_device {gate type} {
 
 # layout
 set devices [netlist_devices $env(NETLIST) flicker_comparator]
+
+# the devices this layout draws
+set names {tail input_plus input_minus diode_left diode_right cross_left cross_right
+    sense_left sense_right mirror mirror_out}
+foreach name $names {
+    if {![dict exists $devices $name]} {
+        error "$env(NETLIST): no x$name in flicker_comparator"
+    }
+}
+foreach name [dict keys $devices] {
+    if {$name ni $names} {
+        error "$env(NETLIST): x$name in flicker_comparator is not drawn by this layout"
+    }
+}
+
 same_kind $devices {diode_left diode_right cross_left cross_right} {model l width}
 same_kind $devices {diode_left diode_right} nf
 same_kind $devices {cross_left cross_right} nf

@@ -1,59 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] drawing.tcl]
 
-# netlist sizes
-# Returns a dict from instance name to a dict of model, w, l and nf.
-proc netlist_devices {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set devices [dict create]
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^\.subckt\s+flicker_schmitt\s} $line]} {
-            set inside 1
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^x(\S+)\s} $line -> instance]} {
-            continue
-        }
-        if {![regexp {sky130_fd_pr__(\S+)} $line -> model]} {
-            error "$path: no kit model on x$instance"
-        }
-        set size [dict merge [dict create model $model] [line_sizes $path $instance $line]]
-        dict set devices [string tolower $instance] $size
-    }
-
-    set expected {
-        pull_up_outer pfet_01v8 pull_up_inner pfet_01v8 feedback_up pfet_01v8
-        pull_down_inner nfet_01v8 pull_down_outer nfet_01v8 feedback_down nfet_01v8
-    }
-    if {[lsort [dict keys $devices]] ne [lsort [dict keys $expected]]} {
-        error "$path: flicker_schmitt holds [lsort [dict keys $devices]], not the six devices of the trigger"
-    }
-    dict for {name model} $expected {
-        set size [dict get $devices $name]
-        if {[dict get $size model] ne $model} {
-            error "$path: x$name is a [dict get $size model], not a $model"
-        }
-        if {[dict get $size nf] != 1} {
-            error "$path: x$name has [dict get $size nf] fingers, and each device is drawn as one"
-        }
-    }
-    return $devices
-}
-
 # device generator
-# The generator places a new cell by its bounding box, so the channel,
-# the poly and the poly contact are read back from the cell itself.
-# Heights in the record are from the channel's bottom until put places
-# the device.
-proc device {name size pad} {
+# Unlike the one-finger generator of flicker_bias and flicker_comparator,
+# this one reads the poly's extent as well, on which the column stacks
+# its fingers. Heights in the record are from the channel's bottom until
+# place_finger places the device.
+proc finger_cell {name size pad} {
     set model [dict get $size model]
     set length [dict get $size l]
     box 0 0 0 0
@@ -91,7 +43,7 @@ proc device {name size pad} {
 
 # Moves a device so that its gate centre is at x and its channel starts
 # at bottom.
-proc put {finger x bottom} {
+proc place_finger {finger x bottom} {
     set dx [expr {round($x * 200) - [dict get $finger centre]}]
     set dy [expr {round($bottom * 200) - [dict get $finger start]}]
     select cell [dict get $finger name]
@@ -125,11 +77,11 @@ proc column {devices line groups} {
             if {($pad eq "bottom" && $name eq [lindex $names 0]) || ($pad eq "top" && $name eq [lindex $names end])} {
                 set own_pad $pad
             }
-            set finger [device $name $size $own_pad]
+            set finger [finger_cell $name $size $own_pad]
             if {$last eq ""} {
-                set finger [put $finger 0 [on_grid [expr {$floor - [dict get $finger poly_low]}]]]
+                set finger [place_finger $finger 0 [on_grid [expr {$floor - [dict get $finger poly_low]}]]]
             } else {
-                set finger [put $finger 0 [on_grid [expr {[dict get $last top] + 0.28}]]]
+                set finger [place_finger $finger 0 [on_grid [expr {[dict get $last top] + 0.28}]]]
                 rect poly [expr {-$length / 2.0}] [dict get $last top] [expr {$length / 2.0}] [dict get $finger bottom]
             }
             dict set placed $name $finger
@@ -144,35 +96,6 @@ proc column {devices line groups} {
 
 proc member {column name} {
     dict get [dict get $column devices] $name
-}
-
-# tap ring
-# Bars of 0.17 um diffusion, contact, local interconnect and metal1 on the
-# ring lines, as the kit's guard rings are drawn. All diffusion is painted
-# first, since diffusion painted over a contact would erase it.
-proc ring {tap column} {
-    set left [dict get $column left]
-    set right [dict get $column right]
-    set bottom [dict get $column bottom]
-    set top [dict get $column top]
-    set bars [list [list $left $bottom $left $top] [list $right $bottom $right $top] \
-        [list $left $bottom $right $bottom] [list $left $top $right $top]]
-    foreach bar $bars {
-        lassign $bar x1 y1 x2 y2
-        rect ${tap}diff [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-        rect locali [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
-    }
-    foreach bar $bars {
-        lassign $bar x1 y1 x2 y2
-        if {$x1 == $x2} {
-            set contact [list [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]]
-        } else {
-            set contact [list [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]]
-        }
-        rect ${tap}diffcont {*}$contact
-        rect viali {*}$contact
-        rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
-    }
 }
 
 # finger wiring
@@ -238,7 +161,7 @@ proc riser {from to} {
 }
 
 # layout
-set devices [netlist_devices $env(NETLIST)]
+set devices [netlist_devices $env(NETLIST) flicker_schmitt]
 set length [dict get $devices pull_up_outer l]
 dict for {name size} $devices {
     if {[dict get $size l] != $length} {
@@ -260,7 +183,7 @@ set nfets [column $devices 0 {
     bottom {pull_down_inner pull_down_outer}
     top feedback_down
 }]
-ring psub $nfets
+rings psub [list [ring_box $nfets] {left right bottom top}]
 set down [bar $nfets right {pull_down_inner pull_down_outer feedback_down}]
 tie $nfets left pull_down_outer
 
@@ -275,7 +198,7 @@ set pfets [column $devices $pfet_line {
     bottom feedback_up
     top {pull_up_outer pull_up_inner}
 }]
-ring nsub $pfets
+rings nsub [list [ring_box $pfets] {left right bottom top}]
 rect nwell [expr {[dict get $pfets left] - 0.265}] [expr {$pfet_line - 0.265}] \
     [expr {[dict get $pfets right] + 0.265}] [expr {[dict get $pfets top] + 0.265}]
 set up [bar $pfets left {feedback_up pull_up_outer pull_up_inner}]

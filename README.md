@@ -52,7 +52,7 @@ The TOML reader of lib/gaiter/toml.tcl is the project's own. A version that read
 | study/ | short ngspice decks behind design choices, run as `study/run DECK CORNER` |
 | sizing/ | the sizing rule of each block |
 | xschem/ | schematics and symbols, and the scripts that type out the bias, comparator and Schmitt schematics |
-| layout/ | Magic scripts that draw each cell |
+| layout/ | Magic scripts that draw each cell, and the drawing procedures that they share |
 | benches/ | ngspice decks that gaiter and signoff run |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests, their inputs and the planted faults |
