@@ -6,23 +6,30 @@ XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x -r --tcl 'set undo_type mem
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .SECONDEXPANSION:
-.PHONY: all size netlist layout check-cutoff check-bias check-comparator check-schmitt check-cace corners mismatch signoff test
+.PHONY: all size netlist layout check-cutoff check-bias check-comparator check-schmitt check-divider check-cace corners mismatch signoff test
 
-all: size netlist layout check-cutoff check-bias check-comparator check-schmitt signoff
+all: size netlist layout check-cutoff check-bias check-comparator check-schmitt check-divider signoff
 
 size:
 	bin/gaiter size cace/flicker_detector.yaml sizing/lpf.tcl
 	bin/gaiter size cace/flicker_detector.yaml sizing/bias.tcl
 	bin/gaiter size cace/flicker_detector.yaml sizing/comparator.tcl
 	bin/gaiter size cace/flicker_detector.yaml sizing/schmitt.tcl
+	$(MAKE) build/netlist/flicker_schmitt.spice
+	bin/gaiter size cace/flicker_detector.yaml sizing/divider.tcl
 
 netlist: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice \
-    build/netlist/flicker_comparator.spice build/netlist/flicker_schmitt.spice
+    build/netlist/flicker_comparator.spice build/netlist/flicker_schmitt.spice \
+    build/netlist/flicker_divider.spice build/netlist/flicker_detector.spice
 
 build/netlist/flicker_lpf.spice: xschem/flicker_lpf.sch xschem/flicker_lpf.sym xschem/flicker_lpf_unit.sch xschem/flicker_lpf_unit.sym xschem/xschemrc
 build/netlist/flicker_bias.spice: xschem/flicker_bias.sch xschem/flicker_bias.sym xschem/xschemrc
 build/netlist/flicker_comparator.spice: xschem/flicker_comparator.sch xschem/flicker_comparator.sym xschem/xschemrc
 build/netlist/flicker_schmitt.spice: xschem/flicker_schmitt.sch xschem/flicker_schmitt.sym xschem/xschemrc
+build/netlist/flicker_divider.spice: xschem/flicker_divider.sch xschem/flicker_divider.sym xschem/xschemrc
+build/netlist/flicker_detector.spice: xschem/flicker_detector.sch xschem/flicker_detector.sym \
+    xschem/flicker_bias.sch xschem/flicker_lpf.sch xschem/flicker_lpf_unit.sch xschem/flicker_comparator.sch \
+    xschem/flicker_schmitt.sch xschem/flicker_divider.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 build/netlist/%.spice:
 	mkdir -p build/netlist $(HOME)/.xschem
@@ -31,7 +38,8 @@ build/netlist/%.spice:
 	grep -q '^\.subckt $* ' $@
 
 layout: build/layout/flicker_lpf/flicker_lpf.gds build/layout/flicker_bias/flicker_bias.gds \
-    build/layout/flicker_comparator/flicker_comparator.gds build/layout/flicker_schmitt/flicker_schmitt.gds
+    build/layout/flicker_comparator/flicker_comparator.gds build/layout/flicker_schmitt/flicker_schmitt.gds \
+    build/layout/flicker_divider/flicker_divider.gds
 
 build/layout/%.gds: layout/$$(*F).tcl layout/drawing.tcl layout/fingers.tcl build/netlist/$$(*F).spice
 	rm -rf $(@D) && mkdir -p $(@D)
@@ -50,6 +58,9 @@ check-comparator: netlist
 check-schmitt: build/netlist/flicker_schmitt.spice
 	bin/gaiter check cace/flicker_detector.yaml sizing/schmitt.tcl
 
+check-divider: build/netlist/flicker_schmitt.spice build/netlist/flicker_divider.spice
+	bin/gaiter check cace/flicker_detector.yaml sizing/divider.tcl
+
 check-cace: build/netlist/flicker_lpf.spice build/netlist/flicker_bias.spice
 	bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff -j 2 --out build/gaiter/run/plain
 	bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff -j 2 --backend cace --out build/gaiter/run/cace
@@ -64,6 +75,8 @@ corners: layout
 	signoff sim signoff/flicker_clock.toml comparator --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 	signoff sim signoff/flicker_clock.toml schmitt --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 	signoff sim signoff/flicker_clock.toml chain --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml divider --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
+	signoff sim signoff/flicker_clock.toml clock --schematic --samples 0 --corner tt,ss_cold,ff_hot,sf_cold,fs_hot,fs_cold
 
 mismatch: layout
 	signoff sim signoff/flicker_clock.toml lpf --corner tt --samples 30
@@ -74,5 +87,5 @@ signoff: layout
 
 test:
 	tclsh tests/run.tcl
-	$(MAKE) size netlist layout check-cutoff check-bias check-comparator check-schmitt check-cace mismatch
+	$(MAKE) size netlist layout check-cutoff check-bias check-comparator check-schmitt check-divider check-cace mismatch
 	signoff run signoff/flicker_clock.toml

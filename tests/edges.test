@@ -325,12 +325,12 @@ test edges-5.1 {success prints only the three figures} -body {
 } -result [list 0 "edge_errors = 0\nedge_rises = 8\nedge_falls = 8\n" ""]
 
 test edges-5.2 {without a file it reads edges.txt in $SIGNOFF_DIR} -setup {
-    set env(SIGNOFF_DIR) [makeDirectory signoff]
+    set env(SIGNOFF_DIR) [makeDirectory run-folder]
     file copy -force [file join $cases extra.txt] [file join $env(SIGNOFF_DIR) edges.txt]
 } -body {
     edges
 } -cleanup restore_signoff_dir -match glob -result [list 0 "edge_errors = 2\nedge_rises = 8\nedge_falls = 8\n" \
-    "edges: */signoff/edges.txt: the period from 81.0000 ms holds 2 rises and 1 fall\nedges: */signoff/edges.txt: the period from 91.0000 ms holds 0 rises and 1 fall\n"]
+    "edges: */run-folder/edges.txt: the period from 81.0000 ms holds 2 rises and 1 fall\nedges: */run-folder/edges.txt: the period from 91.0000 ms holds 0 rises and 1 fall\n"]
 
 test edges-5.3 {the window is set in ms and periods} -body {
     edges --from 55.5 --periods 3 [file join $cases glitch.txt]

@@ -1,8 +1,11 @@
 namespace eval gaiter::edges {
-    namespace export read_waveform edges count
+    namespace export read_waveform edges count read_clock clock
 
     # The divider after out switches near half the rail, and a slow ramp of out must count once.
     variable band {0.35 0.65}
+
+    # clk is judged once vdd has reached this share of its greatest value
+    variable settled 0.95
 }
 
 proc gaiter::edges::Fail {message} {
@@ -96,6 +99,149 @@ proc gaiter::edges::count {waveform from periods} {
         dict incr result falls $down
         dict lappend result periods [list $start $up $down]
     }
+    return $result
+}
+
+# the columns of a file that ngspice writes with wr_singlescale,
+# wr_vecnames and wrdata v(in) v(clk) v(vdd) supply, where supply is the
+# current drawn from vdd in A, positive when the rail supplies it
+proc gaiter::edges::read_clock {path} {
+    Ready read_columns $path {time in clk vdd supply}
+}
+
+# The mean of values from one time to another, by the trapezoidal rule:
+# the values are taken on straight lines between samples, so a window
+# edge between two samples cuts a sample span where it lies.
+proc gaiter::edges::Mean {times values from to} {
+    set area 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set time0 [lindex $times $index-1]
+        set time1 [lindex $times $index]
+        if {$time0 >= $to} {
+            break
+        }
+        if {$time1 <= $from || $time1 <= $time0} {
+            continue
+        }
+        set value0 [lindex $values $index-1]
+        set value1 [lindex $values $index]
+        set left [expr {max($time0, $from)}]
+        set right [expr {min($time1, $to)}]
+
+        # on a straight line the mean is the value at the middle
+        set middle [expr {$value0 + ($value1 - $value0) * (($left + $right) / 2.0 - $time0) / ($time1 - $time0)}]
+        set area [expr {$area + ($right - $left) * $middle}]
+    }
+    expr {$area / ($to - $from)}
+}
+
+# The clock count of a run of the clock bench, as a dict of first_edge,
+# errors, current and periods.
+#
+# The flicker periods run from one rise of in through its midpoint to the
+# next, half-open, so that an edge exactly on a period start belongs to
+# the period that starts there. Only full periods count: edges before the
+# first start or after the last are in none. The edges of clk are its
+# rises and falls with the dead band of edges, judged only from the first
+# sample at which vdd reaches the settled share of its greatest value, so
+# that clk following the rail up at power-up gives no edge. The 50 Hz
+# clock gives one edge, a rise or a fall, in every flicker period.
+#
+# first_edge, in s from t = 0, is the first edge such that every full
+# period from the one that holds it to the last full period of the run
+# holds exactly one edge, and the next edge follows it within a quarter
+# of a period of one period later. A false edge at power-up, a glitch, a
+# missed or an extra edge, or a divider that wakes in either state can
+# only make it later. A stray edge that lies alone in the period before
+# the clock's real start is refused by the spacing, unless it falls at
+# the clock's own phase, where it cannot be told from a clock edge.
+# Where no edge is such, there is no start, and first_edge is the time of
+# the run's last sample.
+#
+# The window is the given number of periods from the first period that
+# starts at or after from, in s, whatever the start. errors is the sum
+# over its periods of |edges - 1|, and a run with no start has the number
+# of periods as errors. current, in A, is the mean of supply over the
+# window. A run that does not hold the whole window fails.
+#
+# periods lists {start count} for the periods of the window.
+proc gaiter::edges::clock {waveform periods from} {
+    variable settled
+    if {![string is integer -strict $periods] || $periods < 1} {
+        Fail "the window must hold at least one flicker period, not \"$periods\""
+    }
+    if {![regexp "^$gaiter::ready::decimal\$" $from] || $from < 0} {
+        Fail "the window must start at a time of 0 s or more, not \"$from\""
+    }
+
+    # full periods
+    set times [dict get $waveform time]
+    set starts [gaiter::ready::periods $times [dict get $waveform in]]
+    set full [expr {[llength $starts] - 1}]
+    if {$full < 1} {
+        set rises [expr {[llength $starts] == 1 ? "once" : "[llength $starts] times"}]
+        Fail "in rises through its midpoint $rises, which bounds no full flicker period"
+    }
+
+    # edges once the rail has settled
+    set supply [dict get $waveform vdd]
+    set greatest [tcl::mathfunc::max {*}$supply]
+    if {$greatest <= 0} {
+        Fail "vdd never rises above 0 V"
+    }
+    set level [expr {$settled * $greatest}]
+    set first_sample 0
+    while {[lindex $supply $first_sample] < $level} {
+        incr first_sample
+    }
+    set found [edges [lrange $times $first_sample end] [lrange [dict get $waveform clk] $first_sample end] \
+        [lrange $supply $first_sample end]]
+    set all [lsort -real [concat [dict get $found rises] [dict get $found falls]]]
+    set held [gaiter::ready::tally $starts $all]
+
+    # the start
+    set period [expr {([lindex $starts end] - [lindex $starts 0]) / $full}]
+    set first $full
+    while {$first > 0 && [llength [lindex $held $first-1 1]] == 1} {
+        incr first -1
+    }
+    # the next edge may lie in the partial period after the last full one
+    set first_edge ""
+    for {} {$first < $full} {incr first} {
+        set edge [lindex $held $first 1 0]
+        set next [lindex $all [lsearch -real -sorted -bisect $all $edge]+1]
+        if {$next ne "" && abs($next - $edge - $period) <= $period / 4.0} {
+            set first_edge $edge
+            break
+        }
+    }
+    if {$first_edge eq ""} {
+        set first_edge [lindex $times end]
+    }
+
+    # the window
+    # A from given as a printed period start can lie a hair above the
+    # start itself, so a thousandth of a period counts as on it.
+    set window 0
+    while {$window < $full && [lindex $starts $window] < $from - $period / 1000.0} {
+        incr window
+    }
+    if {$window + $periods > $full} {
+        set have [expr {$full - $window}]
+        set noun [expr {$have == 1 ? "period" : "periods"}]
+        Fail "the run holds $have full flicker $noun from [gaiter::ready::Milliseconds $from] ms, fewer than the window's $periods"
+    }
+    set result [dict create first_edge $first_edge errors 0 periods {}]
+    foreach entry [lrange $held $window [expr {$window + $periods - 1}]] {
+        lassign $entry start edges
+        dict incr result errors [expr {abs([llength $edges] - 1)}]
+        dict lappend result periods [list $start [llength $edges]]
+    }
+    if {$first_edge == [lindex $times end]} {
+        dict set result errors $periods
+    }
+    dict set result current [Mean $times [dict get $waveform supply] \
+        [lindex $starts $window] [lindex $starts [expr {$window + $periods}]]]
     return $result
 }
 
