@@ -175,6 +175,71 @@ Every crossing gave one rising and one falling edge in each of the eight periods
 
 The tail's headroom falls below the 0.1 V that comparator_headroom holds at the specification's corners when a slow pfet meets 70 C and 0.9 V, with 0.040 V at sf and 0.056 V at ss. There the filters hold the inputs higher than at 0 C, while the slow pfet keeps the pair's source-gate voltage up. At sf the slow output's mean over the counted periods rose from 0.124 V at 0 C to 0.338 V at 70 C, and the pair's source-gate voltage fell only from 0.644 V to 0.510 V, so the tail rose from 0.768 V to 0.848 V on a rail of 0.9 V. These means came from the chain deck of the sf crossing at 70 C and the same deck at 0 C, which is the sf_cold corner, each run outside signoff with three measurements added. The tail then leaves saturation, but at both crossings it still drew 33 nA and the chain kept its edges. The row is not judged at the crossings, and the miss is recorded here and in the comparator's description.
 
+Clock bench
+-----------
+
+The clock bench ran once at each crossing on the schematic netlists of the detector, since its layout is not drawn yet, without mismatch samples. Each row is ``signoff sim signoff/flicker_clock.toml clock --schematic --samples 0`` with the corner and the moved values of the Run column. The runs also took the stretch rows' conditions, and the figures below are those without them. These runs were made with the benches, step limits and counting rules of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - first edge (ms)
+     - edge errors
+     - current (nA)
+     - Iu (pA)
+   * - ss at 0 C and 1.1 V
+     - ``--corner ss_cold --at vdd=1.1``
+     - 27.15
+     - 0
+     - 57.04
+     - 4.55
+   * - ss at 70 C and 0.9 V
+     - ``--corner ss_cold --at temp=70``
+     - 16.46
+     - 0
+     - 56.04
+     - 5.81
+   * - ff at 70 C and 0.9 V
+     - ``--corner ff_hot --at vdd=0.9``
+     - 16.57
+     - 0
+     - 71.13
+     - 8.85
+   * - ff at 0 C and 1.1 V
+     - ``--corner ff_hot --at temp=0``
+     - 25.44
+     - 0
+     - 60.80
+     - 6.92
+   * - sf at 70 C and 0.9 V
+     - ``--corner sf_cold --at temp=70``
+     - 44.97
+     - 0
+     - 51.99
+     - 6.87
+   * - sf at 70 C and 1.1 V
+     - ``--corner sf_cold --at temp=70 --at vdd=1.1``
+     - 45.25
+     - 0
+     - 69.99
+     - 7.52
+   * - fs at 0 C and 1.1 V
+     - ``--corner fs_cold --at vdd=1.1``
+     - 16.00
+     - 0
+     - 64.87
+     - 6.37
+   * - fs at 70 C and 0.9 V
+     - ``--corner fs_hot --at vdd=0.9``
+     - 17.12
+     - 0
+     - 72.15
+     - 7.81
+
+Every crossing gave one clock edge in each flicker period from its first edge to the end of the run. The start is latest when a slow pfet meets 70 C, with 44.97 ms at sf and 0.9 V and 45.25 ms at sf and 1.1 V, against 27.40 ms at sf_cold, within the 50 ms of clock_start by less than a flicker period. The row is not judged at the crossings. Among the stretch conditions at the crossings, the 15 mV flicker at sf and 70 C started only at 86.38 ms with 3 edge errors at 0.9 V and at 76.29 ms with 2 at 1.1 V, and at ss, 70 C and 15 mV ngspice stopped at the run's first step with "Timestep too small" on the input source, so that run gave no figure. A moved vdd takes the place of the 0.55 V of clock_edges_055 in these runs.
+
 Supply step
 -----------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, the review of the bench runner of the tool, and the review of the comparator and the Schmitt trigger. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, the review of the bench runner of the tool, the review of the comparator and the Schmitt trigger, and the review of the divider and the clock bench. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
 
 Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
 
@@ -90,9 +90,9 @@ Second review of the plan
      - Outcome
      - Covered by
    * - 1. A false edge at power-up passes clock_start
-     - Not run: the divider and the clock bench are not built. The case holds for the plan, whose clock_start took the first crossing of clk.
-     - Not built yet. The clock bench will take first_edge_ms as the first edge after which every flicker period gives one clock edge, and start the eight-cycle count of edge_errors at that edge.
-     - The pending rows of clock_start and clock_edges.
+     - Read, and run on the clock counter's test waveforms. The case held for the plan, whose clock_start took the first crossing of clk.
+     - Fixed. The clock bench takes first_edge_ms as the first edge after which every flicker period gives one clock edge and the next edge comes one period later, judged once vdd has settled. The review of the divider and the clock bench found the first form of this rule too lenient (below).
+     - tests/clock.test, spec:clock_start.
    * - 2. The cut-off rows can be met with the bench's bias
      - Read. The lpf bench feeds nbias from its own 6 pA reference, so the rows say nothing of the bias that the detector will make.
      - Not built yet. The cut-off rows are met now on the bench's bias. Once flicker_bias exists, the lpf bench and check-cutoff take nbias from it with all the detector's loads.
@@ -503,3 +503,62 @@ The change under review was flicker_comparator and flicker_schmitt as first size
      - signoff/pending.
 
 The review also ran cases that held. At sf_cold the chain gave 8 rising and 8 falling edges with the tail at 118.8 mV or more and the pair at 363 mV or more. At ff_hot the comparator drew 26.15 nA on average and the Schmitt trigger 0.12 nA, and the window was 7.23 mV to 7.42 mV at the chain's common mode of about 0.41 V. At fs_hot the inputs sat at 0.396 V to 0.471 V and both the tail and the pair kept at least 293 mV. With estimated junction areas, which the schematic netlists lack, the ff_hot trip moved by 0.02 mV. Over 30 samples at tt the offset sigma was 2.32 mV for the comparator, 2.36 mV for the filters and 3.44 mV for both. Kickback moved the slow node by at most 0.15 mV and the trip points by 0.1 mV. The Schmitt trigger switched at 56 % to 63 % of vdd rising and 15 % to 28 % falling, and crossed 10 % and 90 % of vdd exactly 16 times in 8 periods at tt and sf_cold. A trial of the faster comparator gave no edge errors over 30 samples at ss_cold and at sf_cold, with an upward margin of 9.87 mV (sigma 4.77 mV) and 10.66 mV (sigma 3.55 mV).
+
+Review of the divider and the clock bench
+------------------------------------------
+
+The change under review was flicker_divider at L = 0.5 um, the detector's schematic, the divider and clock benches with the options of reltol=1e-4, vntol=1e-7, abstol=1e-16 and chgtol=1e-17 and no step limit, the length rule, and the clock counter under its first rules, whose window started at the first edge. One fresh reviewer saw only the requirements (the specification's clock rows, the divider's part of the issue and the counting rule) and the change. It ran the clock and divider benches through signoff on the schematic at ss_cold, ff_hot and fs_hot with the stretch conditions, its own decks of the divider and of the clock bench, and bin/clock on waveforms it wrote. Those decks and waveforms are not in the repository. It did not run the mismatch rows, the layout or the project's tests. The divider's layout was started while the review ran, after its runs of the divider had reported and before its report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A false edge at power-up passes as the start
+     - bin/clock on waveforms made for the review, and on copies of the clock bench's own runs with only the rows of the ramp changed. clk held at 0 V while vdd was under 0.1 V, then following it, gave a start at 0.891 ms in place of 16.455 ms at ff_hot. A divider waking with an edge at 0.5 ms gave 0.515 ms in place of 16 ms. In the unchanged runs the first period was refused only because it held two to four edges of the ramp.
+     - serious
+     - Fixed. clk is judged only once vdd has reached 0.95 of its greatest value, and the start edge must be followed by the next edge one period later within a quarter period. Both waveforms now give the real start. A stray edge at the clock's own phase is still taken, since it cannot be told from a clock edge.
+     - tests/clock.test.
+   * - edge_errors cannot see an error after the start
+     - bin/clock on waveforms made for the review. An extra toggle at 62 ms or a missed edge at 66 ms moved the start to 76.015 ms and gave 0 edge errors, so clock_edges_mismatch would pass a sample with a late start or a glitch, since clock_start has no samples.
+     - serious
+     - Fixed. The window is now the 16 periods from the first period at or after 45 ms whatever the start, as in the chain bench, and a run that does not hold it fails. The two waveforms now give 1 and 2 edge errors. The design row clock_start_mismatch holds the start over the 30 samples. This departs from the issue's window from the first edge, under which the count could only see a window past the run's end.
+     - tests/clock.test, spec:clock_start_mismatch.
+   * - The bench's tolerances still let false toggles through
+     - The divider alone on ideal clock ramps with the bench's options and steps of up to 10 us gave double toggles at fs_hot on a 1 us ramp and false toggles at five other corners and ramps, all clean with a maximum step of 1 us or tighter tolerances and in runs with 20 ns steps. The divider bench with its input ramp cut to 1 us counted 7 errors at tt and 4 at ff_hot, on the input's breakpoints. A reltol of 1e-5 stopped the clock bench at its first step at ff_hot and fs_hot.
+     - serious
+     - Fixed. The divider bench limits the step to 1 us and the clock bench to 2 us. With 2 us the review's clock runs gave the same first edges within 1 us, in 248 s at ss_cold and 45 s at ff_hot.
+     - The benches' steps, spec:divider_toggle and the clock rows.
+   * - The flip-flop races on a slow clock
+     - The divider alone with 20 ns steps double toggled on clock ramps of 1 ms at ff_hot and 9 ms at tt, and held at 400 us (ff_hot) and 100 us (tt), since qb, master and slave make a loop with an odd number of inversions while both latches are open. The Schmitt trigger's real rises in the chain took 1.4 us at ff_hot to 37.2 us at sf_cold, and its falls 0.24 us to 0.5 us.
+     - minor
+     - None. The margin is about 285 times at ff_hot. No test holds it.
+     - Not covered.
+   * - A run with no start reports its last sample's time
+     - A 40 ms run with clk stuck low printed first_edge_ms = 40.0000 under the 50 ms of clock_start.
+     - minor
+     - Fixed with the fixed window. A run that does not hold the 16 periods from 45 ms fails.
+     - tests/clock.test.
+   * - A clock whose edges sit on a period's start reads as broken
+     - Edges jittered by 0.1 ms across a period's start gave no start and 16 errors. In the review's runs the edges sat 5.8 ms to 8.3 ms into their periods.
+     - minor
+     - None. The edge's place in its period is not reported as a figure.
+     - Not covered.
+   * - The start at other flicker phases
+     - The review's copy of the clock bench at phases of 90, 180 and 270 degrees gave first edges of 23.36, 31.25 and 29.75 ms at ss_cold (28.27 ms at phase 0), 25.13 to 41.00 ms at ss_cold with 15 mV, 13.52 to 20.40 ms at ff_hot and 13.81 to 20.54 ms at fs_hot.
+     - minor
+     - None. The clock bench runs at phase 0 only, and the start sequence's own rows hold eight phases.
+     - spec:start_ready and spec:start_release at eight phases.
+   * - Files
+     - A comment on the chain's count from 45 ms stood above the divider bench, the divider line of make corners had no layout to run on, and q and qb are the latches' own nodes, which a later load such as the level shifter sits on.
+     - minor
+     - The comment is moved, and the divider now has its layout. The load on q is left to the level shifter's step.
+     - Not covered.
+
+The review also ran cases that held. The divider toggled once on each rising edge of the Schmitt trigger at all six corners, its storage nodes stayed within 24 nV of a rail between edges at ff_hot, and it woke cleanly in both states on vdd ramps of 10 us, 1 ms and 10 ms at ss_cold, ff_hot, fs_hot and sf_cold. Its mean current from 50 ms to 210 ms was 0.002 nA at ss_cold, 0.011 nA at ff_hot and 0.004 nA at fs_hot, and each real edge drew a charge of 8 fC to 15 fC. Junction areas, which the schematic netlist lacks, raised the current on an ideal clock at ff_hot from 11.0 pA to 12.3 pA.
+
+The tests of the counter written after the review found four more faults in it, none of which the review had reached. A start in the last full period was refused because its next edge lay in the partial period after it, a window from a period start as bin/clock prints it began one period late, the counter looped without end on a run whose vdd never rose above 0 V, and the procedure took NaN and hexadecimal numbers as the window's start. All four are fixed and held by tests/clock.test.

@@ -104,3 +104,5 @@ The filter parameters at the six corners of the specification make 12 runs of th
      - 0.89
 
 Eight workers ran the 12 runs 4.5 times faster than one. The runs come in two rounds of at most eight, and the command's own start, 0.16 s to 0.18 s in three runs of ``bin/gaiter run cace/flicker_detector.yaml detector_area``, which runs nothing, is not shared out, so the ratio stays under 8. This is a measurement of the machine at one time and gates nothing.
+
+The clock bench is the project's slowest run. The deck that signoff wrote for clock_edges at tt on the schematic netlists in the sign-off run of this release, with ``rusage all`` added, took 41.6 s, 44.6 s and 47.8 s of wall time in three runs of ``ngspice -b`` on one thread with that run's .spiceinit and little else running. Each run accepted 132,459 time points and rejected 6,093 over the 240 ms of the transient, whose step is limited to 2 us. The sign-off run itself, ``signoff run signoff/flicker_clock.toml`` on the 8 cores with the unit tests running beside it for part of the time, took 1490 s, of which 1070 s went to the spec check and 419 s to the faults. The spec check runs the clock bench 66 times (six corners, 30 samples and the 30 conditions of the stretch rows), and the fault no_keepers six times more. These are measurements of the machine at one time and gate nothing.
