@@ -47,10 +47,14 @@ proc segment {layer x1 y1 x2 y2 {width 0.26}} {
     }
 }
 
-proc port_label {name layer x y} {
+proc label_at {net layer x y} {
     box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
         [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
-    label $name c $layer
+    label $net c $layer
+}
+
+proc port_label {name layer x y} {
+    label_at $name $layer $x $y
     port make
 }
 

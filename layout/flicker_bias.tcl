@@ -399,10 +399,7 @@ port_label vss m1 [dict get $nfets left] [expr {[dict get $nfets top] / 2.0}]
 # internal net names
 foreach {net comb name side} [list timer $pfets timer_source left \
     boost_sense $pfets boost_load left boost_n $inverter invert_p right] {
-    lassign [pin $comb $name $side] x y
-    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
-        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
-    label $net c m1
+    label_at $net m1 {*}[pin $comb $name $side]
 }
 
 # write out

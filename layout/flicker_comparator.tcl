@@ -135,12 +135,6 @@ proc pad_port {net finger} {
     port_label $net m1 $x $y
 }
 
-proc label_at {net layer x y} {
-    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
-        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
-    label $net c $layer
-}
-
 # load columns
 # Positions in the right half of the load, from the centre line out. An
 # odd column has its source strip inward and faces the next column drain

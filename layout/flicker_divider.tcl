@@ -63,12 +63,6 @@ proc bus {net y xs} {
     claim $net [expr {$low - 0.18}] $y [expr {$high + 0.18}]
 }
 
-proc label_at {net layer x y} {
-    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
-        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
-    label $net c $layer
-}
-
 # layout
 set devices [netlist_devices $env(NETLIST) flicker_divider]
 set names {}

@@ -242,10 +242,7 @@ port_label vss m1 [dict get $nfets left] [expr {[dict get $nfets top] / 2.0}]
 
 # internal net names
 foreach {net place} [list up $up down $down] {
-    lassign $place x y
-    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um \
-        [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
-    label $net c m1
+    label_at $net m1 {*}$place
 }
 
 # write out
