@@ -9,6 +9,7 @@
 # supply is in A, written here in nA.
 
 set folder [file dirname [file normalize [info script]]]
+source [file join [file dirname $folder] breakpoints.tcl]
 
 # Breakpoints of clk, as fractions of vdd, for a divider that wakes at
 # the given level, 0 or 1, and toggles at each of the given times in ms.
@@ -34,32 +35,6 @@ proc steady {first} {
         lappend times $time
     }
     return $times
-}
-
-# the breakpoints without those at the given times, with others added
-proc edit {breakpoints dropped added} {
-    set kept [lmap point $breakpoints {
-        if {[lindex $point 0] in $dropped} continue
-        set point
-    }]
-    lsort -real -index 0 [concat $kept $added]
-}
-
-# a value between breakpoints
-proc fraction {breakpoints time} {
-    set previous [lindex $breakpoints 0]
-    if {$time <= [lindex $previous 0]} {
-        return [lindex $previous 1]
-    }
-    foreach point [lrange $breakpoints 1 end] {
-        lassign $previous time0 value0
-        lassign $point time1 value1
-        if {$time <= $time1} {
-            return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
-        }
-        set previous $point
-    }
-    lindex $previous 1
 }
 
 # Breakpoints of supply in nA: 2 uA at 0.5 ms as vdd ramps, then 100 nA,

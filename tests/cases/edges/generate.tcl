@@ -5,6 +5,7 @@
 # midpoint of 0.5 V at 1, 11, 21 ... 131 ms.
 
 set folder [file dirname [file normalize [info script]]]
+source [file join [file dirname $folder] breakpoints.tcl]
 
 # Breakpoints of out, as fractions of vdd, for the periods that start at
 # first, first + 10 ... last ms. out rises from 2.5 to 3.5 ms into each
@@ -17,32 +18,6 @@ proc square {first last} {
             [list [expr {$start + 7.5}] 1] [list [expr {$start + 8.5}] 0]
     }
     return $breakpoints
-}
-
-# the breakpoints without those at the given times, with others added
-proc edit {breakpoints dropped added} {
-    set kept [lmap point $breakpoints {
-        if {[lindex $point 0] in $dropped} continue
-        set point
-    }]
-    lsort -real -index 0 [concat $kept $added]
-}
-
-# out between breakpoints, as a fraction of vdd
-proc fraction {breakpoints time} {
-    set previous [lindex $breakpoints 0]
-    if {$time <= [lindex $previous 0]} {
-        return [lindex $previous 1]
-    }
-    foreach point [lrange $breakpoints 1 end] {
-        lassign $previous time0 value0
-        lassign $point time1 value1
-        if {$time <= $time1} {
-            return [expr {$value0 + ($value1 - $value0) * ($time - $time0) / ($time1 - $time0)}]
-        }
-        set previous $point
-    }
-    lindex $previous 1
 }
 
 proc write {name breakpoints {ramp 0}} {
