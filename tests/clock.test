@@ -379,6 +379,10 @@ test clock-1.24 {a start in the last full period is found by the edge that follo
     judge [file join $cases final.txt] 18
 } -match near -result [list 185.15 17 102.7778 [concat [silent 11 171] [steady 181 181]]]
 
+test clock-1.26 {started says whether the run has a start} -body {
+    lmap name {clean stuck} {dict get [gaiter::edges::clock [case $name] 16 0.005] started}
+} -result {1 0}
+
 # the current
 #
 # The clean clock's window runs from 11 to 171 ms, 160 ms, and holds the

@@ -135,8 +135,8 @@ proc gaiter::edges::Mean {times values from to} {
     expr {$area / ($to - $from)}
 }
 
-# The clock count of a run of the clock bench, as a dict of first_edge,
-# errors, current and periods.
+# The clock count of a run of the clock bench, as a dict of started,
+# first_edge, errors, current and periods.
 #
 # The flicker periods run from one rise of in through its midpoint to the
 # next, half-open, so that an edge exactly on a period start belongs to
@@ -155,8 +155,8 @@ proc gaiter::edges::Mean {times values from to} {
 # only make it later. A stray edge that lies alone in the period before
 # the clock's real start is refused by the spacing, unless it falls at
 # the clock's own phase, where it cannot be told from a clock edge.
-# Where no edge is such, there is no start, and first_edge is the time of
-# the run's last sample.
+# Where no edge is such, there is no start, started is 0, and first_edge
+# is the time of the run's last sample.
 #
 # The window is the given number of periods from the first period that
 # starts at or after from, in s, whatever the start. errors is the sum
@@ -215,7 +215,8 @@ proc gaiter::edges::clock {waveform periods from} {
             break
         }
     }
-    if {$first_edge eq ""} {
+    set started [expr {$first_edge ne ""}]
+    if {!$started} {
         set first_edge [lindex $times end]
     }
 
@@ -231,13 +232,13 @@ proc gaiter::edges::clock {waveform periods from} {
         set noun [expr {$have == 1 ? "period" : "periods"}]
         Fail "the run holds $have full flicker $noun from [gaiter::ready::Milliseconds $from] ms, fewer than the window's $periods"
     }
-    set result [dict create first_edge $first_edge errors 0 periods {}]
+    set result [dict create started $started first_edge $first_edge errors 0 periods {}]
     foreach entry [lrange $held $window [expr {$window + $periods - 1}]] {
         lassign $entry start edges
         dict incr result errors [expr {abs([llength $edges] - 1)}]
         dict lappend result periods [list $start [llength $edges]]
     }
-    if {$first_edge == [lindex $times end]} {
+    if {!$started} {
         dict set result errors $periods
     }
     dict set result current [Mean $times [dict get $waveform supply] \
