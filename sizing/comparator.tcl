@@ -424,7 +424,7 @@ proc comparator::bench_text {datasheet bench} {
     set corner [lpf::corner tt]
     set values [dict merge [dict get $corner params] [dict create vdd [dict get $corner vdd]]]
     set parameter_lines [lmap {name value} $values {string cat ".param $name=$value"}]
-    set lines [split [lpf::contents $bench] \n]
+    set lines [split [gaiter::files::read_text $bench] \n]
     join [list [lindex $lines 0] [lpf::header $datasheet tt] {*}$parameter_lines \
         {*}$includes {*}[lrange $lines 1 end]] \n
 }

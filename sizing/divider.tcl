@@ -75,7 +75,7 @@ proc divider::bench_run {datasheet netlist corner name} {
     set waveform [file normalize [file join $scratch $name.txt]]
     file delete -force $waveform
 
-    set lines [split [lpf::contents $bench] \n]
+    set lines [split [gaiter::files::read_text $bench] \n]
     set body [join [lrange $lines 1 end] \n]
     set body [regsub -line {^\.end\s*$} $body ""]
     if {![regsub -line {^wrdata clock\.txt } $body "wrdata $waveform " body]} {
@@ -198,7 +198,7 @@ proc divider::read_record {} {
 # where the netlist's sizes differ from the rule's, as after a size
 # without make netlist
 proc divider::netlist_misses {netlist sizes} {
-    set text [lpf::contents $netlist]
+    set text [gaiter::files::read_text $netlist]
     set misses {}
     dict for {instance size} $sizes {
         if {![regexp -line -nocase "^x$instance .*\\mL=(\\S+) W=(\\S+) " $text -> length width]} {

@@ -430,28 +430,17 @@ proc lpf::check_area {cell area} {
     }
 }
 
-proc lpf::contents {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A sizing record is the rule's result dict, written whole so that a
 # crash never leaves half of one.
 proc lpf::save_record {path result} {
-    file mkdir [file dirname $path]
-    set channel [open $path.new w]
-    puts $channel $result
-    close $channel
-    file rename -force $path.new $path
+    gaiter::files::write_text $path $result\n
 }
 
 proc lpf::load_record {path keys} {
     if {![file readable $path]} {
         error "$path: no sizing record; run gaiter size first"
     }
-    set result [string trim [contents $path]]
+    set result [string trim [gaiter::files::read_text $path]]
     if {[catch {dict size $result}]} {
         error "$path: not a sizing record"
     }
@@ -472,7 +461,7 @@ proc lpf::netlist_counts {path} {
     if {![file readable $path]} {
         error "$path: no netlist; run make netlist"
     }
-    set text [contents $path]
+    set text [gaiter::files::read_text $path]
     if {![regexp -line -indices {^\.subckt flicker_lpf } $text start]} {
         error "$path: no .subckt flicker_lpf"
     }
@@ -490,7 +479,7 @@ proc lpf::netlist_counts {path} {
 # The bench runs the filters on flicker_bias with no ideal source, so
 # that the cut-off follows the bias that the detector makes.
 proc lpf::bench_bias {path} {
-    set text [contents $path]
+    set text [gaiter::files::read_text $path]
     if {![regexp -line {^x\S+\s.*\sflicker_bias\s*$} $text]} {
         error "$path: no instance of flicker_bias"
     }
@@ -540,7 +529,7 @@ proc lpf::bench_text {datasheet bench {parameters {}}} {
         }
         lappend includes ".include [file normalize $path]"
     }
-    set lines [split [contents $bench] \n]
+    set lines [split [gaiter::files::read_text $bench] \n]
     set values [dict merge [dict get [corner tt] params] $parameters [dict create vdd [dict get [corner tt] vdd]]]
     set parameter_lines [lmap {name value} $values {string cat ".param $name=$value"}]
     join [list [lindex $lines 0] [header $datasheet tt] {*}$parameter_lines \

@@ -45,7 +45,7 @@ proc schmitt::deck {datasheet title corner netlist body} {
 # the bench at a corner on a netlist
 proc schmitt::bench_run {datasheet netlist corner name} {
     variable bench
-    set lines [split [lpf::contents $bench] \n]
+    set lines [split [gaiter::files::read_text $bench] \n]
     set body [join [lrange $lines 1 end] \n]
     set body [regsub -line {^\.end\s*$} $body ""]
     gaiter::ngspice::run [deck $datasheet [lindex $lines 0] $corner $netlist $body] \

@@ -21,6 +21,7 @@ proc gaiter {args} {
         }
     }
     set channel [open $errors]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     list $status $output $text
@@ -28,6 +29,7 @@ proc gaiter {args} {
 
 proc results {folder} {
     set channel [open [file join $folder results.json]]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     json::json2dict $text
@@ -48,6 +50,7 @@ proc figures {parameter figure} {
 
 proc contents {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -107,6 +110,25 @@ test bench-1.6 {a parameter of another tool is listed and skipped} -body {
     list $status [dict get [parameter [results $out] area] skip] \
         [regexp {area: skipped} $output] [regexp {area is skipped} $stderr_text]
 } -match glob -result {0 {*magic_area*} 1 1}
+
+test bench-1.6.1 {a parameter whose status is skip is listed and not run, with that reason} -setup {
+    set folder [makeDirectory status-skip]
+    file copy -force [file join $cases divider.sp] $folder
+    set text [string map {"    display: Divider output\n" "    display: Divider output\n    status: skip\n"} [contents [file join $cases divider.yaml]]]
+    set channel [open [file join $folder skip.yaml] w]
+    fconfigure $channel -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+} -body {
+    set out [makeDirectory status-skip-out]
+    lassign [gaiter run [file join $folder skip.yaml] half --out $out] status output stderr_text
+    set half [parameter [results $out] half]
+    list $status [dict get $half skip] [llength [dict get $half runs]] \
+        [regexp {half: skipped, its status is skip} $output] [regexp {half is skipped: its status is skip} $stderr_text]
+} -cleanup {
+    removeDirectory status-skip
+    removeDirectory status-skip-out
+} -result {0 {its status is skip} 0 1 1}
 
 test bench-1.7 {one worker and three give the same figures in the same order} -body {
     set one [makeDirectory divider-one]
@@ -255,11 +277,13 @@ test bench-2.4.1 {conditions are passed after the bench, before its end} -body {
 test bench-2.5 {a folder that a live run holds fails, and a stale lock is taken} -body {
     set held [makeDirectory divider-held]
     set channel [open [file join $held run.lock] w]
+    fconfigure $channel -encoding utf-8
     puts $channel [pid]
     close $channel
     set live [gaiter run [file join $cases divider.yaml] area --out $held]
     set stale [makeDirectory divider-stale]
     set channel [open [file join $stale run.lock] w]
+    fconfigure $channel -encoding utf-8
     puts $channel 999999999
     close $channel
     set taken [gaiter run [file join $cases divider.yaml] area --out $stale]
@@ -319,5 +343,119 @@ test bench-3.2 {the spread of 400 devices in one run follows the Pelgrom hand ca
     set ratio [expr {[dict get $figures sigma_v] / [gaiter::pelgrom::sigma_vth nfet_01v8 1 1 1]}]
     expr {$ratio > 0.9 && $ratio < 1.1}
 } -result 1
+
+proc stopped {count} {
+    return "ngspice stopped an analysis at the limit of $count accepted points (stop after $count); a bench raises it with its own stop after line"
+}
+
+# ten million time points, stopped after two seconds or so on one core
+test bench-4.1 {a bench that crawls fails its run at the default limit} -body {
+    set out [makeDirectory limit-crawl]
+    lassign [gaiter run [file join $cases limit.yaml] crawl -j 1 --out $out] status
+    set run [lindex [dict get [parameter [results $out] crawl] runs] 0]
+    set deck [split [contents [file join [dict get $run folder] deck.sp]] \n]
+    list $status [dict get $run status] [dict get $run errors] [dict get $run figures time_points] \
+        [lrange $deck [lsearch $deck .control] [lsearch $deck .control]+1]
+} -result [list 1 error [list [stopped 1000000]] 1.000000e+06 {.control {stop after 1000000}}]
+
+test bench-4.2 {a bench's own stop after line takes the place of the default} -body {
+    set out [makeDirectory limit-own]
+    lassign [gaiter run [file join $cases limit.yaml] own_limit -j 1 --out $out] status
+    set run [lindex [dict get [parameter [results $out] own_limit] runs] 0]
+    set deck [split [contents [file join [dict get $run folder] deck.sp]] \n]
+    list $status [dict get $run errors] [dict get $run figures time_points] \
+        [lsearch -all -inline -regexp $deck {^\s*stop\s}]
+} -result [list 1 [list [stopped 500]] 5.000000e+02 {{stop after 500}}]
+
+test bench-4.3 {a bench without a control section fails before ngspice starts} -body {
+    set out [makeDirectory limit-no-control]
+    lassign [gaiter run [file join $cases limit.yaml] no_control -j 1 --out $out] status output stderr_text
+    set run [lindex [dict get [parameter [results $out] no_control] runs] 0]
+    list $status [dict get $run folder] [dict get $run errors] \
+        [regexp {no_control cannot run: the deck has no \.control section} $stderr_text] \
+        [glob -nocomplain -directory [file join $out runs] *]
+} -result {1 {} {{the deck has no .control section, so it cannot carry the limit of 1000000 accepted points for each analysis (stop after 1000000)}} 1 {}}
+
+# the ngspice processes that process ID started
+proc ngspice_children {id} {
+    set found {}
+    foreach path [glob -nocomplain /proc/$id/task/*/children] {
+        if {[catch {gaiter::files::read_text $path} text]} {
+            continue
+        }
+        foreach child $text {
+            if {![catch {gaiter::files::read_text /proc/$child/comm} name] && [string trim $name] eq "ngspice"} {
+                lappend found $child
+            }
+        }
+    }
+    return $found
+}
+
+# Starts gaiter run on the slow datasheet, whose two runs would take about
+# 20 s each, and sends SIGNAL once both ngspice processes are there. It
+# returns the exit status, the count of ngspice processes seen, those
+# still there, whether run.lock was there before the signal and after it,
+# and the last line of the output.
+proc stop_slow {signal out} {
+    set channel [open |[list tclsh $::command run [file join $::cases slow.yaml] -j 2 --out $out 2>@1] r]
+    set id [pid $channel]
+    set found {}
+    for {set try 0} {$try < 200 && [llength $found] < 2} {incr try} {
+        after 50
+        set found [ngspice_children $id]
+    }
+    set locked [file exists [file join $out run.lock]]
+    exec kill -s $signal $id
+    set output [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
+    }
+
+    # a process left behind is ended here, so that it does not run on
+    set living {}
+    foreach child $found {
+        if {![catch {gaiter::files::read_text /proc/$child/comm} name] && [string trim $name] eq "ngspice"} {
+            lappend living $child
+            catch {exec kill -s KILL $child}
+        }
+    }
+    list $status [llength $found] $living $locked [file exists [file join $out run.lock]] \
+        [lindex [split [string trim $output] \n] end]
+}
+
+test bench-5.1 {SIGTERM ends both ngspice runs, removes the lock and exits 143} -body {
+    stop_slow TERM [makeDirectory slow-term]
+} -result {143 2 {} 1 0 {gaiter run: stopped by SIGTERM, which ended 2 ngspice runs}}
+
+test bench-5.2 {SIGINT ends both ngspice runs, removes the lock and exits 130} -body {
+    stop_slow INT [makeDirectory slow-int]
+} -result {130 2 {} 1 0 {gaiter run: stopped by SIGINT, which ended 2 ngspice runs}}
+
+# The driver sends SIGTERM to itself while the decks are written, so the
+# signal comes before the pool starts.
+test bench-5.3 {a signal before the pool starts removes the lock and starts no ngspice} -body {
+    set driver [makeFile {
+        set project [lindex $argv 0]
+        foreach part {datasheet toml ngspice xschem sweep bench report cace} {
+            source [file join $project lib gaiter $part.tcl]
+        }
+        package require Tclx
+        rename gaiter::bench::Deck gaiter::bench::Written
+        proc gaiter::bench::Deck {args} {
+            kill SIGTERM [pid]
+            gaiter::bench::Written {*}$args
+        }
+        cd $project
+        catch {gaiter::bench::main [pwd] [lrange $argv 1 end]} message options
+        puts [list [dict get $options -errorcode] $message]
+    } signal_driver.tcl]
+    set out [makeDirectory limit-signal]
+    set output [exec tclsh $driver $project [file join $cases limit.yaml] crawl -j 1 --out $out 2>@1]
+    list $output [file exists [file join $out run.lock]] [file exists [file join $out runs crawl-1 deck.sp]] \
+        [file exists [file join $out runs crawl-1 run.log]]
+} -result {{{GAITER SIGNAL SIGTERM} {stopped by SIGTERM, which ended 0 ngspice runs}} 0 1 0}
 
 cleanupTests

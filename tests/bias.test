@@ -12,12 +12,14 @@ set datasheet [gaiter::datasheet::load [file join $project cace flicker_detector
 
 proc write {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts $channel $text
     close $channel
 }
 
 proc edit {path from to} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     write $path [string map [list $from $to] $text]
@@ -236,6 +238,7 @@ proc size_with {result} {
 proc written {} {
     lmap path [list $bias::schematic $bias::record] {
         set channel [open $path]
+        fconfigure $channel -encoding utf-8
         set text [read $channel]
         close $channel
         set text
@@ -270,5 +273,96 @@ test bias-9.4 {the cell area counts the rule's sizes in place of the drawn ones}
     set wide [bias::cell_area [rule_result {timer_cap W} 17]]
     format %.6f [expr {$wide - $narrow}]
 } -result 20.000000
+
+# Runs a script with gaiter::ngspice::run and gaiter::xschem::netlist in
+# place of ngspice and xschem. Each run is answered by the first pattern
+# in answers that matches its name, and its name, deck and expected
+# figures are kept in ::decks. The filter's netlist is the case's.
+proc simulating {answers script} {
+    set ::decks {}
+    set ::answers $answers
+    rename gaiter::ngspice::run gaiter::ngspice::run_ngspice
+    rename gaiter::xschem::netlist gaiter::xschem::netlist_xschem
+    proc gaiter::ngspice::run {text args} {
+        set name [dict get $args -name]
+        lappend ::decks [list $name $text [dict get $args -expect]]
+        foreach {pattern figures} $::answers {
+            if {[string match $pattern $name]} {
+                return $figures
+            }
+        }
+        error "no answer for the run $name"
+    }
+    proc gaiter::xschem::netlist {sch folder} {
+        if {[file tail $sch] eq "flicker_lpf.sch"} {
+            return $lpf::netlist
+        }
+        file join $folder [file rootname [file tail $sch]].spice
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename gaiter::ngspice::run {}
+        rename gaiter::ngspice::run_ngspice gaiter::ngspice::run
+        rename gaiter::xschem::netlist {}
+        rename gaiter::xschem::netlist_xschem gaiter::xschem::netlist
+    }
+}
+
+# the lines of a deck that name the start-up device
+proc kick_lines {deck} {
+    lassign $deck name text expect
+    list [lsearch -all -inline -regexp [split $text \n] {kick}] [lsearch -inline $expect kick_leak_pa]
+}
+
+test bias-10.1 {the corner deck carries the start-up device and its leakage only when given one} -body {
+    workspace
+    simulating {* {}} {
+        bias::corner_point $datasheet [list $lpf::netlist] ff_hot {0.42 8}
+        bias::corner_point $datasheet [list $lpf::netlist] ff_hot {}
+    }
+    list [kick_lines [lindex $decks 0]] [kick_lines [lindex $decks 1]]
+} -result [list [list [list \
+    "ekick kick_drain 0 xbias.pgate 0 1" \
+    "xkick kick_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8" \
+    "let kick_leak_pa = -i(ekick) * 1e12" \
+    "print kick_leak_pa"] kick_leak_pa] {{} {}}]
+
+# Answers for bias::design at every corner. The reference of 3.84 nA makes
+# ten diode fingers, and 5.8 pF over 0.25 V at 11 sinks of 10 times 6 pA
+# is a slew time of 2.197 ms. Each corner's sinks reach Iu at 4 ms, and
+# its boost ends after the slew time times its ratio. The drawn timer
+# capacitor of 16 um stays at 16 um for a least ratio from 2.0 to 2.06.
+proc design_answers {ratios} {
+    set point {iu_pa 6 idd_na 20 reference_na 3.84 kick_leak_pa 0.01 fast_v 0.25 fast_f 2.9e-12 slow_f 2.9e-12}
+    foreach name [dict keys $bias::margins] {
+        dict set point ${name}_v 0.3
+    }
+    set answers [list bias-reference {reference_na 3.84 source_mv 67.8} bias-* $point]
+    dict for {corner ratio} $ratios {
+        lappend answers timer-$corner [list sinks_ms 4 boost_ms [expr {4 + $ratio * 2.197}] release_ms 12]
+    }
+    return $answers
+}
+
+# bias::design empties its scratch folder, so it is given one of the test's.
+proc least_boost {ratios} {
+    workspace
+    set bias::unit_schematic [file join $::project xschem flicker_lpf_unit.sch]
+    set bias::scratch [makeDirectory bias-scratch]
+    simulating [design_answers $ratios] {
+        set result [bias::design $::datasheet]
+    }
+    list [format %.2f [dict get $result least_boost ratio]] [dict get $result least_boost corner] \
+        [dict get $result timer_cap W]
+}
+
+test bias-11.1 {the least boost ratio is found at the first corner} -body {
+    least_boost {tt 2.03 ss_cold 3 ff_hot 2.8 sf_cold 3.2 fs_hot 2.5 fs_cold 3}
+} -result {2.03 tt 16}
+
+test bias-11.2 {the least boost ratio is found at the last corner} -body {
+    least_boost {tt 3 ss_cold 2.5 ff_hot 2.8 sf_cold 3.2 fs_hot 3 fs_cold 2.03}
+} -result {2.03 fs_cold 16}
 
 cleanupTests

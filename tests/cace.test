@@ -41,10 +41,11 @@ set library /kit/sky130A/libs.tech/combined/sky130.lib.spice
 set small [gaiter::datasheet::load [file join $cases small.yaml]]
 set parameters [gaiter::datasheet::parameters $small]
 
-test cace-1.1 {a bench becomes a template with its conditions, the escapes and the echo} -body {
+# the fixture holds the template without the limit on the analyses
+test cace-1.1 {a bench becomes a template with its conditions, the escapes, the limit and the echo} -body {
     set conditions [gaiter::cace::Conditions [dict get $parameters out_level]]
     expr {[gaiter::cace::template [slurp [file join $cases small.sp]] $conditions {out_v load_ua} $library]
-        eq [slurp [file join $cases small.sch]]}
+        eq [string map {".control\n" ".control\nstop after 1000000\n"} [slurp [file join $cases small.sch]]]}
 } -result 1
 
 test cace-1.2 {the deck keeps brace expressions, loses its title and .end and gains the echo} -body {
@@ -66,6 +67,18 @@ test cace-1.4 {a bench without .endc cannot write its figures} -body {
     gaiter::cace::code "title\nv1 a 0 dc 1\n.op\n.end\n" {} {a_v} $library
 } -returnCodes error -result {the bench has no .endc, so no echo can write its figures}
 
+test cace-1.4.1 {the deck carries the limit after each .control line, or the bench's own} -body {
+    set lines [split [gaiter::cace::code "title\nv1 a 0 dc 1\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n" {} {a_v} $library] \n]
+    set own [split [gaiter::cace::code "title\nv1 a 0 dc 1\n.control\nstop after 200\nop\n.endc\n.end\n" {} {a_v} $library] \n]
+    list [lrange $lines 2 end] [lsearch -all -inline $own {stop after*}] \
+        [refusal {gaiter::cace::code "title\nv1 a 0 dc 1\n.op\n.endc\n.end\n" {} {a_v} $library}] \
+        [refusal {gaiter::cace::code "title\nv1 a 0 dc 1\n.control\nstop after 0\nop\n.endc\n.end\n" {} {a_v} $library}]
+} -result [list [list "v1 a 0 dc 1" .control "stop after 1000000" op .endc .control "stop after 1000000" op \
+        {echo $&a_v > CACE{simpath}/CACE{filename}_CACE{N}.data} .endc] \
+    {{stop after 200}} \
+    {{GAITER NGSPICE} {the deck has no .control section, so it cannot carry the limit of 1000000 accepted points for each analysis (stop after 1000000)}} \
+    {{GAITER NGSPICE} {line 5 of the deck, "stop after 0", is not stop after with a count of points from 1 to 2147483647, and ngspice would run the deck without a limit}}]
+
 test cace-1.5 {the escapes undo to the text} -body {
     set text "echo \"a \\ b\" {vdd} \\\\ \"\""
     expr {[gaiter::cace::Unescape [gaiter::cace::Escape $text]] eq $text}
@@ -77,7 +90,7 @@ test cace-1.6 {xschem netlists the template to the deck} -body {
     set conditions [gaiter::cace::Conditions [dict get $parameters out_level]]
     set bench [slurp [file join $cases small.sp]]
     set schematic [file join $folder small.sch]
-    gaiter::cace::Write $schematic [gaiter::cace::template $bench $conditions {out_v load_ua} $library]
+    gaiter::files::write_text $schematic [gaiter::cace::template $bench $conditions {out_v load_ua} $library]
     exec xschem -n -s -r -x -q --rcfile [file join $project xschem xschemrc] \
         -o $folder -N small.spice $schematic 2>@1
     expr {[gaiter::cace::Code [slurp [file join $folder small.spice]] deck]

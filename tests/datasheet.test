@@ -308,7 +308,7 @@ test datasheet-3.17 {a step may give 1000 values} -body {
 } -result {1000 {999 1000}}
 
 test datasheet-3.18 {a typical equal by value to the minimum is one value} -body {
-    set path [garble [file join $cases replace.yaml] same_typical.yaml {^    typical: 1.0$} {    typical: 0.90}]
+    set path [garble [file join $cases replace.yaml] same_typical.yaml {^    typical: 1.0$} {    typical: "0.90"}]
     dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] wide conditions vdd
 } -result {values {0.9 1.1} typical 0.90 unit V description supply}
 
@@ -322,7 +322,7 @@ foreach {number file pattern replacement reason} {
     1  empty_figure.yaml {^      fc_hz: \{unit: Hz\}$} {      fc_hz: [Hz]}
         {parameters cutoff spec fc_hz is not a mapping}
     2  empty_figure.yaml {^      gain_db: \{\}$} {      gain_db: {units: dB}}
-        {parameters cutoff spec gain_db units is not a CACE 5 figure key}
+        {parameters cutoff spec gain_db units is not a CACE 2.13 figure key}
     3  empty_figure.yaml {^    spec: \{\}$} {    spec: [fc_hz]}
         {parameters cutoff_unnamed spec is not a mapping}
     4  flat_spec.yaml {^        variables: \[null, hyst_v\]$} {        variables: [hyst_v, hyst_low_v]}
@@ -366,7 +366,7 @@ foreach {number file pattern replacement reason} {
     23 step.yaml {^    step: logarithmic$} {}
         {default_conditions frequency gives a stepsize but no step}
     24 step.yaml {^    step: linear$} {    steps: linear}
-        {default_conditions vdd steps is not a CACE 5 condition key}
+        {default_conditions vdd steps is not a CACE 2.13 condition key}
     25 other_tools.yaml {^      magic_area$} {      [magic_area, magic_drc]}
         {parameters area tool is neither a name nor a mapping of one tool}
     26 other_tools.yaml {^        script: run_lvs.tcl$} {        script: run_lvs.tcl\n      magic_drc: {}}
@@ -384,11 +384,39 @@ foreach {number file pattern replacement reason} {
     32 limit_keys.yaml {^(          value: 50\n          fail:) false$} {\1 true}
         {parameters current spec idd_na typical fail is true, and gaiter judges no run by its typical value}
     33 limit_keys.yaml {^          value: 10$} {          value: 10\n          margin: 2}
-        {parameters current spec idd_na minimum margin is not a CACE 5 limit key}
+        {parameters current spec idd_na minimum margin is not a CACE 2.13 limit key}
     34 limit_keys.yaml {^          value: 100$} {}
         {parameters current spec idd_na maximum has no value}
     35 limit_keys.yaml {^  current:$} {  current:\n    plots: {}}
-        {parameters current plots is not a CACE 5 parameter key}
+        {parameters current plots is not a CACE 2.13 parameter key}
+    36 cace_keys.yaml {^foundry: SkyWater$} {foundry: SkyWater\nfoundries: none}
+        {foundries is not a CACE 2.13 datasheet key}
+    37 cace_keys.yaml {^  license: Apache 2.0$} {  licence: Apache 2.0}
+        {authorship licence is not a CACE 2.13 authorship key}
+    38 cace_keys.yaml {^  simulation: simulation$} {  simulations: simulation}
+        {paths simulations is not a CACE 2.13 paths key}
+    39 cace_keys.yaml {^    repository: (.*)$} {    repo: \1}
+        {dependencies 0 repo is not a CACE 2.13 dependency key}
+    40 cace_keys.yaml {^    Vmax: vdd$} {    vmax: vdd}
+        {pins out vmax is not a CACE 2.13 pin key}
+    41 cace_keys.yaml {^    note: the rail of the detector$} {    notes: the rail of the detector}
+        {default_conditions vdd notes is not a CACE 2.13 condition key}
+    42 cace_keys.yaml {^    status: active$} {    state: active}
+        {parameters cutoff state is not a CACE 2.13 parameter key}
+    43 cace_keys.yaml {^        spiceinit_path: null$} {        spiceinit: null}
+        {parameters cutoff tool ngspice spiceinit is not a CACE 2.13 ngspice setting key}
+    44 cace_keys.yaml {^        gds_flatten: false$} {        flatten: false}
+        {parameters drc tool magic_drc flatten is not a CACE 2.13 magic_drc setting key}
+    45 cace_keys.yaml {^        legend: false$} {        key: false}
+        {parameters cutoff plot cutoff_vdd key is not a CACE 2.13 plot key}
+    46 cace_keys.yaml {^        display: Cut-off$} {        label: Cut-off}
+        {parameters cutoff variables fc_hz label is not a CACE 2.13 variable key}
+    47 cace_keys.yaml {^      magic_area:$} {      magic_areas:}
+        {parameters area tool magic_areas is not a CACE 2.13 tool}
+    48 cace_keys.yaml {^cace_format: 5.2$} {cace_format: "5.2"}
+        {cace_format is the text "5.2", and CACE 2.13 reads it as a number}
+    49 cace_keys.yaml {^        description: the -3 dB frequency$} {        descriptions: the -3 dB frequency}
+        {parameters cutoff spec fc_hz descriptions is not a CACE 2.13 figure key}
 } {
     test datasheet-4.$number "refused: $reason" -body {
         set path [garble [file join $cases $file] garbled_$number.yaml $pattern $replacement]
@@ -424,10 +452,135 @@ test datasheet-5.3 {the table brackets a limit that is not judged, and marks the
         [lindex [split [gaiter::datasheet::table [gaiter::datasheet::load [file join $cases enumerate.yaml]]] \n] 1]
 } -result {{current    idd_na  (10)     50       100      nA} {cutoff     fc_hz   -        -        150      Hz    vdd=0.9,1.0*,1.1 load=1e5*,1e3,1e6 temperature=70*,0,27}}
 
+test datasheet-5.5 {every key that CACE 2.13 reads loads, and a parameter whose status is skip is listed and not run} -body {
+    set parameters [gaiter::datasheet::parameters [gaiter::datasheet::load [file join $cases cace_keys.yaml]]]
+    list [dict get $parameters cutoff skip] [dict get $parameters skipped skip] [dict get $parameters drc skip] \
+        [lindex [split [gaiter::datasheet::table [gaiter::datasheet::load [file join $cases cace_keys.yaml]]] \n] end-7]
+} -result {{} {its status is skip} {tool magic_drc is not run by gaiter} {skipped: skipped, its status is skip}}
+
+test datasheet-5.6 {a status other than skip runs} -body {
+    set path [garble [file join $cases cace_keys.yaml] other_status.yaml {^    status: skip$} {    status: active}]
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] skipped skip
+} -result {}
+
 test datasheet-5.4 {a parameter with no figure still has a line} -body {
     set path [garble [file join $cases empty_figure.yaml] no_figure.yaml {^        variables: \[null, fc_hz\]$} {        variables: [null]}]
     lindex [split [gaiter::datasheet::table [gaiter::datasheet::load $path]] \n] end
 } -result {cutoff_unnamed  -        -        -        -        -}
+
+# One line a node of PyYAML's safe_load, the loader of CACE 2.13, with
+# its path, its Python type and its value as Python prints it, or its
+# length for a mapping or a list.
+set listing {
+import sys
+import yaml
+
+def escape(text):
+    return text.replace("\\", "\\\\").replace("\n", "\\n").replace("\t", "\\t")
+
+def walk(node, path):
+    if isinstance(node, dict):
+        print(f"{path}\tdict\t{len(node)}")
+        for key, value in node.items():
+            walk(value, f"{path}/{escape(str(key))}")
+    elif isinstance(node, list):
+        print(f"{path}\tlist\t{len(node)}")
+        for index, value in enumerate(node):
+            walk(value, f"{path}/{index}")
+    elif isinstance(node, float):
+        print(f"{path}\tfloat\t{node!r}")
+    elif isinstance(node, str):
+        print(f"{path}\tstr\t{escape(node)}")
+    else:
+        print(f"{path}\t{type(node).__name__}\t{node}")
+
+sys.stdout.reconfigure(encoding="utf-8")
+with open(sys.argv[1], encoding="utf-8") as stream:
+    walk(yaml.safe_load(stream), "")
+}
+
+proc pyyaml_listing {path} {
+    set channel [open |[list python3 -c $::listing $path] r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the same listing of the tree that gaiter reads
+proc gaiter_listing {node path} {
+    lassign $node type value
+    set escaped [string map [list \\ \\\\ \n \\n \t \\t] $value]
+    switch -- $type {
+        mapping {
+            set text "$path\tdict\t[dict size $value]\n"
+            dict for {key child} $value {
+                append text [gaiter_listing $child $path/[string map [list \\ \\\\ \n \\n \t \\t] $key]]
+            }
+            return $text
+        }
+        sequence {
+            set text "$path\tlist\t[llength $value]\n"
+            set index 0
+            foreach child $value {
+                append text [gaiter_listing $child $path/$index]
+                incr index
+            }
+            return $text
+        }
+        string {return "$path\tstr\t$escaped\n"}
+        bool {return "$path\tbool\t[string totitle $value]\n"}
+        null {return "$path\tNoneType\tNone\n"}
+        timestamp {return "$path\tdate\t$value\n"}
+        default {return "$path\t$type\t$escaped\n"}
+    }
+}
+
+set number 0
+foreach path [lsort [glob -directory $cases *.yaml]] {
+    test datasheet-6.[incr number] "gaiter reads [file tail $path] into the tree of PyYAML's safe_load" -body {
+        set expected [pyyaml_listing $path]
+        set read [gaiter_listing [gaiter::files::read_yaml $path] ""]
+        expr {$read eq $expected ? "equal" : "gaiter:\n$read\nPyYAML:\n$expected"}
+    } -result equal
+}
+
+test datasheet-6.20 {the bus condition, binary, octal and hexadecimal values load as CACE reads them} -body {
+    set datasheet [gaiter::datasheet::load [file join $cases bus_condition.yaml]]
+    list [dict get $datasheet default_conditions {b[7:0]}] \
+        [dict get [gaiter::datasheet::parameters $datasheet] trimmed conditions {b[7:0]} values]
+} -result {{description {trim code} minimum 0 typical 31 maximum 255} {0 31 255}}
+
+test datasheet-6.21 {quoted and unquoted numbers and a UTF-8 unit} -body {
+    set conditions [dict get [gaiter::datasheet::parameters [gaiter::datasheet::load [file join $cases number_forms.yaml]]] level conditions]
+    list [dict get $conditions temperature values] [dict get $conditions temperature unit] \
+        [dict get $conditions iref values] [dict get $conditions iref unit] [dict get $conditions cload unit]
+} -result {{-40 27 85.0 125} °C {0.001 1e-3 1.0e-3 1000.5 0.5} µA Ω}
+
+test datasheet-6.22 {a key read by tcllib's YAML reader in another shape is read as PyYAML reads it} -body {
+    set path [makeFile "name: x\nPDK: sky130A\ncace_format: 5.2\ndefault_conditions:\n  b\[7:0\]:\n    description: d\n    typical: 0b101\nparameters: {}\n" bracket.yaml]
+    dict get [gaiter::files::plain [gaiter::files::read_yaml $path]] default_conditions
+} -cleanup {
+    removeFile bracket.yaml
+} -result {{b[7:0]} {description d typical 5}}
+
+test datasheet-6.23 {bytes that are not UTF-8 fail} -body {
+    set path [file join [temporaryDirectory] latin.yaml]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel "name: x\nunit: \xB0C\n"
+    close $channel
+    refusal {gaiter::datasheet::load $path}
+} -cleanup {
+    file delete $path
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] latin.yaml]: the file is not UTF-8 text"]
+
+test datasheet-6.24 {a YAML value that PyYAML refuses fails as CACE would} -body {
+    set path [makeFile "name: x\nvalue: =\n" refused.yaml]
+    lindex [refusal {gaiter::datasheet::load $path}] 1
+} -cleanup {
+    removeFile refused.yaml
+} -match glob -result "*/refused.yaml: the YAML does not parse: could not determine a constructor for the tag *"
 
 file delete {*}$variants
 cleanupTests

@@ -33,6 +33,7 @@ test gaiter-1.2 {a missing datasheet fails and writes nothing} -body {
 
 test gaiter-1.3 {a datasheet for a kit not on this machine fails} -body {
     set source [open [file join $project cace flicker_detector.yaml]]
+    fconfigure $source -encoding utf-8
     set text [string map {"PDK: sky130A" "PDK: nokit"} [read $source]]
     close $source
     gaiter size [makeFile $text nokit.yaml] sizing/lpf.tcl
@@ -44,6 +45,7 @@ test gaiter-1.4 {a missing sizing rule fails} -body {
 
 test gaiter-1.5 {a bias rule given a datasheet without its parameters fails before it runs} -body {
     set source [open [file join $project cace flicker_detector.yaml]]
+    fconfigure $source -encoding utf-8
     set text [regsub {\n  bias_sink_current:.*?\n(  clock_edges_055:)} [read $source] "\n\\1"]
     close $source
     set before [stamp xschem/flicker_bias.sch]
@@ -69,10 +71,19 @@ test gaiter-2.3 {read of a missing datasheet fails naming the file} -body {
 
 test gaiter-2.4 {read of a garbled datasheet fails naming the key} -body {
     set source [open [file join $tests cases datasheet step.yaml]]
+    fconfigure $source -encoding utf-8
     set text [string map {"step: linear\n    stepsize: 0.1" "step: sideways\n    stepsize: 0.1"} [read $source]]
     close $source
     set path [makeFile $text sideways.yaml]
     gaiter read $path
 } -result [list 1 "gaiter read: [file join [temporaryDirectory] sideways.yaml]: default_conditions vdd step is \"sideways\", neither linear nor logarithmic"]
+
+test gaiter-2.5 {read prints UTF-8 with no locale set} -body {
+    set channel [open |[list env -u LANG -u LC_ALL -u LC_CTYPE tclsh $command read [file join $project cace flicker_detector.yaml]] r]
+    fconfigure $channel -translation binary
+    set bytes [read $channel]
+    close $channel
+    list [regexp -line "^detector_area +area .* \xC2\xB5m\xC2\xB2 " $bytes] [regexp "\xB0C" [string map {\xC2\xB0C {}} $bytes]]
+} -result {1 0}
 
 cleanupTests

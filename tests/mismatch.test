@@ -16,6 +16,7 @@ proc refusal {script} {
 
 proc slurp {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -23,6 +24,7 @@ proc slurp {path} {
 
 proc write {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }
@@ -237,5 +239,50 @@ test mismatch-5.8 {a sample whose run failed fails} -body {
     edit [file join $folder tt_sample_3 run.log] "No. of Data Rows : 351" "Error: no such vector as v(x)."
     refusal {mismatch::samples $folder tt 30}
 } -match glob -result "*/tt_sample_3/run.log: Error: no such vector as v(x)."
+
+# the bench's input level
+test mismatch-6.1 {the level of vin in the filter bench} -body {
+    mismatch::bench_input [file join $project benches lpf.sp]
+} -result 0.5
+
+test mismatch-6.2 {a vin line without a number, or no vin line, fails} -body {
+    set garbled [makeFile "vin in 0 dc level ac 1" garbled.sp]
+    set missing [makeFile "vdd vdd 0 dc 1" missing.sp]
+    list [refusal {mismatch::bench_input $garbled}] [refusal {mismatch::bench_input $missing}]
+} -match glob -result {{*/garbled.sp: no dc level on vin} {*/missing.sp: no dc level on vin}}
+
+# Runs a script with every ngspice run in the scratch folder, not under
+# the project's build folder.
+proc scratch_runs {script} {
+    set ::runs_root [makeDirectory ngspice]
+    rename gaiter::ngspice::run gaiter::ngspice::run_in_project
+    proc gaiter::ngspice::run {text args} {
+        run_in_project $text {*}$args -root $::runs_root
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename gaiter::ngspice::run {}
+        rename gaiter::ngspice::run_in_project gaiter::ngspice::run
+    }
+}
+
+# A diode-connected device in weak inversion carries I0 exp(Vgs / (n Vt)),
+# so n is I over gm Vt at its operating point. The slope run reads nn over
+# steps of 5 % either side of Iu. In the installed kit the two agree
+# within 1 % at 6 pA, and the test allows 3 %.
+test mismatch-7.1 {the sink's slope factor is I over gm Vt of a diode at Iu} -body {
+    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
+    set device @m.xdiode.msky130_fd_pr__nfet_01v8
+    set deck [join [list "diode at Iu" ".lib $library tt" ".option gmin=1e-15 temp=27" \
+        "iref 0 gate dc 6e-12" "xdiode gate gate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1" \
+        ".control" "op" "let gm_s = $device\[gm\]" "let id_a = $device\[id\]" "print gm_s id_a" ".endc" ".end"] \n]
+    scratch_runs {
+        set slopes [gaiter::pelgrom::slope_factors {W 24 L 0.25 nf 4} {W 2 L 4 nf 1} 6e-12 0.5 {process tt temp 27}]
+        set diode [gaiter::ngspice::run $deck -name test-diode -expect {gm_s id_a}]
+    }
+    set from_gm [expr {[dict get $diode id_a] / ([dict get $diode gm_s] * 0.025865)}]
+    expr {abs([dict get $slopes nn] / $from_gm - 1) < 0.03}
+} -result 1
 
 cleanupTests

@@ -5,6 +5,7 @@ set tests [file dirname [file normalize [info script]]]
 # listed misses
 set misses [dict create]
 set channel [open [file join $tests misses] r]
+fconfigure $channel -encoding utf-8
 foreach line [split [read $channel] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} {
@@ -23,6 +24,22 @@ if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
 }
 file mkdir $scratch
 tcltest::configure -testdir $tests -tmpdir $scratch
+
+# tcltest 2.5 writes a made file in the system encoding, which is
+# iso8859-1 when no locale is set, so the file is written again as UTF-8
+rename tcltest::makeFile tcltest::MakeFileInSystemEncoding
+proc tcltest::makeFile {contents name args} {
+    set path [MakeFileInSystemEncoding "" $name {*}$args]
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    if {[string index $contents end] eq "\n"} {
+        puts -nonewline $channel $contents
+    } else {
+        puts $channel $contents
+    }
+    close $channel
+    return $path
+}
 
 # record the outcome of every test
 set results {}
@@ -44,7 +61,7 @@ proc tcltest::test {name args} {
 # run every test file
 set errors {}
 foreach file [lsort [glob -directory $tests *.test]] {
-    if {[catch {uplevel #0 [list source $file]} message]} {
+    if {[catch {uplevel #0 [list source -encoding utf-8 $file]} message]} {
         lappend errors "error in [file tail $file]: $message"
     }
 }

@@ -20,6 +20,7 @@ proc refusal {script} {
 
 proc slurp {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -27,6 +28,7 @@ proc slurp {path} {
 
 proc write {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

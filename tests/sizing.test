@@ -39,12 +39,14 @@ set workspaces 0
 
 proc write {path text} {
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts $channel $text
     close $channel
 }
 
 proc edit {path from to} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     write $path [string map [list $from $to] $text]
@@ -52,6 +54,7 @@ proc edit {path from to} {
 
 proc record_with {key value} {
     set channel [open $lpf::record]
+    fconfigure $channel -encoding utf-8
     set record [read $channel]
     close $channel
     dict set record {*}$key $value
@@ -369,6 +372,7 @@ proc size_with {result} {
 
 proc contents {path} {
     set channel [open $path]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -415,5 +419,45 @@ test sizing-9.5 {a prediction 1.51 times under the target fails and writes nothi
     set before [written]
     list [catch {size_with [rule_result fc_fast_hz [expr {100 / 1.51}]]} message] $message [expr {[written] eq $before}]
 } -match glob -result {1 {the prediction misses the datasheet, so no size was written*fc_fast_hz*} 1}
+
+# Runs a script with gaiter::ngspice::run answering the rule's runs in
+# place of ngspice. The capacitor reads 2.88 pF at 0.25 V, and N units on
+# it cut off at N 9.861 Hz / (1 + 0.01 N). The drain at sf_cold sits at
+# 0.3 V and the pseudo-resistor drops 0.1 V.
+proc simulating {script} {
+    rename gaiter::ngspice::run gaiter::ngspice::run_ngspice
+    proc gaiter::ngspice::run {text args} {
+        switch -glob -- [dict get $args -name] {
+            lpf-drain_v {return {drain_v 0.3}}
+            lpf-drop_v {return {drop_v 0.1}}
+            lpf-capacitor {return {level_v 0.25 capacitance_f 2.88e-12}}
+            lpf-cutoff {
+                regexp {lpf with (\d+) units} $text -> count
+                return [list cutoff_hz [expr {$count * 9.861 / (1 + 0.01 * $count)}]]
+            }
+        }
+        error "no answer for the run [dict get $args -name]"
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename gaiter::ngspice::run {}
+        rename gaiter::ngspice::run_ngspice gaiter::ngspice::run
+    }
+}
+
+# Hand calculation: a unit cut-off of 9.861 Hz on 2.88 pF at 25.865 mV is
+# a slope factor of 1.300 (sizing-7.2), and the load ratio of 0.01 is a
+# unit load of 28.8 fF. For the slow target of 10 Hz, 6 pA over 2 pi times
+# 1.3 times 25.865 mV times 10 Hz is 2.840 pF, which less the load is
+# 2.811 pF.
+test sizing-10.1 {the capacitor is Iu over 2 pi n Vt fc less the unit load} -body {
+    workspace
+    simulating {
+        set result [lpf::design $datasheet]
+    }
+    list [format %.3f [dict get $result slope_factor]] [format %.3g [dict get $result unit_load_f]] \
+        [expr {abs([dict get $result capacitor_f] / 2.811e-12 - 1) < 0.01}]
+} -result {1.300 2.88e-14 1}
 
 cleanupTests

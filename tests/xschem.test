@@ -50,6 +50,7 @@ set mismatch [file join $tests fixtures xschem sky130_mismatch.sch]
 set gain [file join $tests fixtures xschem gain_stage.sch]
 set units [file join $tests cases xschem units.sch]
 set twice [file join $tests cases xschem twice.sch]
+set parameter [file join $tests cases xschem parameter.sch]
 
 test xschem-1.1 {read sizes of a vector and a plain instance} -body {
     gaiter::xschem::read_sizes $mismatch
@@ -110,7 +111,7 @@ test xschem-2.1 {missing file} -body {
     set path [file join [temporaryDirectory] absent.sch]
     lassign [refusal {gaiter::xschem::write_sizes $path {M1 {W 1}}}] code message
     list $code [string match "$path: cannot read the file: *" $message]
-} -result {{GAITER XSCHEM} 1}
+} -result {{GAITER FILES} 1}
 
 # each refusal leaves the copy as it was and no temporary file beside it
 foreach {number sizes reason} {
@@ -167,5 +168,17 @@ test xschem-4.2 {spaces after the last field of a line} -setup {
 } -body {
     dict keys [gaiter::xschem::read_sizes $sch]
 } -result {xunit xcap xsink}
+
+# A width drawn as a parameter is saved in escaped braces, W=\{wsink\}.
+test xschem-5.1 {a value in escaped braces reads without its escapes} -body {
+    gaiter::xschem::read_sizes $parameter
+} -result {xsink {W {{wsink}} L 4 nf 1 count 1}}
+
+test xschem-5.2 {a value in escaped braces is replaced whole} -setup {
+    set sch [copy $parameter]
+} -body {
+    gaiter::xschem::write_sizes $sch {xsink {W 3 nf 2}}
+    changes $parameter $sch
+} -result {{10 {W=\{wsink\}} W=3} {11 nf=1 nf=2}}
 
 cleanupTests

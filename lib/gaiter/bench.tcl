@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 package require json::write
 package require md5
 
@@ -16,6 +17,10 @@ namespace eval gaiter::bench {
     variable total 0
     variable outcomes {}
     variable program ""
+
+    # the pipe of each run that is running, and the first SIGINT or SIGTERM
+    variable channels {}
+    variable signal ""
 
     # the rndseed of gaiter::ngspice::init, which a run without mismatch keeps
     variable nominal_seed 12
@@ -38,10 +43,6 @@ proc gaiter::bench::Get {dictionary default args} {
     return $default
 }
 
-proc gaiter::bench::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 proc gaiter::bench::IsCount {text} {
     expr {[regexp {^[0-9]+$} $text] && [scan $text %d] > 0}
 }
@@ -51,17 +52,6 @@ proc gaiter::bench::Count {count word} {
         return "1 $word"
     }
     return "$count ${word}s"
-}
-
-proc gaiter::bench::Contents {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$path: cannot read the file: $message"
-    }
-    return $text
 }
 
 # The cores that this process may use, as nproc counts them from its
@@ -321,7 +311,7 @@ proc gaiter::bench::Models {kit process res cap mismatch} {
     }
     set folder [file join $kit libs.tech combined]
     set library [file join $folder sky130.lib.spice]
-    set text [Contents $library]
+    set text [gaiter::files::read_text $library]
     if {![regexp "\n\\.lib $process\n(.*?)\n\\.endl $process\n" $text -> section]} {
         Fail "$library: no section $process"
     }
@@ -394,7 +384,7 @@ proc gaiter::bench::Netlists {template text folder} {
 # conditions as .param lines at its end, where they override a default
 # that the bench gives itself, as they do under signoff.
 proc gaiter::bench::Deck {kit template point corner sample includes} {
-    set text [Contents $template]
+    set text [gaiter::files::read_text $template]
     set lines [split [string trimright $text \n] \n]
 
     set process [Get $point tt corner]
@@ -419,7 +409,7 @@ proc gaiter::bench::Deck {kit template point corner sample includes} {
         if {$name in $gaiter::bench::special} {
             continue
         }
-        if {![IsNumber $value]} {
+        if {![gaiter::files::is_number $value]} {
             Fail "condition $name = \"$value\" is not a number, so it cannot be a .param"
         }
         lappend parameters ".param $name=$value"
@@ -458,6 +448,7 @@ proc gaiter::bench::Start {index} {
     variable running
     variable program
     variable logs
+    variable channels
 
     set run [lindex $runs $index]
     set folder [dict get $run folder]
@@ -471,9 +462,10 @@ proc gaiter::bench::Start {index} {
         Finish $index [list "ngspice did not run: $channel"]
         return
     }
+    dict set channels $index $channel
     incr running
     set logs($index) ""
-    fconfigure $channel -blocking 0 -translation binary
+    fconfigure $channel -blocking 0 -encoding utf-8 -translation lf
     fileevent $channel readable [list gaiter::bench::Read $channel $index]
 }
 
@@ -485,17 +477,83 @@ proc gaiter::bench::Stopped {message options} {
     set ::gaiter::bench::finished 1
 }
 
+# The trap of SIGINT and SIGTERM records the first signal and ends the
+# pool's wait. Outside the pool the command stops at its next Halt. The
+# event ends a wait that begins after the signal, which would not see the
+# variable set before it.
+proc gaiter::bench::Signalled {name} {
+    variable signal
+    if {$signal eq ""} {
+        set signal $name
+        set ::gaiter::bench::finished 1
+        after 0 {set ::gaiter::bench::finished 1}
+    }
+}
+
+# Stops the command if a signal came. bin/gaiter takes the exit status
+# from the signal that the error carries.
+proc gaiter::bench::Halt {{ended 0}} {
+    variable signal
+    if {$signal ne ""} {
+        return -code error -errorcode [list GAITER SIGNAL $signal] \
+            "stopped by $signal, which ended [Count $ended {ngspice run}]"
+    }
+}
+
+# Ends the ngspice processes of the pool by their ids and waits for each,
+# so that none outlives the command, and returns how many runs were
+# ended. ngspice ends on SIGTERM, and one still there after about a
+# second is killed.
+proc gaiter::bench::End {} {
+    variable channels
+    variable running
+
+    set ids {}
+    dict for {index channel} $channels {
+        fileevent $channel readable {}
+        lappend ids {*}[pid $channel]
+    }
+    if {[llength $ids]} {
+        kill SIGTERM $ids
+    }
+    set living $ids
+    for {set try 0} {$try < 100 && [llength $living]} {incr try} {
+        after 10
+        set living [lmap id $living {
+            if {[catch {wait -nohang $id} status] || [llength $status]} continue
+            set id
+        }]
+    }
+    if {[llength $living]} {
+        kill SIGKILL $living
+        foreach id $living {
+            catch {wait $id}
+        }
+    }
+
+    # the processes are reaped, and a pipe that does not block is closed
+    # without waiting for them again
+    dict for {index channel} $channels {
+        fconfigure $channel -blocking 0
+        catch {close $channel}
+    }
+    set ended [dict size $channels]
+    set channels {}
+    set running 0
+    return $ended
+}
+
 # Two commands writing one folder would delete each other's runs.
 proc gaiter::bench::Lock {out} {
     file mkdir $out
     set path [file join $out run.lock]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+        if {![catch {gaiter::files::open_text $path {WRONLY CREAT EXCL}} channel]} {
             puts $channel [pid]
             close $channel
             return $path
         }
-        set owner [string trim [Contents $path]]
+        set owner [string trim [gaiter::files::read_text $path]]
         if {[regexp {^[0-9]+$} $owner] && [file exists /proc/$owner]} {
             Fail "$out is in use by gaiter run process $owner"
         }
@@ -507,10 +565,12 @@ proc gaiter::bench::Lock {out} {
 proc gaiter::bench::Read {channel index} {
     variable logs
     variable running
+    variable channels
     append logs($index) [read $channel]
     if {![eof $channel]} {
         return
     }
+    dict unset channels $index
     fconfigure $channel -blocking 1
     set causes {}
     try {
@@ -536,6 +596,7 @@ proc gaiter::bench::Finish {index causes} {
     variable failed
     variable queue
     variable total
+    variable signal
 
     set run [lindex $runs $index]
     set folder [dict get $run folder]
@@ -544,13 +605,8 @@ proc gaiter::bench::Finish {index causes} {
         set log $logs($index)
         unset logs($index)
     }
-    if {[catch {
-        set channel [open [file join $folder run.log] w]
-        fconfigure $channel -translation binary
-        puts -nonewline $channel $log
-        close $channel
-    } message]} {
-        lappend causes "cannot write run.log: $message"
+    if {[catch {gaiter::files::write_text [file join $folder run.log] $log} message]} {
+        lappend causes $message
     }
 
     # figures and failures from the log
@@ -582,7 +638,10 @@ proc gaiter::bench::Finish {index causes} {
     }
     Progress [Label $run]
 
-    # the next run in the queue
+    # the next run in the queue, unless a signal came
+    if {$signal ne ""} {
+        return
+    }
     if {[llength $queue]} {
         set next [lindex $queue 0]
         set queue [lrange $queue 1 end]
@@ -754,6 +813,7 @@ proc gaiter::bench::Table {results} {
 
 proc gaiter::bench::main {here arguments} {
     variable jobs
+    variable signal
     global env
 
     set root [pwd]
@@ -800,12 +860,20 @@ proc gaiter::bench::main {here arguments} {
     if {$out eq ""} {
         set out [file join $root build gaiter run [dict get $datasheet name]]
     }
+    # A signal is trapped while the command holds the lock, so that the
+    # lock and the runs go with it.
+    package require Tclx
     set lock [Lock $out]
+    set signal ""
+    signal trap {SIGINT SIGTERM} [list gaiter::bench::Signalled %S]
     try {
-        Main $root $path $options $datasheet $all $chosen $kit $benches $netlists $corners $out $arguments
+        set verdict [Main $root $path $options $datasheet $all $chosen $kit $benches $netlists $corners $out $arguments]
     } finally {
         file delete $lock
+        signal default {SIGINT SIGTERM}
     }
+    Halt
+    return $verdict
 }
 
 proc gaiter::bench::Main {root path options datasheet all chosen kit benches netlists corners out arguments} {
@@ -819,6 +887,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
     variable program
     variable jobs
     variable stopped
+    variable signal
 
     file delete -force [file join $out runs] [file join $out results.json]
     file mkdir [file join $out runs]
@@ -868,6 +937,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         set chosen {}
     }
     foreach name $chosen {
+        Halt
         set parameter [dict get $all $name]
         dict set parameter samples 0
         if {[dict get $parameter skip] ne ""} {
@@ -884,7 +954,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             if {![file readable $template]} {
                 Fail "its bench [Relative $root $template] does not exist"
             }
-            set text [Contents $template]
+            set text [gaiter::files::read_text $template]
             set includes [Netlists [Relative $root $template] $text $netlists]
 
             # conditions that the bench does not name are not run
@@ -905,10 +975,12 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             set used [Used $text [lsort -unique $offered]]
             lassign [Plan $name $parameter $corners [dict get $options samples] $own $used] samples planned
 
-            # every deck is written before any run starts
+            # every deck is written before any run starts, each with the
+            # limit on its analyses
             set decks {}
             foreach run $planned {
-                lappend decks [Deck $kit $template [dict get $run point] [dict get $run corner] [dict get $run sample] $includes]
+                lappend decks [gaiter::ngspice::limit [Deck $kit $template [dict get $run point] \
+                    [dict get $run corner] [dict get $run sample] $includes]]
             }
         } message]} {
             # a parameter that cannot be run fails as one run with the reason
@@ -938,12 +1010,8 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
             set index [llength $runs]
             set folder [file join $out runs $name-[expr {$index + 1}]]
             file mkdir $folder
-            set channel [open [file join $folder deck.sp] w]
-            puts -nonewline $channel $text
-            close $channel
-            set channel [open [file join $folder .spiceinit] w]
-            puts -nonewline $channel $gaiter::ngspice::init
-            close $channel
+            gaiter::files::write_text [file join $folder deck.sp] $text
+            gaiter::files::write_text [file join $folder .spiceinit] $gaiter::ngspice::init
             dict set run folder [Relative $root $folder]
             dict set run expect $expect
             dict set run spec $spec
@@ -954,6 +1022,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
     }
 
     # run them on the pool; a parameter that cannot run counts as a failed run
+    Halt
     set total [expr {[llength $waiting] + $unrun}]
     set done $unrun
     set failed $unrun
@@ -975,12 +1044,17 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         if {!$::gaiter::bench::finished} {
             vwait ::gaiter::bench::finished
         }
+        if {$signal ne ""} {
+            Halt [End]
+        }
         if {$stopped ne ""} {
+            End
             Fail "the worker pool stopped after $done of $total runs: $stopped"
         }
     }
 
     # the results
+    Halt
     set header [dict create datasheet [file join [file tail [file dirname $path]] [file tail $path]] \
         name [dict get $datasheet name] \
         command [join [concat bin/gaiter run $arguments] " "] \
@@ -988,9 +1062,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         commit [Commit $root] \
         inputs [Inputs [lsort -unique $inputs]]]
     set text [Results $header $parameters $plan $outcomes]
-    set channel [open [file join $out results.json] w]
-    puts $channel $text
-    close $channel
+    gaiter::files::write_text [file join $out results.json] $text\n
 
     set results [json::json2dict $text]
     puts [Table $results]

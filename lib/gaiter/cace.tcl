@@ -1,4 +1,4 @@
-package require yaml
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 package require json
 
 namespace eval gaiter::cace {
@@ -23,26 +23,6 @@ E {}}
 
 proc gaiter::cace::Fail {step message} {
     return -code error -errorcode {GAITER CACE} "$step: $message"
-}
-
-proc gaiter::cace::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc gaiter::cace::Contents {path} {
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc gaiter::cace::Write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The cace program is $GAITER_CACE, else the one in the project's virtual
@@ -110,7 +90,8 @@ proc gaiter::cace::Conditions {parameter} {
 # The deck that CACE runs, with CACE{name} where it substitutes. The
 # bench's title and .end go, since xschem writes its own. Each condition
 # is also a .param, as in the plain deck, because CACE sweeps only the
-# names that its template uses.
+# names that its template uses. The deck carries the limit on the points
+# of each analysis that gaiter::ngspice::limit gives the plain deck.
 proc gaiter::cace::code {bench conditions figures library} {
     variable special
 
@@ -142,7 +123,7 @@ proc gaiter::cace::code {bench conditions figures library} {
         error "the bench has no .endc, so no echo can write its figures"
     }
     set echo "echo [join [lmap figure $figures {string cat {$&} $figure}]] > CACE{simpath}/CACE{filename}_CACE{N}.data"
-    join [concat $header [linsert $lines $last $echo]] \n
+    gaiter::ngspice::limit [join [concat $header [linsert $lines $last $echo]] \n]
 }
 
 # Inside an xschem attribute a brace needs one backslash, and a quote or
@@ -270,7 +251,7 @@ proc gaiter::cace::Kit {kit folder} {
             }
         }
     }
-    Write [file join $copy libs.tech xschem xschemrc] [join [list \
+    gaiter::files::write_text [file join $copy libs.tech xschem xschemrc] [join [list \
         "# the kit's xschemrc without its viewer port, written by gaiter::cace" \
         "source [file join $kit libs.tech xschem xschemrc]" \
         "set bespice_listen_port {}"] \n]\n
@@ -290,7 +271,7 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
     if {![file readable $library]} {
         Fail $step "$library does not exist"
     }
-    set sections [split [Contents $library] \n]
+    set sections [split [gaiter::files::read_text $library] \n]
 
     # the parameters and their conditions
     foreach name $names {
@@ -310,7 +291,7 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
                     if {".lib $value" ni $sections} {
                         Fail $step "parameter $name: corner \"$value\" is not a section of $library"
                     }
-                } elseif {![IsNumber $value]} {
+                } elseif {![gaiter::files::is_number $value]} {
                     Fail $step "parameter $name: condition $condition = \"$value\" is not a number"
                 }
             }
@@ -340,18 +321,18 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
         if {![file readable $source]} {
             Fail $step "the bench $source of parameter $name does not exist"
         }
-        set text [Contents $source]
+        set text [gaiter::files::read_text $source]
         if {[catch {template $text [Conditions [dict get $parameters $name]] [dict get $columns $bench] $library} schematic]} {
             Fail $step "$source: $schematic"
         }
-        Write $target $schematic
+        gaiter::files::write_text $target $schematic
         foreach cell [gaiter::bench::Cells $text] {
             if {$cell ni $cells} {
                 lappend cells $cell
             }
         }
     }
-    Write [file join $templates spiceinit] $gaiter::ngspice::init
+    gaiter::files::write_text [file join $templates spiceinit] $gaiter::ngspice::init
 
     # the device under test, its symbol and the xschemrc
     foreach cell $cells {
@@ -364,15 +345,15 @@ proc gaiter::cace::Build {path datasheet parameters names folder} {
         Fail $step "$rc does not exist"
     }
     set design [dict get $datasheet name]
-    Write [file join $folder xschem $design.sch] [Wrapper $cells]
-    Write [file join $folder xschem $design.sym] [Symbol]
-    Write [file join $folder xschem xschemrc] [join [list \
+    gaiter::files::write_text [file join $folder xschem $design.sch] [Wrapper $cells]
+    gaiter::files::write_text [file join $folder xschem $design.sym] [Symbol]
+    gaiter::files::write_text [file join $folder xschem xschemrc] [join [list \
         "# the project's xschemrc with the netlisting of the Makefile, written by gaiter::cace" \
         "source $rc" \
         "set lvs_netlist 1"] \n]\n
 
     set variant [file join $folder cace [file tail $path]]
-    Write $variant [variant $datasheet $parameters $names]
+    gaiter::files::write_text $variant [variant $datasheet $parameters $names]
     Kit $kit [file join $folder kit]
     list $variant $columns
 }
@@ -407,7 +388,7 @@ proc gaiter::cace::simulation {folder bench parameter columns} {
     set path [file join $folder conditions.yaml]
     if {![file readable $path]} {
         lappend errors "conditions.yaml is missing"
-    } elseif {[catch {yaml::yaml2dict -file $path} values] || [catch {dict size $values}]} {
+    } elseif {[catch {gaiter::files::plain [gaiter::files::read_yaml $path]} values] || [catch {dict size $values}]} {
         lappend errors "conditions.yaml does not parse"
     } else {
         foreach condition [dict keys [Conditions $parameter]] {
@@ -432,7 +413,7 @@ proc gaiter::cace::simulation {folder bench parameter columns} {
         if {![file exists [file join $folder $file]]} {
             continue
         }
-        foreach line [split [Contents [file join $folder $file]] \n] {
+        foreach line [split [gaiter::files::read_text [file join $folder $file]] \n] {
             foreach pattern $gaiter::ngspice::failures {
                 if {[regexp -- $pattern $line]} {
                     lappend errors "$file: [string trim $line]"
@@ -449,9 +430,9 @@ proc gaiter::cace::simulation {folder bench parameter columns} {
         lappend errors "xschem wrote no deck $name.spice"
     } elseif {![file readable $schematic]} {
         lappend errors "the substituted template $name.sch is missing"
-    } elseif {[catch {Code [Contents $schematic] schematic} expected]} {
+    } elseif {[catch {Code [gaiter::files::read_text $schematic] schematic} expected]} {
         lappend errors "$name.sch: $expected"
-    } elseif {[catch {Code [Contents $deck] deck} lines]} {
+    } elseif {[catch {Code [gaiter::files::read_text $deck] deck} lines]} {
         lappend errors "$name.spice: $lines"
     } else {
         for {set line 0} {$line < max([llength $lines], [llength $expected])} {incr line} {
@@ -475,7 +456,7 @@ proc gaiter::cace::simulation {folder bench parameter columns} {
         if {![file readable $path]} {
             lappend errors "$data is missing"
         } else {
-            set rows [lmap line [split [Contents $path] \n] {
+            set rows [lmap line [split [gaiter::files::read_text $path] \n] {
                 if {[string trim $line] eq ""} continue
                 set line
             }]
@@ -487,7 +468,7 @@ proc gaiter::cace::simulation {folder bench parameter columns} {
             } else {
                 set own [dict get $parameter variables]
                 foreach figure $columns word $words {
-                    if {![IsNumber $word]} {
+                    if {![gaiter::files::is_number $word]} {
                         lappend errors "$data: $figure is \"$word\", not a number"
                     } elseif {$figure in $own} {
                         dict set figures [string tolower $figure] $word
@@ -564,7 +545,7 @@ proc gaiter::cace::run {root path names out jobs} {
         set source [file join $benches [dict get $parameters $name template]]
         if {[file readable $source]} {
             set conditions [dict get $parameters $name conditions]
-            set unnamed [gaiter::bench::Unnamed $conditions [Contents $source]]
+            set unnamed [gaiter::bench::Unnamed $conditions [gaiter::files::read_text $source]]
             dict set parameters $name conditions [dict remove $conditions {*}$unnamed]
         }
     }
@@ -620,7 +601,7 @@ proc gaiter::cace::compare {first second parameter figure tolerance} {
     set step "compare the back ends"
     set sides {}
     foreach path [list $first $second] {
-        if {[catch {json::json2dict [Contents $path]} results]} {
+        if {[catch {json::json2dict [gaiter::files::read_text $path]} results]} {
             Fail $step "$path: cannot read the results: $results"
         }
         set found ""
@@ -645,7 +626,7 @@ proc gaiter::cace::compare {first second parameter figure tolerance} {
                 Fail $step "$path: run [dict get $run index] of $parameter has no $figure"
             }
             set value [dict get $run figures $figure]
-            if {![IsNumber $value]} {
+            if {![gaiter::files::is_number $value]} {
                 Fail $step "$path: $figure of run [dict get $run index] is \"$value\", not a number"
             }
             lappend runs [list [lsort -stride 2 -index 0 [dict get $run conditions]] $value]

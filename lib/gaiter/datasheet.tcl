@@ -1,14 +1,36 @@
-package require yaml
-package require huddle
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval gaiter::datasheet {
     namespace export load limit condition parameters table
 
-    # the keys of CACE 5.2 at each level that gaiter reads
-    variable parameterKeys {description display unit spec tool conditions variables plot}
+    # The keys that CACE 2.13.0 reads or writes at each level of a datasheet
+    # of format 5.x, in its reader, parameter manager, tools, documentation
+    # writer and editor. A figure's description is kept although CACE reads
+    # none, since the public SKY130 datasheets give one.
+    variable topKeys {name description commit PDK PDK_ROOT cace_format foundry authorship paths
+        dependencies pins default_conditions parameters}
+    variable authorshipKeys {designer company institution email creation_date modification_date license}
+    variable pathKeys {root templates scripts runs netlist schematic layout magic verilog documentation
+        testbench simulation}
+    variable dependencyKeys {name path repository}
+    variable pinKeys {display description type direction Vmin Vmax imin imax note}
+    variable parameterKeys {name description display unit spec tool conditions variables plot status}
     variable figureKeys {display description unit minimum typical maximum}
     variable limitKeys {value fail calculation limit}
-    variable conditionKeys {description display unit minimum typical maximum enumerate step stepsize}
+    variable conditionKeys {description display unit minimum typical maximum enumerate step stepsize
+        direction note}
+    variable plotKeys {type xaxis yaxis limits title suffix grid legend}
+    variable variableKeys {display unit}
+    variable toolKeys {
+        ngspice {template variables format suffix jobs collate script script_variables spiceinit_path}
+        magic_area {args}
+        magic_drc {args gds_flatten}
+        magic_antenna_check {args gds_flatten}
+        netgen_lvs {args script}
+        klayout_drc {jobs args drc_script_path}
+        klayout_lvs {args script}
+        klayout_antenna_check {jobs args drc_script_path}
+    }
 
     # gaiter judges a minimum by the least value of the runs and a maximum
     # by the greatest, which are CACE's defaults, and no other way
@@ -25,12 +47,6 @@ proc gaiter::datasheet::Fail {message} {
     return -code error -errorcode {GAITER DATASHEET} $message
 }
 
-# Tcl's [string is double] also takes NaN, Inf, hexadecimal and padded
-# values, none of which belong in a datasheet.
-proc gaiter::datasheet::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 # scan, not expr, so that a leading zero is not read as octal
 proc gaiter::datasheet::Real {text} {
     scan $text %g
@@ -38,7 +54,7 @@ proc gaiter::datasheet::Real {text} {
 
 # Numbers compare by value, so that 1.0 and 1 are the same condition value.
 proc gaiter::datasheet::Same {first second} {
-    if {[IsNumber $first] && [IsNumber $second]} {
+    if {[gaiter::files::is_number $first] && [gaiter::files::is_number $second]} {
         return [expr {[Real $first] == [Real $second]}]
     }
     string equal $first $second
@@ -53,11 +69,31 @@ proc gaiter::datasheet::Among {value values} {
     return 0
 }
 
-# The shape of a node of the parsed file. The YAML reader gives an empty
-# flow mapping {} as an empty string, so empty stands for that, for null
-# and for a key with no value.
+# the node of the tagged tree at a path of keys and list indices, or an
+# empty node of no type where the path leads nowhere
+proc gaiter::datasheet::Node {tree args} {
+    foreach step $args {
+        lassign $tree type value
+        if {$type eq "mapping" && [dict exists $value $step]} {
+            set tree [dict get $value $step]
+        } elseif {$type eq "sequence" && [string is integer -strict $step]} {
+            set tree [lindex $value $step]
+        } else {
+            return {}
+        }
+    }
+    return $tree
+}
+
+proc gaiter::datasheet::Type {tree args} {
+    lindex [Node $tree {*}$args] 0
+}
+
+# The shape of a node of the parsed file. Empty stands for null, a key
+# with no value and an empty string.
 proc gaiter::datasheet::Kind {tree args} {
-    switch -- [huddle type $tree {*}$args] {
+    lassign [Node $tree {*}$args] type value
+    switch -- $type {
         mapping {
             return mapping
         }
@@ -68,31 +104,21 @@ proc gaiter::datasheet::Kind {tree args} {
             return empty
         }
     }
-    if {[huddle get_stripped $tree {*}$args] eq ""} {
+    if {$value eq ""} {
         return empty
     }
     return scalar
 }
 
 proc gaiter::datasheet::load {path} {
-    # read the file
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$path: cannot read the file: $message"
+    # read the YAML as CACE does
+    if {[catch {gaiter::files::read_yaml $path} tree]} {
+        Fail $tree
     }
-
-    # parse the YAML
-    if {[catch {yaml::yaml2huddle $text} tree]} {
-        Fail "$path: the YAML does not parse: $tree"
-    }
-    if {[huddle type $tree] ne "mapping"} {
+    if {[Type $tree] ne "mapping"} {
         Fail "$path: the top level is not a mapping"
     }
-    set datasheet [huddle get_stripped $tree]
+    set datasheet [gaiter::files::plain $tree]
 
     # required keys
     foreach key {name PDK cace_format parameters} {
@@ -101,7 +127,11 @@ proc gaiter::datasheet::load {path} {
         }
     }
 
+    # CACE compares the format as a number and fails on text
     set format [dict get $datasheet cace_format]
+    if {[Type $tree cace_format] ni {int float}} {
+        Fail "$path: cace_format is the text \"$format\", and CACE 2.13 reads it as a number"
+    }
     if {![regexp {^5(\.[0-9]+)?$} $format]} {
         Fail "$path: cace_format is \"$format\", not 5.x"
     }
@@ -126,13 +156,65 @@ proc gaiter::datasheet::load {path} {
     return $datasheet
 }
 
+# Fails on a key of the mapping at path that is not among words. A node
+# that is not a mapping is left to the checks of its own shape.
+proc gaiter::datasheet::Keys {tree path words what} {
+    if {[Type $tree {*}$path] ne "mapping"} {
+        return
+    }
+    foreach word [dict keys [lindex [Node $tree {*}$path] 1]] {
+        if {$word ni $words} {
+            Fail [string trim "[join $path] $word is not a CACE 2.13 $what key"]
+        }
+    }
+}
+
+# the keys of each entry of a mapping of named entries
+proc gaiter::datasheet::EntryKeys {tree path words what} {
+    if {[Type $tree {*}$path] ne "mapping"} {
+        return
+    }
+    foreach name [dict keys [lindex [Node $tree {*}$path] 1]] {
+        Keys $tree [list {*}$path $name] $words $what
+    }
+}
+
 proc gaiter::datasheet::Check {tree datasheet} {
-    if {[huddle type $tree parameters] ne "mapping"
-            || [dict size [dict get $datasheet parameters]] == 0} {
-        if {[dict get $datasheet parameters] eq ""} {
+    variable topKeys
+    variable authorshipKeys
+    variable pathKeys
+    variable dependencyKeys
+    variable pinKeys
+
+    # the levels that gaiter does not use
+    Keys $tree {} $topKeys datasheet
+    Keys $tree authorship $authorshipKeys authorship
+    Keys $tree paths $pathKeys paths
+    EntryKeys $tree pins $pinKeys pin
+    switch -- [Type $tree dependencies] {
+        mapping {
+            Keys $tree dependencies $dependencyKeys dependency
+        }
+        sequence {
+            set count [llength [lindex [Node $tree dependencies] 1]]
+            for {set index 0} {$index < $count} {incr index} {
+                Keys $tree [list dependencies $index] $dependencyKeys dependency
+            }
+        }
+    }
+
+    switch -- [Kind $tree parameters] {
+        mapping {
+            if {[dict size [dict get $datasheet parameters]] == 0} {
+                Fail "parameters is empty"
+            }
+        }
+        empty {
             Fail "parameters is empty"
         }
-        Fail "parameters is not a mapping"
+        default {
+            Fail "parameters is not a mapping"
+        }
     }
 
     if {[dict exists $datasheet default_conditions]} {
@@ -160,31 +242,39 @@ proc gaiter::datasheet::Check {tree datasheet} {
 proc gaiter::datasheet::CheckParameter {tree name body} {
     variable parameterKeys
     variable figureKeys
+    variable toolKeys
+    variable plotKeys
+    variable variableKeys
     set path [list parameters $name]
     if {[Kind $tree {*}$path] ne "mapping"} {
         Fail "parameters $name is not a mapping"
     }
-    dict for {word value} $body {
-        if {$word ni $parameterKeys} {
-            Fail "parameters $name $word is not a CACE 5 parameter key"
-        }
-    }
-    CheckText $tree $path {description display unit}
+    Keys $tree $path $parameterKeys parameter
+    CheckText $tree $path {name description display unit status}
 
     # tool
     if {![dict exists $body tool]} {
         Fail "parameters $name has no tool"
     }
     switch -- [Kind $tree {*}$path tool] {
-        scalar {}
+        scalar {
+            set tool [dict get $body tool]
+            if {![dict exists $toolKeys $tool]} {
+                Fail "parameters $name tool $tool is not a CACE 2.13 tool"
+            }
+        }
         mapping {
             if {[dict size [dict get $body tool]] != 1} {
                 Fail "parameters $name tool names more than one tool"
             }
             set tool [lindex [dict keys [dict get $body tool]] 0]
+            if {![dict exists $toolKeys $tool]} {
+                Fail "parameters $name tool $tool is not a CACE 2.13 tool"
+            }
             if {[Kind $tree {*}$path tool $tool] ni {mapping empty}} {
                 Fail "parameters $name tool $tool is not a mapping"
             }
+            Keys $tree [list {*}$path tool $tool] [dict get $toolKeys $tool] "$tool setting"
             if {$tool eq "ngspice"} {
                 set body [CheckNgspice $tree $name $body]
             }
@@ -193,6 +283,10 @@ proc gaiter::datasheet::CheckParameter {tree name body} {
             Fail "parameters $name tool is neither a name nor a mapping of one tool"
         }
     }
+
+    # plots and the labels of their axes
+    EntryKeys $tree [list {*}$path plot] $plotKeys plot
+    EntryKeys $tree [list {*}$path variables] $variableKeys variable
 
     # conditions
     if {[dict exists $body conditions]} {
@@ -260,8 +354,7 @@ proc gaiter::datasheet::CheckNgspice {tree name body} {
         return $body
     }
 
-    # CACE takes null or - for a column that is no figure. The YAML reader
-    # reads an unquoted - as false.
+    # CACE takes null or - for a column that is no figure
     switch -- [Kind $tree {*}$path variables] {
         list {}
         empty {
@@ -274,9 +367,8 @@ proc gaiter::datasheet::CheckNgspice {tree name body} {
     set variables {}
     set count [llength [dict get $settings variables]]
     for {set index 0} {$index < $count} {incr index} {
-        set type [huddle type $tree {*}$path variables $index]
-        set variable [huddle get_stripped $tree {*}$path variables $index]
-        if {$type in {null false} || $variable eq "-"} {
+        lassign [Node $tree {*}$path variables $index] type variable
+        if {$type eq "null" || ($type eq "string" && $variable eq "-")} {
             lappend variables -
         } elseif {$type in {mapping sequence} || $variable eq ""} {
             Fail "parameters $name tool ngspice variables item [expr {$index + 1}] is not a name"
@@ -290,7 +382,7 @@ proc gaiter::datasheet::CheckNgspice {tree name body} {
 
 proc gaiter::datasheet::CheckText {tree path words} {
     foreach word $words {
-        if {[dict exists [huddle get_stripped $tree {*}$path] $word]
+        if {[dict exists [gaiter::files::plain [Node $tree {*}$path]] $word]
                 && [Kind $tree {*}$path $word] in {mapping list}} {
             Fail "[join $path] $word is not text"
         }
@@ -311,7 +403,7 @@ proc gaiter::datasheet::CheckFigure {tree path limits} {
     }
     dict for {word value} $limits {
         if {$word ni $figureKeys} {
-            Fail "$key $word is not a CACE 5 figure key"
+            Fail "$key $word is not a CACE 2.13 figure key"
         }
     }
     CheckText $tree $path {display description unit}
@@ -333,7 +425,7 @@ proc gaiter::datasheet::CheckLimit {tree path limit which} {
         mapping {
             dict for {word setting} $limit {
                 if {$word ni $limitKeys} {
-                    Fail "$key $word is not a CACE 5 limit key"
+                    Fail "$key $word is not a CACE 2.13 limit key"
                 }
             }
             if {![dict exists $limit value] || [Kind $tree {*}$path value] eq "empty"} {
@@ -344,11 +436,11 @@ proc gaiter::datasheet::CheckLimit {tree path limit which} {
             }
             set value [dict get $limit value]
             if {[dict exists $limit fail]} {
-                set type [huddle type $tree {*}$path fail]
-                if {$type ni {true false}} {
+                lassign [Node $tree {*}$path fail] type fail
+                if {$type ne "bool"} {
                     Fail "$key fail is \"[dict get $limit fail]\", neither true nor false"
                 }
-                if {$which eq "typical" && $type eq "true"} {
+                if {$which eq "typical" && $fail} {
                     Fail "$key fail is true, and gaiter judges no run by its typical value"
                 }
             }
@@ -366,7 +458,7 @@ proc gaiter::datasheet::CheckLimit {tree path limit which} {
             Fail "$key is a list, neither a number nor any"
         }
     }
-    if {$value ne "any" && ![IsNumber $value]} {
+    if {$value ne "any" && ![gaiter::files::is_number $value]} {
         Fail "$key is \"$value\", neither a number nor any"
     }
 }
@@ -385,7 +477,7 @@ proc gaiter::datasheet::CheckCondition {tree path entry} {
     }
     dict for {word value} $entry {
         if {$word ni $conditionKeys} {
-            Fail "$key $word is not a CACE 5 condition key"
+            Fail "$key $word is not a CACE 2.13 condition key"
         }
         set kind [Kind $tree {*}$path $word]
         switch -- $word {
@@ -469,7 +561,7 @@ proc gaiter::datasheet::Steps {entry key} {
         }
     }
     foreach word {minimum typical maximum stepsize} {
-        if {[dict exists $entry $word] && ![IsNumber [dict get $entry $word]]} {
+        if {[dict exists $entry $word] && ![gaiter::files::is_number [dict get $entry $word]]} {
             Fail "$key $word is \"[dict get $entry $word]\", not a number, and the condition is stepped"
         }
     }
@@ -557,7 +649,10 @@ proc gaiter::datasheet::parameters {datasheet} {
             set template [dict get $body tool ngspice template]
         }
         set variables [Variables $body]
-        if {$tool ne "ngspice"} {
+        # CACE 2.13 itself runs a parameter whatever its status
+        if {[Text $body status] eq "skip"} {
+            set skip "its status is skip"
+        } elseif {$tool ne "ngspice"} {
             set skip "tool $tool is not run by gaiter"
         } elseif {$template eq ""} {
             set skip "tool ngspice has no template"
@@ -745,7 +840,7 @@ proc gaiter::datasheet::condition {datasheet parameter name} {
         set value [lindex $values 0]
     }
 
-    if {![IsNumber $value]} {
+    if {![gaiter::files::is_number $value]} {
         Fail "condition $name of parameter $parameter: typical value \"$value\" is not a number"
     }
     return $value

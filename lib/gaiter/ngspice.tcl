@@ -1,5 +1,7 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::ngspice {
-    namespace export run count prepare judge reading
+    namespace export run count prepare judge reading limit
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable runs 0
@@ -9,6 +11,18 @@ set ng_nomodcheck
 set num_threads=1
 set rndseed=12
 }
+
+    # An analysis that reaches this many accepted points is stopped, and
+    # its run fails, even when the point that reaches it is its last. The
+    # deck carries the count as "stop after" in its control section. The
+    # longest run that gaiter makes has about 132,000 time points.
+    variable points 1000000
+
+    # ngspice keeps the count of "stop after" in an int
+    variable most 2147483647
+
+    # ngspice's line when an analysis reaches the count of "stop after"
+    variable stopped {condition met: stop\s+after\s+([0-9]+)}
 
     # Lines that mean a run cannot be trusted, although ngspice 45 exits 0
     # after most of them. A failed measure prints "Error: measure ..." and
@@ -28,14 +42,11 @@ set rndseed=12
         {simulation\(s\) aborted}
         {Timestep too small}
     }
+    lappend failures $stopped
 }
 
 proc gaiter::ngspice::Fail {message} {
     return -code error -errorcode {GAITER NGSPICE} $message
-}
-
-proc gaiter::ngspice::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 # auto_execok keeps its answers, so a later change of PATH would go unseen
@@ -59,20 +70,32 @@ proc gaiter::ngspice::count {} {
 
 proc gaiter::ngspice::run {text args} {
     variable runs
+    variable points
+    variable most
 
     set name run
     set expect {}
     set top ""
+    set count $points
     if {[llength $args] % 2} {
-        Fail "usage: gaiter::ngspice::run TEXT ?-name NAME? ?-expect {FIGURE ...}? ?-root DIR?"
+        Fail "usage: gaiter::ngspice::run TEXT ?-name NAME? ?-expect {FIGURE ...}? ?-root DIR? ?-points N?"
     }
     foreach {option value} $args {
         switch -- $option {
             -name {set name $value}
             -expect {set expect $value}
             -root {set top $value}
-            default {Fail "unknown option $option; expected -name, -expect or -root"}
+            -points {
+                if {![IsPoints $value]} {
+                    Fail "-points $value: not a count of points from 1 to $most"
+                }
+                set count $value
+            }
+            default {Fail "unknown option $option; expected -name, -expect, -root or -points"}
         }
+    }
+    if {[catch {limit $text $count} text]} {
+        Fail "run $name: $text"
     }
     set folder [prepare $text $name $top]
     incr runs
@@ -97,6 +120,77 @@ proc gaiter::ngspice::run {text args} {
         cd $here
     }
     judge $folder $causes $expect
+}
+
+# whether TEXT is a count that ngspice takes for "stop after"
+proc gaiter::ngspice::IsPoints {text} {
+    variable most
+    if {![regexp {^[0-9]+$} $text]} {
+        return 0
+    }
+
+    # expr would read 010 as octal
+    set digits [string trimleft $text 0]
+    expr {$digits ne "" && [string length $digits] <= [string length $most] && $digits <= $most}
+}
+
+# The deck with "stop after COUNT" as the line after each .control line,
+# so that no analysis runs on without end. A deck whose control section
+# has its own "stop after" line gets its own count there in place of
+# COUNT, so that an analysis before that line, or in an earlier section,
+# is held to it too. ngspice takes a malformed count as no limit at all,
+# and a deck without a control section has no place for the line, so
+# both are refused.
+proc gaiter::ngspice::limit {text {count ""}} {
+    variable points
+    variable most
+    if {$count eq ""} {
+        set count $points
+    }
+    if {![IsPoints $count]} {
+        Fail "the limit $count is not a count of points from 1 to $most"
+    }
+
+    # the sections, and each one whose first line is its own limit
+    set lines [split $text \n]
+    set starts {}
+    set inside 0
+    set own {}
+    for {set number 0} {$number < [llength $lines]} {incr number} {
+        set line [lindex $lines $number]
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
+            lappend starts $number
+            set inside 1
+            set first 1
+        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*stop\s+after\M} $line]} {
+            if {![regexp -nocase {^\s*stop\s+after\s+([0-9]+)\s*$} $line -> given] || ![IsPoints $given]} {
+                Fail "line [expr {$number + 1}] of the deck, \"[string trim $line]\", is not stop after with a count of points from 1 to $most, and ngspice would run the deck without a limit"
+            }
+            lappend own [string trimleft $given 0]
+            if {$first} {
+                set starts [lrange $starts 0 end-1]
+            }
+            set first 0
+        } elseif {$inside && [string trim $line] ne ""} {
+            set first 0
+        }
+    }
+    if {[llength $starts] == 0 && [llength $own] == 0} {
+        Fail "the deck has no .control section, so it cannot carry the limit of $count accepted points for each analysis (stop after $count)"
+    }
+    set own [lsort -unique -integer $own]
+    if {[llength $own] > 1} {
+        Fail "the deck sets [llength $own] limits, stop after [join $own { and stop after }], where one count must hold for all its analyses"
+    }
+    if {[llength $own]} {
+        set count [lindex $own 0]
+    }
+    foreach number [lreverse $starts] {
+        set lines [linsert $lines [expr {$number + 1}] "stop after $count"]
+    }
+    join $lines \n
 }
 
 # Claims a new run folder under ROOT/build/gaiter/runs and writes the deck
@@ -128,7 +222,7 @@ proc gaiter::ngspice::prepare {text name {top ""}} {
     for {set number [expr {$last + 1}]} {1} {incr number} {
         set folder [file join $runsFolder $name-$number]
         file mkdir $folder
-        if {![catch {open [file join $folder deck.sp] {WRONLY CREAT EXCL}} channel options]} {
+        if {![catch {gaiter::files::open_text [file join $folder deck.sp] {WRONLY CREAT EXCL}} channel options]} {
             break
         }
         if {[lindex [dict get $options -errorcode] 1] ne "EEXIST"} {
@@ -139,9 +233,7 @@ proc gaiter::ngspice::prepare {text name {top ""}} {
     # write the deck and its settings
     puts -nonewline $channel $text
     close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts -nonewline $channel $init
-    close $channel
+    gaiter::files::write_text [file join $folder .spiceinit] $init
     return $folder
 }
 
@@ -149,12 +241,8 @@ proc gaiter::ngspice::prepare {text name {top ""}} {
 # figures it printed. The causes already found, any failure line of the
 # log and any expected figure not printed fail the run.
 proc gaiter::ngspice::judge {folder causes expect} {
-    if {[catch {
-        set channel [open [file join $folder run.log] r]
-        set log [read $channel]
-        close $channel
-    } message]} {
-        Fail "$folder: cannot read run.log: $message"
+    if {[catch {gaiter::files::read_text [file join $folder run.log]} log]} {
+        Fail "$folder: cannot read run.log: $log"
     }
     set outcome [reading $log $causes $expect]
     if {[llength [dict get $outcome causes]]} {
@@ -168,10 +256,18 @@ proc gaiter::ngspice::judge {folder causes expect} {
 # the causes already found.
 proc gaiter::ngspice::reading {log causes expect} {
     variable failures
+    variable stopped
 
     set figures [dict create]
     set counts [dict create]
     foreach line [split $log \n] {
+        if {[regexp -- $stopped $line -> count]} {
+            set cause "ngspice stopped an analysis at the limit of $count accepted points (stop after $count); a bench raises it with its own stop after line"
+            if {$cause ni $causes} {
+                lappend causes $cause
+            }
+            continue
+        }
         foreach pattern $failures {
             if {[regexp -- $pattern $line]} {
                 lappend causes [string trim $line]
@@ -181,7 +277,7 @@ proc gaiter::ngspice::reading {log causes expect} {
         if {[regexp {^\s*([A-Za-z_@][^\s=]*)\s*=\s*(\S+)} $line -> figure value]} {
             set figure [string tolower $figure]
             dict incr counts $figure
-            if {![IsNumber $value]} {
+            if {![gaiter::files::is_number $value]} {
                 lappend causes "[string trim $line]: $value is not a number"
                 continue
             }

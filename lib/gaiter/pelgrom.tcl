@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::pelgrom {
     namespace export coefficient sigma_vth pair_sigma slope_factors
 
@@ -10,21 +12,6 @@ namespace eval gaiter::pelgrom {
 
 proc gaiter::pelgrom::Fail {message} {
     return -code error -errorcode {GAITER PELGROM} $message
-}
-
-proc gaiter::pelgrom::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-proc gaiter::pelgrom::Read {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$path: cannot read the file: $message"
-    }
-    return $text
 }
 
 # the kit is the one that $PDK_ROOT and $PDK name, and no other
@@ -68,7 +55,7 @@ proc gaiter::pelgrom::Lines {text} {
 proc gaiter::pelgrom::coefficient {device} {
     Device $device
     set path [file join [Kit] libs.tech combined continuous models_global.spice]
-    set text [Read $path]
+    set text [gaiter::files::read_text $path]
 
     # l and w are in um only under the kit's scale
     if {![regexp -line -nocase {^\s*\.options?\s+(parser\s+)?scale\s*=\s*1(\.0*)?u\s*$} $text]} {
@@ -89,7 +76,7 @@ proc gaiter::pelgrom::coefficient {device} {
         Fail "$path: parameter $name is set [llength $values] times"
     }
     set value [lindex $values 0]
-    if {![IsNumber $value] || $value <= 0} {
+    if {![gaiter::files::is_number $value] || $value <= 0} {
         Fail "$path: $name = \"$value\" is not a positive number"
     }
     return $value
@@ -98,7 +85,7 @@ proc gaiter::pelgrom::coefficient {device} {
 # The lines of a device's subcircuit up to its first model, and the
 # {expression} assignments among them as a dict of lower-case names.
 proc gaiter::pelgrom::Subcircuit {path device} {
-    set text [Read $path]
+    set text [gaiter::files::read_text $path]
     set inside 0
     set body {}
     foreach line [Lines $text] {
@@ -174,7 +161,7 @@ proc gaiter::pelgrom::Expand {where expression values definitions {depth 0}} {
 proc gaiter::pelgrom::sigma_vth {device width length fingers} {
     Device $device
     foreach {name value} [list width $width length $length] {
-        if {![IsNumber $value] || $value <= 0} {
+        if {![gaiter::files::is_number $value] || $value <= 0} {
             Fail "$device: $name \"$value\" is not a positive number"
         }
     }
@@ -222,7 +209,7 @@ proc gaiter::pelgrom::sigma_vth {device width length fingers} {
 # add.
 proc gaiter::pelgrom::pair_sigma {resistor_sigma sink_sigma ratio fast_count slow_count} {
     foreach value [list $resistor_sigma $sink_sigma $ratio] {
-        if {![IsNumber $value] || $value < 0} {
+        if {![gaiter::files::is_number $value] || $value < 0} {
             Fail "not a number of zero or more: \"$value\""""
         }
     }

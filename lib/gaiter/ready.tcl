@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::ready {
     namespace export read_columns read_waveform periods changes tally count ready_time
 
@@ -24,11 +26,6 @@ proc gaiter::ready::Unsettled {message} {
     return -code error -errorcode {GAITER READY UNSETTLED} $message
 }
 
-proc gaiter::ready::IsNumber {text} {
-    variable decimal
-    regexp "^$decimal\$" $text
-}
-
 # the fault of a row that is not one finite number a column
 proc gaiter::ready::Row {path line_number line columns} {
     set fields [regexp -all -inline {\S+} $line]
@@ -36,22 +33,11 @@ proc gaiter::ready::Row {path line_number line columns} {
         Fail "$path: line $line_number: [llength $fields] fields, not [llength $columns]"
     }
     foreach field $fields column $columns {
-        if {![IsNumber $field] || abs([scan $field %e]) == Inf} {
+        if {![gaiter::files::is_number $field] || abs([scan $field %e]) == Inf} {
             Fail "$path: line $line_number: $column \"$field\" is not a number"
         }
     }
     Fail "$path: line $line_number: \"$line\" cannot be read"
-}
-
-proc gaiter::ready::Read {path} {
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$path: cannot read the file: $message"
-    }
-    return $text
 }
 
 # the time at which a straight line between two samples meets the level
@@ -70,7 +56,7 @@ proc gaiter::ready::Milliseconds {seconds} {
 proc gaiter::ready::read_columns {path columns} {
     variable decimal
 
-    set text [Read $path]
+    set text [gaiter::files::read_text $path]
     if {[string trim $text] eq ""} {
         Fail "$path: the file is empty"
     }

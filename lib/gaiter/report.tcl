@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 package require json
 
 namespace eval gaiter::report {
@@ -22,13 +23,6 @@ proc gaiter::report::Fail {message} {
 
 proc gaiter::report::Usage {message} {
     return -code error -errorcode {GAITER USAGE} $message
-}
-
-# Tcl's [string is double] also takes NaN, Inf, hexadecimal and padded
-# values, and a decimal too large for a double reads as Inf.
-proc gaiter::report::IsNumber {text} {
-    variable decimal
-    expr {[regexp "^$decimal\$" $text] && abs([Number $text]) < Inf}
 }
 
 # expr reads an integer with a leading zero as octal, so 010 would be 8
@@ -57,7 +51,7 @@ proc gaiter::report::Keys {value keys what} {
 
 # equal as numbers when both are numbers, so that 1 and 1.0 are the same vdd
 proc gaiter::report::Same {first second} {
-    if {[IsNumber $first] && [IsNumber $second]} {
+    if {[gaiter::files::is_number $first] && [gaiter::files::is_number $second]} {
         return [expr {[Number $first] == [Number $second]}]
     }
     expr {$first eq $second}
@@ -105,33 +99,13 @@ proc gaiter::report::Shown {path here} {
     return $path
 }
 
-proc gaiter::report::Read {path shown} {
-    if {![file exists $path]} {
-        Fail "$shown: no such file"
-    }
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$shown: cannot read the file: $message"
-    }
-    return $text
-}
-
-proc gaiter::report::Write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # json2dict reads the first value of its text and ignores what follows,
 # so the text is held to one object from its first to its last character.
 proc gaiter::report::ReadJson {path shown} {
-    set text [string trim [Read $path $shown]]
+    if {![file exists $path]} {
+        Fail "$shown: no such file"
+    }
+    set text [string trim [gaiter::files::read_text $path -shown $shown]]
     if {$text eq ""} {
         Fail "$shown: the file is empty"
     }
@@ -293,7 +267,7 @@ proc gaiter::report::summarise {parameter} {
         Keys $spec {minimum typical maximum unit} "$what: figure $figure"
         foreach which {minimum typical maximum} {
             set limit [dict get $spec $which]
-            if {$limit ne "" && ![IsNumber $limit]} {
+            if {$limit ne "" && ![gaiter::files::is_number $limit]} {
                 Fail "$what: the $which of $figure is \"$limit\", not a number"
             }
         }
@@ -322,7 +296,7 @@ proc gaiter::report::summarise {parameter} {
                 lappend missing $index
                 continue
             }
-            if {![IsNumber $value]} {
+            if {![gaiter::files::is_number $value]} {
                 Fail "$what: run $index: $figure is \"$value\", not a number"
             }
             set number [Number $value]
@@ -625,7 +599,7 @@ proc gaiter::report::Plot {folder parameter figure condition conditions swept} {
             }
         }
         set x [dict get $run conditions $condition]
-        if {![IsNumber $x]} {
+        if {![gaiter::files::is_number $x]} {
             Fail "parameter $name: run [dict get $run index] has $condition \"$x\", not a number"
         }
         dict lappend lines [join $key {, }] [list [Number $x] $x $value]
@@ -647,7 +621,7 @@ proc gaiter::report::Plot {folder parameter figure condition conditions swept} {
         }
         append data \n
     }
-    Write [file join $folder $base.dat] $data
+    gaiter::files::write_text [file join $folder $base.dat] $data
 
     # script
     set style [expr {[dict get $parameter samples] > 0 ? "points" : "linespoints"}]
@@ -688,7 +662,7 @@ set offsets graph 0.05, graph 0.05, graph 0.05, graph 0.05
 set key outside right
 plot [join $clauses ", \\\n     "]
 "
-    Write [file join $folder $base.gp] $script
+    gaiter::files::write_text [file join $folder $base.gp] $script
 
     # draw it from its folder, so that the kept script runs there too
     set png [file join $folder $base.png]
@@ -884,7 +858,7 @@ proc gaiter::report::Parameter {parameter summary folder} {
     foreach condition $swept {
         set numeric 1
         foreach value [dict get $conditions $condition values] {
-            if {![IsNumber $value]} {
+            if {![gaiter::files::is_number $value]} {
                 set numeric 0
             }
         }
@@ -1036,7 +1010,7 @@ proc gaiter::report::Signoff {report shown} {
         } elseif {[dict exists $overall spec.$name]} {
             dict set parsed value [dict get $overall spec.$name]
         }
-        if {[dict get $parsed value] ne "" && ![IsNumber [dict get $parsed value]]} {
+        if {[dict get $parsed value] ne "" && ![gaiter::files::is_number [dict get $parsed value]]} {
             Fail "$shown: the figure of spec row $name is \"[dict get $parsed value]\", not a number"
         }
         set cells [list $name]
@@ -1120,7 +1094,7 @@ proc gaiter::report::main {here arguments} {
         set text [Signoff $report $shown]
         puts -nonewline $text
         if {$out ne ""} {
-            Write [file join $here $out] $text
+            gaiter::files::write_text [file join $here $out] $text
             puts $out
         }
         return 0
@@ -1135,7 +1109,7 @@ proc gaiter::report::main {here arguments} {
     set folder [file dirname $markdown]
     file mkdir $folder
     set text [Datasheet $report $folder $shown]
-    Write $markdown $text
+    gaiter::files::write_text $markdown $text
     puts $out
     return 0
 }

@@ -1,13 +1,11 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::sweep {
     namespace export run fit_reciprocal interpolate search grid
 }
 
 proc gaiter::sweep::Fail {message} {
     return -code error -errorcode {GAITER SWEEP} $message
-}
-
-proc gaiter::sweep::IsNumber {value} {
-    expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
 }
 
 proc gaiter::sweep::IsCount {value} {
@@ -42,7 +40,7 @@ proc gaiter::sweep::Points {xs ys fewest} {
         Fail "$count points, where at least $fewest are needed"
     }
     foreach x $xs y $ys {
-        if {![IsNumber $x] || ![IsNumber $y]} {
+        if {![gaiter::files::is_number $x] || ![gaiter::files::is_number $y]} {
             Fail "the point ($x, $y) is not a pair of numbers"
         }
     }
@@ -59,7 +57,7 @@ proc gaiter::sweep::run {name values script} {
     foreach each $values {
         set value $each
         set measurement [Evaluate $script]
-        if {![IsNumber $measurement]} {
+        if {![gaiter::files::is_number $measurement]} {
             Fail "at $name = $each the sweep measured '$measurement', not a number"
         }
         lappend measurements $measurement
@@ -112,7 +110,7 @@ proc gaiter::sweep::fit_reciprocal {xs ys} {
 # point outside the table is refused rather than extrapolated.
 proc gaiter::sweep::interpolate {xs ys at} {
     Points $xs $ys 2
-    if {![IsNumber $at]} {
+    if {![gaiter::files::is_number $at]} {
         Fail "'$at' is not a number to interpolate at"
     }
     set previous ""
@@ -160,10 +158,10 @@ proc gaiter::sweep::search {args} {
         Fail "usage: gaiter::sweep::search ?-places N? NAME START FACTOR STEPS SCRIPT"
     }
     lassign $args name start factor steps script
-    if {![IsNumber $start] || $start <= 0} {
+    if {![gaiter::files::is_number $start] || $start <= 0} {
         Fail "the start '$start' is not a positive number"
     }
-    if {![IsNumber $factor] || $factor <= 0 || $factor == 1} {
+    if {![gaiter::files::is_number $factor] || $factor <= 0 || $factor == 1} {
         Fail "the factor '$factor' is not a positive number other than 1"
     }
     if {![IsCount $steps]} {

@@ -1,15 +1,12 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::toml {
     namespace export load
 }
 
 proc gaiter::toml::load {path} {
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message]} {
-        return -code error -errorcode {GAITER TOML} "$path: cannot read the file: $message"
+    if {[catch {gaiter::files::read_text $path} text]} {
+        return -code error -errorcode {GAITER TOML} $text
     }
 
     set result [dict create]

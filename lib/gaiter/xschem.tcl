@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval gaiter::xschem {
     namespace export write_sizes read_sizes netlist
 
@@ -8,26 +10,8 @@ proc gaiter::xschem::Fail {message} {
     return -code error -errorcode {GAITER XSCHEM} $message
 }
 
-proc gaiter::xschem::IsNumber {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 proc gaiter::xschem::IsCount {text} {
     expr {[string is digit -strict $text] && [scan $text %d] > 0}
-}
-
-# The file is read and written as bytes, so that everything outside the
-# edited values comes back exactly as it was.
-proc gaiter::xschem::Read {path} {
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -translation binary
-        set text [read $channel]
-        close $channel
-    } message]} {
-        Fail "$path: cannot read the file: $message"
-    }
-    return $text
 }
 
 # index of the brace that closes the one at start; xschem escapes braces
@@ -151,7 +135,7 @@ proc gaiter::xschem::Attributes {text first last} {
             set from [expr {$start < $length ? [lindex $starts $start] : $last + 1}]
             set to [expr {$from - 1}]
         }
-        dict set attributes $key [list [encoding convertfrom utf-8 $value] $from $to]
+        dict set attributes $key [list $value $from $to]
     }
     return $attributes
 }
@@ -181,7 +165,7 @@ proc gaiter::xschem::Instances {path text} {
 }
 
 proc gaiter::xschem::read_sizes {sch} {
-    set text [Read $sch]
+    set text [gaiter::files::read_text $sch -exact]
     set sizes [dict create]
     dict for {instance matches} [Instances $sch $text] {
         foreach attributes $matches {
@@ -206,7 +190,7 @@ proc gaiter::xschem::read_sizes {sch} {
 }
 
 proc gaiter::xschem::write_sizes {sch sizes} {
-    set text [Read $sch]
+    set text [gaiter::files::read_text $sch -exact]
     set instances [Instances $sch $text]
 
     # check every size and find every value to change
@@ -225,7 +209,7 @@ proc gaiter::xschem::write_sizes {sch sizes} {
         dict for {key value} $size {
             switch -- $key {
                 W - L - nf {
-                    if {![IsNumber $value]} {
+                    if {![gaiter::files::is_number $value]} {
                         Fail "$sch: instance $instance: $key \"$value\" is not a number"
                     }
                     if {$key eq "nf" && ![IsCount $value]} {
@@ -263,27 +247,13 @@ proc gaiter::xschem::write_sizes {sch sizes} {
     set changed $text
     foreach edit [lsort -integer -decreasing -index 0 $edits] {
         lassign $edit from to value
-        set value [encoding convertto utf-8 $value]
         set changed [string range $changed 0 $from-1]$value[string range $changed $to+1 end]
     }
     if {$changed eq $text} {
         return
     }
 
-    # replace the file atomically
-    set temporary [file join [file dirname $sch] .[file tail $sch].[pid].tmp]
-    if {[catch {
-        set channel [open $temporary w]
-        fconfigure $channel -translation binary
-        puts -nonewline $channel $changed
-        close $channel
-        file attributes $temporary -permissions [file attributes $sch -permissions]
-        file rename -force $temporary $sch
-    } message]} {
-        catch {close $channel}
-        file delete -force $temporary
-        Fail "$sch: cannot write the file: $message"
-    }
+    gaiter::files::write_text $sch $changed
 }
 
 # Netlists a schematic into folder/CELL.spice the way the Makefile does.
@@ -302,7 +272,7 @@ proc gaiter::xschem::netlist {sch folder} {
     } message]} {
         Fail "$sch: xschem did not netlist it: $message"
     }
-    set text [Read $path]
+    set text [gaiter::files::read_text $path]
     if {![regexp -line "^\\.subckt $cell " $text]} {
         Fail "$path: no .subckt $cell"
     }

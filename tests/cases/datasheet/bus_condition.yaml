@@ -1,0 +1,28 @@
+name: bus_condition_case
+description: A default condition named after a bus, with binary, octal and hexadecimal values.
+PDK: sky130A
+cace_format: 5.2
+
+default_conditions:
+  b[7:0]:
+    description: trim code
+    minimum: 0b00000000
+    typical: 0x1F
+    maximum: 0377
+  vdd:
+    description: supply
+    unit: V
+    typical: 1.0
+
+parameters:
+  trimmed:
+    description: output level over the trim code
+    spec:
+      out_v:
+        unit: V
+        minimum:
+          value: 0.1
+    tool:
+      ngspice:
+        template: lpf.sp
+        variables: [out_v]

@@ -4,7 +4,7 @@ The datasheets here were written for tests/datasheet.test and tests/gaiter.test.
 
 ## Reading a datasheet
 
-`gaiter::datasheet::load` parses the file, checks every parameter, figure, limit and condition against the keys of cace_format 5.2 (CACE reference manual, Datasheet Format), and checks that the kit is a folder under $PDK_ROOT. A shape it does not know fails with a message that names the file and the key. `gaiter::datasheet::parameters` then gives each parameter in datasheet order with its tool, template, variables, conditions and the limits of each figure, and `gaiter::datasheet::table` gives the text that `gaiter read` prints.
+`gaiter::datasheet::load` has the file read by PyYAML's safe_load, as CACE 2.13 reads it, checks every level against the keys that CACE 2.13 reads or writes there, and checks that the kit is a folder under $PDK_ROOT. A shape it does not know fails with a message that names the file and the key. datasheet-6.1 and the tests after it hold the tree that gaiter reads from each case here against the tree of PyYAML's safe_load, node by node with its Python type. `gaiter::datasheet::parameters` then gives each parameter in datasheet order with its tool, template, variables, conditions and the limits of each figure, and `gaiter::datasheet::table` gives the text that `gaiter read` prints.
 
 The figures of a parameter are the ones its spec names. When the spec is empty or absent, the figures are the named variables of its ngspice tool, and each is measured and printed but held to no limit. A variable given as null or - in CACE is a column that is no figure, and gaiter keeps it as -.
 
@@ -20,7 +20,7 @@ The runs of a parameter take every combination of its condition values. A condit
 
 A linear step adds the stepsize, or 1 when none is given. A logarithmic step multiplies by the stepsize, or by 2 when none is given, and so needs a minimum above zero and a stepsize above 1. Both stop at the maximum and cut the last step short, as CACE does. A step may give at most 1000 values. The source of CACE converts the minimum, maximum and stepsize of a stepped condition to whole numbers, while gaiter steps in real numbers.
 
-Values keep the text of the datasheet, and words such as tt stay words. Numbers compare by value, so 1 and 1.0 are one value. A condition without a typical value counts its first value as typical, and the table marks the typical value with an asterisk.
+Values are those of PyYAML's safe_load, which follows YAML 1.1. An unquoted 0.90 reads as 0.9, 0b101 as 5, 017 as 15 and 0x1F as 31, while 1e-3 without a decimal point stays text, and a quoted value keeps its text. Words such as tt stay words. Numbers compare by value, so 1 and 1.0 are one value. A condition without a typical value counts its first value as typical, and the table marks the typical value with an asterisk.
 
 A parameter's own entry for a condition replaces the values of the default_conditions entry of the same name whole. When it gives no unit or description, those of the default stand, as the source of CACE keeps them.
 
@@ -40,5 +40,8 @@ A limit is a number or any, given bare or as `value`. Any, like an absent limit,
 | other_tools.yaml | magic_area, klayout_drc, netgen_lvs and an ngspice tool without a template | loads, with those parameters skipped and the reason given |
 | limit_keys.yaml | limits with fail, calculation and limit | loads |
 | replace.yaml | parameter conditions narrower and wider than the defaults | loads |
+| bus_condition.yaml | a default condition named after a bus, b[7:0], with binary, octal and hexadecimal values | loads, with the values 0, 31 and 255 |
+| number_forms.yaml | numbers quoted and unquoted, in the forms that YAML 1.1 reads as numbers and as text, and units in UTF-8 | loads, each value as PyYAML gives it |
+| cace_keys.yaml | every key that CACE 2.13 reads or writes at each level, and a parameter whose status is skip | loads, with the parameter of status skip listed and not run |
 
-Limits directly under spec fail to load when the tool names more than one variable, since the figure is then not known. An unknown key at the level of a parameter, figure, limit or condition fails to load, and so do enumerate together with minimum, maximum or step, a stepsize without step, and a step whose maximum is below its minimum.
+Limits directly under spec fail to load when the tool names more than one variable, since the figure is then not known. An unknown key at any level fails to load, and so do enumerate together with minimum, maximum or step, a stepsize without step, and a step whose maximum is below its minimum.
