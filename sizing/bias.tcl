@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] lpf.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] lpf.tcl]
 
 namespace eval bias {
     variable schematic xschem/flicker_bias.sch

@@ -1,5 +1,5 @@
-source [file join [file dirname [file normalize [info script]]] bias.tcl]
-source [file join [file dirname [file dirname [file normalize [info script]]]] lib gaiter pelgrom.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] bias.tcl]
+source -encoding utf-8 [file join [file dirname [file dirname [file normalize [info script]]]] lib gaiter pelgrom.tcl]
 
 namespace eval comparator {
     variable schematic xschem/flicker_comparator.sch

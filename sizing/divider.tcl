@@ -1,6 +1,6 @@
-source [file join [file dirname [file normalize [info script]]] lpf.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] lpf.tcl]
 foreach part {ready edges} {
-    source [file join [file dirname [file dirname [file normalize [info script]]]] lib gaiter $part.tcl]
+    source -encoding utf-8 [file join [file dirname [file dirname [file normalize [info script]]]] lib gaiter $part.tcl]
 }
 
 namespace eval divider {

@@ -7,7 +7,7 @@ set project [file dirname $tests]
 set command [file join $project bin gaiter]
 set cases [file join $tests cases run]
 foreach part {datasheet toml ngspice sweep pelgrom bench report} {
-    source [file join $project lib gaiter $part.tcl]
+    source -encoding utf-8 [file join $project lib gaiter $part.tcl]
 }
 
 # exit status, standard output and standard error of one call
@@ -240,6 +240,28 @@ test bench-1.18 {a corner's params win over the default conditions and lose to t
         [lmap run [dict get [parameter $divider_results ratio] runs] {dict get $run conditions load}]
 } -result {0 {1e6 1e3} {0.4998 0.3333} {1e3 1e6 1e3 1e6}}
 
+# bus.sp prints the value of {b}, whose datasheet entry is b[7:0]
+test bench-1.19 {a condition named with a bit slice reaches the bench under its name without the slice} -body {
+    set out [makeDirectory bus-code]
+    lassign [gaiter run [file join $cases bus.yaml] code -j 2 --out $out] status output stderr_text
+    set code [parameter [results $out] code]
+    set first [lindex [dict get $code runs] 0]
+    list $status [figures $code code] [lmap run [dict get $code runs] {dict get $run conditions b}] \
+        [dict keys [dict get $code conditions]] \
+        [regexp -line {^\.param b=5$} [contents [file join [dict get $first folder] deck.sp]]] \
+        [regexp {does not use the condition b} $stderr_text]
+} -result {0 {5.000000e+00 3.100000e+01} {5 31} {corner temperature b} 1 0}
+
+# 1k over 1k in parallel with the load: 0.49975 at 1 Mohm, 1/3 at 1 kohm
+test bench-1.20 {a parameter's own condition named with a bit slice wins over a corner's params} -body {
+    set out [makeDirectory bus-own]
+    lassign [gaiter run [file join $cases bus.yaml] own_load --corner loaded \
+        --limits [file join $cases loads.limits.toml] -j 2 --out $out] status
+    set own_load [parameter [results $out] own_load]
+    list $status [lmap run [dict get $own_load runs] {dict get $run conditions load}] \
+        [lmap value [figures $own_load ratio] {format %.4f $value}]
+} -result {0 1e6 0.4998}
+
 test bench-2.1 {the kit section of a slow corner with high resistors and capacitors} -body {
     set text [gaiter::bench::Models [file join $env(PDK_ROOT) sky130A] ss high high 1]
     list [regexp -line {^\.param MC_MM_SWITCH=1$} $text] \
@@ -392,24 +414,59 @@ proc ngspice_children {id} {
     return $found
 }
 
+# whether every thread of process ID blocks SIGHUP, SIGINT, SIGQUIT and
+# SIGTERM, bits 1, 2, 3 and 15 of the mask
+proc blocks_signals {id} {
+    set threads 0
+    foreach path [glob -nocomplain /proc/$id/task/*/status] {
+        if {[catch {gaiter::files::read_text $path} text]
+                || ![regexp -line {^SigBlk:\s*([0-9a-f]+)$} $text -> mask]} {
+            return 0
+        }
+        if {([expr 0x$mask] & 0x4007) != 0x4007} {
+            return 0
+        }
+        incr threads
+    }
+    expr {$threads > 0}
+}
+
 # Starts gaiter run on the slow datasheet, whose two runs would take about
-# 20 s each, and sends SIGNAL once both ngspice processes are there. It
-# returns the exit status, the count of ngspice processes seen, those
-# still there, whether run.lock was there before the signal and after it,
-# and the last line of the output.
-proc stop_slow {signal out} {
+# 20 s each, and sends the signals one straight after the other from one
+# shell once its ngspice processes are there, two of them or one on a
+# single core. It returns the exit status, whether all the ngspice
+# processes were seen, those still there, whether run.lock was there
+# before the signals and after them, whether every thread blocked the
+# signals, and the last line of the output. A command that has not ended
+# after 400 reads 50 ms apart is killed and its status given as hung.
+proc stop_slow {signals out} {
     set channel [open |[list tclsh $::command run [file join $::cases slow.yaml] -j 2 --out $out 2>@1] r]
     set id [pid $channel]
+    set wanted [expr {min(2, [gaiter::bench::cores])}]
     set found {}
-    for {set try 0} {$try < 200 && [llength $found] < 2} {incr try} {
+    for {set try 0} {$try < 200 && [llength $found] < $wanted} {incr try} {
         after 50
         set found [ngspice_children $id]
     }
     set locked [file exists [file join $out run.lock]]
-    exec kill -s $signal $id
-    set output [read $channel]
+    set blocked [blocks_signals $id]
+    exec sh -c [join [lmap signal $signals {list kill -s $signal $id}] "; "]
+
+    fconfigure $channel -blocking 0
+    set output ""
+    for {set try 0} {$try < 400 && ![eof $channel]} {incr try} {
+        append output [read $channel]
+        if {![eof $channel]} {
+            after 50
+        }
+    }
     set status 0
-    if {[catch {close $channel} message options]} {
+    if {![eof $channel]} {
+        set status hung
+        catch {exec kill -s KILL $id}
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message options] && $status ne "hung"} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $code}]
     }
@@ -422,17 +479,89 @@ proc stop_slow {signal out} {
             catch {exec kill -s KILL $child}
         }
     }
-    list $status [llength $found] $living $locked [file exists [file join $out run.lock]] \
-        [lindex [split [string trim $output] \n] end]
+    list $status [expr {[llength $found] == $wanted}] $living $locked [file exists [file join $out run.lock]] \
+        $blocked [lindex [split [string trim $output] \n] end]
 }
 
-test bench-5.1 {SIGTERM ends both ngspice runs, removes the lock and exits 143} -body {
-    stop_slow TERM [makeDirectory slow-term]
-} -result {143 2 {} 1 0 {gaiter run: stopped by SIGTERM, which ended 2 ngspice runs}}
+# the last line of a run stopped by SIGNAL
+proc stopped_line {signal} {
+    set ended [gaiter::bench::Count [expr {min(2, [gaiter::bench::cores])}] {ngspice run}]
+    return "gaiter run: stopped by $signal, which ended $ended"
+}
 
-test bench-5.2 {SIGINT ends both ngspice runs, removes the lock and exits 130} -body {
+test bench-5.1 {SIGTERM ends the ngspice runs, removes the lock and exits 143} -body {
+    stop_slow TERM [makeDirectory slow-term]
+} -result [list 143 1 {} 1 0 1 [stopped_line SIGTERM]]
+
+test bench-5.2 {SIGINT ends the ngspice runs, removes the lock and exits 130} -body {
     stop_slow INT [makeDirectory slow-int]
-} -result {130 2 {} 1 0 {gaiter run: stopped by SIGINT, which ended 2 ngspice runs}}
+} -result [list 130 1 {} 1 0 1 [stopped_line SIGINT]]
+
+test bench-5.4 {SIGHUP and SIGQUIT end the runs and remove the lock too} -body {
+    list [stop_slow HUP [makeDirectory slow-hup]] [stop_slow QUIT [makeDirectory slow-quit]]
+} -result [list [list 129 1 {} 1 0 1 [stopped_line SIGHUP]] [list 131 1 {} 1 0 1 [stopped_line SIGQUIT]]]
+
+# Two signals with no gap once hung the command in TclX's handler, in
+# about half the tries, so each pair is sent five times.
+test bench-5.5 {two signals straight after each other never hang the command} -body {
+    set outcomes {}
+    foreach signals {{TERM TERM} {INT INT} {INT TERM}} {
+        for {set try 1} {$try <= 5} {incr try} {
+            set outcome [stop_slow $signals [makeDirectory slow-pair-[join $signals -]-$try]]
+            lappend outcomes [lrange $outcome 0 4]
+        }
+    }
+    lsort -unique $outcomes
+} -result {{130 1 {} 1 0} {143 1 {} 1 0}}
+
+# CACE inherits the blocked signals and runs to its end, here a stand-in
+# that fails once the test lets it go, after the signal has come.
+test bench-5.6 {a signal while CACE runs still stops the command when CACE returns} -setup {
+    set stand_in [makeFile "#!/bin/sh\nn=0\nwhile \[ \$n -lt 400 \]; do\n  \[ -e \"\$GAITER_TEST_GO\" \] && exit 1\n  sleep 0.05\n  n=\$((n + 1))\ndone\nexit 1\n" stand_in_cace.sh]
+    file attributes $stand_in -permissions 0755
+    set go [file join [temporaryDirectory] cace-go]
+    file delete $go
+    set saved [array get env GAITER_*]
+    set env(GAITER_CACE) $stand_in
+    set env(GAITER_TEST_GO) $go
+} -body {
+    set out [makeDirectory cace-signal]
+    set channel [open |[list tclsh $command run [file join $project cace flicker_detector.yaml] lpf_fast_cutoff \
+        --backend cace --out $out 2>@1] r]
+    set id [pid $channel]
+    set children {}
+    for {set try 0} {$try < 200 && [llength $children] == 0} {incr try} {
+        after 50
+        foreach path [glob -nocomplain /proc/$id/task/*/children] {
+            catch {lappend children {*}[gaiter::files::read_text $path]}
+        }
+    }
+    exec kill -s TERM $id
+    close [open $go w]
+    fconfigure $channel -blocking 0
+    set output ""
+    for {set try 0} {$try < 400 && ![eof $channel]} {incr try} {
+        append output [read $channel]
+        if {![eof $channel]} {
+            after 50
+        }
+    }
+    set status hung
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        set status 0
+        if {[catch {close $channel} message options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+    } else {
+        catch {exec kill -s KILL $id}
+    }
+    list [llength $children] $status [file exists [file join $out run.lock]] [lindex [split [string trim $output] \n] end]
+} -cleanup {
+    unset env(GAITER_CACE) env(GAITER_TEST_GO)
+    array set env $saved
+    file delete $go
+} -result {1 143 0 {gaiter run: stopped by SIGTERM, which ended 0 ngspice runs}}
 
 # The driver sends SIGTERM to itself while the decks are written, so the
 # signal comes before the pool starts.
@@ -440,7 +569,7 @@ test bench-5.3 {a signal before the pool starts removes the lock and starts no n
     set driver [makeFile {
         set project [lindex $argv 0]
         foreach part {datasheet toml ngspice xschem sweep bench report cace} {
-            source [file join $project lib gaiter $part.tcl]
+            source -encoding utf-8 [file join $project lib gaiter $part.tcl]
         }
         package require Tclx
         rename gaiter::bench::Deck gaiter::bench::Written

@@ -5,7 +5,7 @@ set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
 set cases [file join $tests cases cace]
 foreach part {datasheet ngspice bench cace} {
-    source [file join $project lib gaiter $part.tcl]
+    source -encoding utf-8 [file join $project lib gaiter $part.tcl]
 }
 
 proc refusal {script} {

@@ -3,8 +3,8 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter ready.tcl]
-source [file join $project lib gaiter edges.tcl]
+source -encoding utf-8 [file join $project lib gaiter ready.tcl]
+source -encoding utf-8 [file join $project lib gaiter edges.tcl]
 set cases [file join $tests cases clock]
 set command [file join $project bin clock]
 set written [makeDirectory clock]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
-source [file join [file dirname $tests] lib gaiter datasheet.tcl]
+source -encoding utf-8 [file join [file dirname $tests] lib gaiter datasheet.tcl]
 
 set fixtures [file join $tests fixtures cace]
 set cases [file join $tests cases datasheet]
@@ -120,10 +120,16 @@ test datasheet-2.5 {missing PDK} -body {
     refusal {gaiter::datasheet::load $path}
 } -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] no_pdk.yaml]: missing key PDK"]
 
-test datasheet-2.6 {missing cace_format} -body {
+test datasheet-2.6 {a missing cace_format reads as 5.2, as in CACE 2.13} -body {
     set path [variant no_format.yaml {^cace_format: .*$} {}]
+    set datasheet [gaiter::datasheet::load $path]
+    list [dict get $datasheet cace_format] [dict keys [gaiter::datasheet::parameters $datasheet]]
+} -result {5.2 lpf}
+
+test datasheet-2.6.1 {a cace_format with no value fails} -body {
+    set path [variant empty_format.yaml {^cace_format: .*$} {cace_format:}]
     refusal {gaiter::datasheet::load $path}
-} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] no_format.yaml]: missing key cace_format"]
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] empty_format.yaml]: cace_format has no value"]
 
 test datasheet-2.7 {missing parameters} -body {
     set path [variant no_parameters.yaml {^parameters:$} {outputs:}]
@@ -136,7 +142,7 @@ test datasheet-2.8 {cace_format other than 5.x} -body {
 } -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] old_format.yaml]: cace_format is \"4.0\", not 5.x"]
 
 test datasheet-2.9 {empty parameters} -body {
-    set path [makeFile "name: lpf_case\nPDK: sky130A\ncace_format: 5.2\nparameters:\n" empty.yaml]
+    set path [makeFile "name: lpf_case\ndescription: d\nPDK: sky130A\ncace_format: 5.2\npaths: {root: .}\nparameters:\n" empty.yaml]
     refusal {gaiter::datasheet::load $path}
 } -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] empty.yaml]: parameters is empty"]
 
@@ -165,15 +171,35 @@ test datasheet-2.13 {PDK_ROOT unset} -setup {
 } -result [list {GAITER DATASHEET} "$case: PDK sky130A cannot be checked, because PDK_ROOT is not set"]
 
 test datasheet-2.14 {parameters given as a list} -body {
-    set path [makeFile "name: lpf_case\nPDK: sky130A\ncace_format: 5.2\nparameters: \[lpf, lpf_slow\]\n" list_parameters.yaml]
+    set path [makeFile "name: lpf_case\ndescription: d\nPDK: sky130A\ncace_format: 5.2\npaths: {root: .}\nparameters: \[lpf, lpf_slow\]\n" list_parameters.yaml]
     refusal {gaiter::datasheet::load $path}
 } -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] list_parameters.yaml]: parameters is not a mapping"]
 
 test datasheet-2.15 {parameters given as an empty flow mapping} -body {
-    set path [makeFile "name: lpf_case\nPDK: sky130A\ncace_format: 5.2\nparameters: {}\n" flow_parameters.yaml]
+    set path [makeFile "name: lpf_case\ndescription: d\nPDK: sky130A\ncace_format: 5.2\npaths: {root: .}\nparameters: {}\n" flow_parameters.yaml]
     refusal {gaiter::datasheet::load $path}
 } -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] flow_parameters.yaml]: parameters is empty"]
 
+test datasheet-2.15.1 {missing description, which CACE 2.13 requires} -body {
+    set path [variant no_description.yaml {^description: .*$} {}]
+    refusal {gaiter::datasheet::load $path}
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] no_description.yaml]: missing key description"]
+
+test datasheet-2.15.2 {missing paths, which CACE 2.13 requires} -body {
+    set path [variant no_paths.yaml {^paths:$} {} {^  root: \.$} {}]
+    refusal {gaiter::datasheet::load $path}
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] no_paths.yaml]: missing key paths"]
+
+test datasheet-2.15.3 {a description with no value and empty paths load, as CACE 2.13 asks only for the keys} -body {
+    set path [variant bare_keys.yaml {^description: .*$} {description:} {^paths:$} {paths: {}} {^  root: \.$} {}]
+    set datasheet [gaiter::datasheet::load $path]
+    list [dict get $datasheet description] [dict get $datasheet paths] [dict keys [dict get $datasheet parameters]]
+} -result {{} {} lpf}
+
+test datasheet-2.15.4 {paths that are not a mapping fail, as CACE 2.13 looks up its root in them} -body {
+    set path [variant list_paths.yaml {^paths:$} {paths: [.]} {^  root: \.$} {}]
+    refusal {gaiter::datasheet::load $path}
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] list_paths.yaml]: paths is not a mapping"]
 
 test datasheet-2.16 {the public datasheets give each parameter in order} -body {
     lmap file {sky130_ef_ip__biasgen.yaml sky130_ef_ip__power_on_reset.yaml} {
@@ -317,6 +343,12 @@ test datasheet-3.19 {a step whose ends are equal gives one value} -body {
     dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] cutoff conditions frequency values
 } -result 10
 
+test datasheet-3.20 {a parameter and conditions named on, off, yes and 1 load as text when quoted} -body {
+    set parameters [described text_names.yaml]
+    list [dict keys $parameters] [dict keys [dict get $parameters on conditions]] \
+        [dict get $parameters on conditions off values]
+} -result {on {yes 1 off} 0}
+
 # each garbled shape names its key
 foreach {number file pattern replacement reason} {
     1  empty_figure.yaml {^      fc_hz: \{unit: Hz\}$} {      fc_hz: [Hz]}
@@ -417,6 +449,18 @@ foreach {number file pattern replacement reason} {
         {cace_format is the text "5.2", and CACE 2.13 reads it as a number}
     49 cace_keys.yaml {^        description: the -3 dB frequency$} {        descriptions: the -3 dB frequency}
         {parameters cutoff spec fc_hz descriptions is not a CACE 2.13 figure key}
+    50 text_names.yaml {^  "on":$} {  on:}
+        {parameters true is a name that YAML 1.1 does not read as text, so quote it}
+    51 text_names.yaml {^  "yes":$} {  yes:}
+        {default_conditions true is a name that YAML 1.1 does not read as text, so quote it}
+    52 text_names.yaml {^  "1":$} {  1:}
+        {default_conditions 1 is a name that YAML 1.1 does not read as text, so quote it}
+    53 text_names.yaml {^  "1":$} {  ~:}
+        {default_conditions null is a name that YAML 1.1 does not read as text, so quote it}
+    54 text_names.yaml {^      "off":$} {      off:}
+        {parameters on conditions false is a name that YAML 1.1 does not read as text, so quote it}
+    55 text_names.yaml {^  "1":$} {  1.5:}
+        {default_conditions 1.5 is a name that YAML 1.1 does not read as text, so quote it}
 } {
     test datasheet-4.$number "refused: $reason" -body {
         set path [garble [file join $cases $file] garbled_$number.yaml $pattern $replacement]
@@ -470,19 +514,33 @@ test datasheet-5.4 {a parameter with no figure still has a line} -body {
 
 # One line a node of PyYAML's safe_load, the loader of CACE 2.13, with
 # its path, its Python type and its value as Python prints it, or its
-# length for a mapping or a list.
+# length for a mapping or a list. A key is written as gaiter holds it, and
+# the line of a mapping ends with the keys that are not text.
 set listing {
+import datetime
 import sys
 import yaml
 
 def escape(text):
     return text.replace("\\", "\\\\").replace("\n", "\\n").replace("\t", "\\t")
 
+def key_text(key):
+    if key is None:
+        return ""
+    if isinstance(key, bool):
+        return "true" if key else "false"
+    if isinstance(key, float):
+        return repr(key)
+    if isinstance(key, (datetime.date, datetime.datetime)):
+        return key.isoformat()
+    return str(key)
+
 def walk(node, path):
     if isinstance(node, dict):
-        print(f"{path}\tdict\t{len(node)}")
+        others = "".join(f"\t{escape(key_text(key))}" for key in node if not isinstance(key, str))
+        print(f"{path}\tdict\t{len(node)}{others}")
         for key, value in node.items():
-            walk(value, f"{path}/{escape(str(key))}")
+            walk(value, f"{path}/{escape(key_text(key))}")
     elif isinstance(node, list):
         print(f"{path}\tlist\t{len(node)}")
         for index, value in enumerate(node):
@@ -509,11 +567,15 @@ proc pyyaml_listing {path} {
 
 # the same listing of the tree that gaiter reads
 proc gaiter_listing {node path} {
-    lassign $node type value
+    lassign $node type value others
     set escaped [string map [list \\ \\\\ \n \\n \t \\t] $value]
     switch -- $type {
         mapping {
-            set text "$path\tdict\t[dict size $value]\n"
+            set text "$path\tdict\t[dict size $value]"
+            foreach key $others {
+                append text \t[string map [list \\ \\\\ \n \\n \t \\t] $key]
+            }
+            append text \n
             dict for {key child} $value {
                 append text [gaiter_listing $child $path/[string map [list \\ \\\\ \n \\n \t \\t] $key]]
             }
@@ -545,11 +607,40 @@ foreach path [lsort [glob -directory $cases *.yaml]] {
     } -result equal
 }
 
-test datasheet-6.20 {the bus condition, binary, octal and hexadecimal values load as CACE reads them} -body {
+test datasheet-6.20 {the bus condition is b without its bit slice, and binary, octal and hexadecimal values load as CACE reads them} -body {
     set datasheet [gaiter::datasheet::load [file join $cases bus_condition.yaml]]
-    list [dict get $datasheet default_conditions {b[7:0]}] \
-        [dict get [gaiter::datasheet::parameters $datasheet] trimmed conditions {b[7:0]} values]
-} -result {{description {trim code} minimum 0 typical 31 maximum 255} {0 31 255}}
+    set conditions [dict get [gaiter::datasheet::parameters $datasheet] trimmed conditions]
+    list [dict get $datasheet default_conditions {b[7:0]}] [dict keys $conditions] [dict get $conditions b]
+} -result {{description {trim code} minimum 0 typical 31 maximum 255} {b vdd {sel[x]}} {values {0 31 255} typical 31 unit {} description {trim code}}}
+
+test datasheet-6.20.1 {a parameter's own b[3:0] replaces the values of the default b[7:0] and keeps its description} -body {
+    dict get [described bus_condition.yaml] narrowed conditions b
+} -result {values {7 0 15} typical 7 unit {} description {trim code}}
+
+test datasheet-6.20.2 {of two entries that are one condition to CACE, the later replaces the earlier whole} -body {
+    set path [garble [file join $cases bus_condition.yaml] two_slices.yaml {^  vdd:$} {  b[3:0]:\n    typical: 5\n  vdd:}]
+    dict get [gaiter::datasheet::parameters [gaiter::datasheet::load $path]] trimmed conditions b
+} -result {values 5 typical 5 unit {} description {}}
+
+test datasheet-6.20.3 {a slice of other than digits and colons, or one not at the start of a name, is part of the name} -body {
+    lmap name {b {b[7:0]} {b[3]} {b[7:0]x} {b[x]} {b[-1]} {b[]} {[7:0]} {b[ 7:0]}} {
+        gaiter::datasheet::condition_name $name
+    }
+} -result {b b b b {b[x]} {b[-1]} {b[]} {[7:0]} {b[ 7:0]}}
+
+test datasheet-6.20.4 {the typical value of a condition by its name in CACE} -setup {
+    set datasheet [gaiter::datasheet::load [file join $cases bus_condition.yaml]]
+} -body {
+    list [gaiter::datasheet::condition $datasheet trimmed b] [gaiter::datasheet::condition $datasheet narrowed b] \
+        [gaiter::datasheet::condition $datasheet trimmed {sel[x]}] \
+        [refusal {gaiter::datasheet::condition $datasheet trimmed {b[7:0]}}]
+} -result {31 7 0 {{GAITER DATASHEET} {condition b[7:0] of parameter trimmed: no typical value in the parameter's conditions or in default_conditions}}}
+
+test datasheet-6.20.5 {the table shows the bus condition as b} -body {
+    lrange [split [gaiter::datasheet::table [gaiter::datasheet::load [file join $cases bus_condition.yaml]]] \n] 1 end
+} -result [list \
+    {trimmed    out_v   0.1      -        -        V     b=0,31*,255 vdd=1.0* sel[x]=0*,1} \
+    {narrowed   out_v   0.1      -        -        V     b=7*,0,15 vdd=1.0* sel[x]=0*,1}]
 
 test datasheet-6.21 {quoted and unquoted numbers and a UTF-8 unit} -body {
     set conditions [dict get [gaiter::datasheet::parameters [gaiter::datasheet::load [file join $cases number_forms.yaml]]] level conditions]
@@ -581,6 +672,51 @@ test datasheet-6.24 {a YAML value that PyYAML refuses fails as CACE would} -body
 } -cleanup {
     removeFile refused.yaml
 } -match glob -result "*/refused.yaml: the YAML does not parse: could not determine a constructor for the tag *"
+
+test datasheet-6.25 {gaiter reads keys that are not text into the tree of PyYAML's safe_load} -body {
+    set path [makeFile "on: 1\n\"off\": 2\n7: a\n1.5: b\n~: c\n2024-01-02: d\nnested:\n  yes: \[x\]\n  no: {0x1F: y}\n" keys.yaml]
+    set expected [pyyaml_listing $path]
+    set read [gaiter_listing [gaiter::files::read_yaml $path] ""]
+    expr {$read eq $expected ? "equal" : "gaiter:\n$read\nPyYAML:\n$expected"}
+} -cleanup {
+    removeFile keys.yaml
+} -result equal
+
+test datasheet-6.26 {the reader lists the keys that are not text third, and the plain tree drops the list} -body {
+    set path [makeFile "on: 1\n\"off\": 2\n7: a\nnested:\n  name: x\n" keys.yaml]
+    set tree [gaiter::files::read_yaml $path]
+    list [lindex $tree 2] [llength [dict get [lindex $tree 1] nested]] [gaiter::files::plain $tree]
+} -cleanup {
+    removeFile keys.yaml
+} -result {{true 7} 2 {true 1 off 2 7 a nested {name x}}}
+
+test datasheet-6.27 {an alias that refers to its own node fails in one line} -body {
+    set path [makeFile "name: x\na: &a \[*a\]\n" own_alias.yaml]
+    refusal {gaiter::datasheet::load $path}
+} -cleanup {
+    removeFile own_alias.yaml
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] own_alias.yaml]: an alias refers to its own node, so the tree has no end"]
+
+test datasheet-6.28 {an alias to a mapping that holds it fails in one line} -body {
+    set path [makeFile "name: x\na: &a {b: *a}\n" own_mapping.yaml]
+    refusal {gaiter::datasheet::load $path}
+} -cleanup {
+    removeFile own_mapping.yaml
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] own_mapping.yaml]: an alias refers to its own node, so the tree has no end"]
+
+test datasheet-6.29 {an alias to a node that does not hold it is read, twice} -body {
+    set path [makeFile "a: &a \[1, 2\]\nb: *a\nc: \[*a\]\n" shared_alias.yaml]
+    gaiter::files::plain [gaiter::files::read_yaml $path]
+} -cleanup {
+    removeFile shared_alias.yaml
+} -result {a {1 2} b {1 2} c {{1 2}}}
+
+test datasheet-6.30 {a YAML nested too deep for Python fails in one line} -body {
+    set path [makeFile "a: [string repeat \[ 600][string repeat \] 600]\n" deep.yaml]
+    refusal {gaiter::datasheet::load $path}
+} -cleanup {
+    removeFile deep.yaml
+} -result [list {GAITER DATASHEET} "[file join [temporaryDirectory] deep.yaml]: the YAML nests too deep to read"]
 
 file delete {*}$variants
 cleanupTests

@@ -4,9 +4,9 @@ namespace import -force ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
 foreach part {datasheet toml ngspice xschem sweep} {
-    source [file join $project lib gaiter $part.tcl]
+    source -encoding utf-8 [file join $project lib gaiter $part.tcl]
 }
-source [file join $project sizing divider.tcl]
+source -encoding utf-8 [file join $project sizing divider.tcl]
 set lpf::limits [file join $project signoff flicker_clock.limits.toml]
 set datasheet [gaiter::datasheet::load [file join $project cace flicker_detector.yaml]]
 set here [pwd]

@@ -78,6 +78,12 @@ test gaiter-2.4 {read of a garbled datasheet fails naming the key} -body {
     gaiter read $path
 } -result [list 1 "gaiter read: [file join [temporaryDirectory] sideways.yaml]: default_conditions vdd step is \"sideways\", neither linear nor logarithmic"]
 
+test gaiter-2.4.1 {read names a bus condition without its bit slice, as CACE does} -body {
+    lassign [gaiter read [file join $tests cases datasheet bus_condition.yaml]] status output
+    list $status [regexp -line {^trimmed +out_v .* b=0,31\*,255 vdd=1\.0\* sel\[x\]=0\*,1$} $output] \
+        [string match {*b\[7:0\]*} $output]
+} -result {0 1 0}
+
 test gaiter-2.5 {read prints UTF-8 with no locale set} -body {
     set channel [open |[list env -u LANG -u LC_ALL -u LC_CTYPE tclsh $command read [file join $project cace flicker_detector.yaml]] r]
     fconfigure $channel -translation binary

@@ -4,7 +4,7 @@ namespace import -force ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
 foreach part {datasheet toml limits} {
-    source [file join $project lib gaiter $part.tcl]
+    source -encoding utf-8 [file join $project lib gaiter $part.tcl]
 }
 
 set detector [gaiter::datasheet::load [file join $project cace flicker_detector.yaml]]

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project bin mismatch]
+source -encoding utf-8 [file join $project bin mismatch]
 set cases [file join $tests cases mismatch]
 set fixtures [file join $tests fixtures mismatch]
 

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter ngspice.tcl]
+source -encoding utf-8 [file join $project lib gaiter ngspice.tcl]
 
 proc refusal {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -241,6 +241,42 @@ test ngspice-3.11 {two own stop after lines of different counts fail, and of one
     set same [string map {".control\n" ".control\nstop after 12\n" ".endc\n" "stop after 012\n.endc\n"} $sweep]
     list [refusal {gaiter::ngspice::limit $two}] [lindex [split [gaiter::ngspice::limit $same] \n] 5]
 } -result {{{GAITER NGSPICE} {the deck sets 2 limits, stop after 12 and stop after 20, where one count must hold for all its analyses}} {stop after 12}}
+
+test ngspice-3.12 {the line follows each command that drops the breakpoint} -body {
+    set deck "drops\nv1 i 0 dc 0\nr1 i 0 1k\n.control\nop\nreset\ndelete all\nsource other.cir\nsetcirc 1\nremcirc\nop\n.endc\n.end\n"
+    lrange [split [gaiter::ngspice::limit $deck 7] \n] 3 end
+} -result {.control {stop after 7} op reset {stop after 7} {delete all} {stop after 7} {source other.cir} {stop after 7} {setcirc 1} {stop after 7} remcirc {stop after 7} op .endc .end {}}
+
+test ngspice-3.13 {a transient after reset is held to the limit} -body {
+    set deck [string map {".control\ntran" ".control\nop\nreset\ntran"} $crawl]
+    refusal {gaiter::ngspice::run $deck -name after-reset -root $root -points 1000 -expect time_points}
+} -match glob -result [list {GAITER NGSPICE} "$runs/after-reset-*: [stopped 1000]"]
+
+test ngspice-3.14 {resume and loops without a count fail, and repeat N and foreach pass} -body {
+    set outcomes {}
+    foreach line {resume "while i < 3" "dowhile i < 3" "goto again" "label again" "repeat" "  REPEAT  "} {
+        lappend outcomes [lindex [refusal {gaiter::ngspice::limit [string map [list ".control\n" ".control\n$line\n"] $sweep]}] 1]
+    }
+    foreach line {"repeat 3" "foreach value 1 2 3" "repeated = 1"} {
+        lappend outcomes [llength [split [gaiter::ngspice::limit [string map [list ".control\n" ".control\n$line\n"] $sweep]] \n]]
+    }
+    join $outcomes \n
+} -result [join [list \
+    {line 6 of the deck, "resume", would run an analysis on past its limit of points} \
+    {line 6 of the deck, "while i < 3", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    {line 6 of the deck, "dowhile i < 3", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    {line 6 of the deck, "goto again", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    {line 6 of the deck, "label again", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    {line 6 of the deck, "repeat", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    {line 6 of the deck, "REPEAT", is a loop without a count, which no limit of points holds, where repeat N and foreach are held} \
+    13 13 13] \n]
+
+# The limit goes into the deck's own text only, so a control section in an
+# included file runs without it. This is a listed miss.
+test ngspice-3.15 {a control section in an included file is held to the limit} -body {
+    set deck "includes a crawl\nv1 i 0 dc 0 sin(0 1 1k)\nr1 i o 1k\nc1 o 0 1u\n.include [file join $tests cases ngspice crawl_control.sp]\n.control\nop\n.endc\n.end\n"
+    refusal {gaiter::ngspice::run $deck -name included -root $root -points 1000}
+} -match glob -result [list {GAITER NGSPICE} "$runs/included-*: [stopped 1000]"]
 
 test ngspice-3.8 {-points outside 1 to 2147483647 fails} -body {
     set outcomes {}

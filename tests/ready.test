@@ -3,8 +3,8 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter ready.tcl]
-source [file join $project lib gaiter ngspice.tcl]
+source -encoding utf-8 [file join $project lib gaiter ready.tcl]
+source -encoding utf-8 [file join $project lib gaiter ngspice.tcl]
 set cases [file join $tests cases ready]
 set command [file join $project bin ready]
 set written [makeDirectory ready]

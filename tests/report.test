@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter report.tcl]
+source -encoding utf-8 [file join $project lib gaiter report.tcl]
 set cases [file join $tests cases report]
 set fixtures [file join $tests fixtures report]
 set command [file join $project bin gaiter]

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter sweep.tcl]
+source -encoding utf-8 [file join $project lib gaiter sweep.tcl]
 
 # errorcode and message of a call that must fail
 proc failure {script} {

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 set project [file dirname $tests]
-source [file join $project lib gaiter toml.tcl]
+source -encoding utf-8 [file join $project lib gaiter toml.tcl]
 
 proc refusal {script} {
     if {![catch {uplevel 1 $script} message options]} {

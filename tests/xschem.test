@@ -2,7 +2,7 @@ package require tcltest
 namespace import -force ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
-source [file join [file dirname $tests] lib gaiter xschem.tcl]
+source -encoding utf-8 [file join [file dirname $tests] lib gaiter xschem.tcl]
 
 proc refusal {script} {
     if {![catch {uplevel 1 $script} message options]} {

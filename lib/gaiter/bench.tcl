@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 package require json::write
 package require md5
 
@@ -18,9 +18,12 @@ namespace eval gaiter::bench {
     variable outcomes {}
     variable program ""
 
-    # the pipe of each run that is running, and the first SIGINT or SIGTERM
+    # the pipe of each run that is running, the signals that stop the
+    # command, the first of them to come, and the timer that lets them in
     variable channels {}
+    variable signals {SIGHUP SIGINT SIGQUIT SIGTERM}
     variable signal ""
+    variable watch ""
 
     # the rndseed of gaiter::ngspice::init, which a run without mismatch keeps
     variable nominal_seed 12
@@ -477,16 +480,33 @@ proc gaiter::bench::Stopped {message options} {
     set ::gaiter::bench::finished 1
 }
 
-# The trap of SIGINT and SIGTERM records the first signal and ends the
-# pool's wait. Outside the pool the command stops at its next Halt. The
-# event ends a wait that begins after the signal, which would not see the
-# variable set before it.
+# TclX's handler of a signal wakes the interpreter through the notifier,
+# whose lock the thread that takes the signal may already hold inside the
+# event loop, and then waits for that lock for ever. So the signals stay
+# blocked in every thread while the command runs, and Poll lets a waiting
+# one in only where no such lock is held. The notifier's thread starts at
+# the first wait for an event and takes the block from the thread that
+# starts it, so the block comes before any wait.
+proc gaiter::bench::Poll {} {
+    variable signals
+    signal unblock $signals
+    signal block $signals
+}
+
+# Lets a signal in every 50 ms while the pool waits for its runs.
+proc gaiter::bench::Watch {} {
+    variable watch
+    Poll
+    set watch [after 50 gaiter::bench::Watch]
+}
+
+# The trap records the first signal and ends the pool's wait. Outside the
+# pool the command stops at its next Halt.
 proc gaiter::bench::Signalled {name} {
     variable signal
     if {$signal eq ""} {
         set signal $name
         set ::gaiter::bench::finished 1
-        after 0 {set ::gaiter::bench::finished 1}
     }
 }
 
@@ -494,6 +514,7 @@ proc gaiter::bench::Signalled {name} {
 # from the signal that the error carries.
 proc gaiter::bench::Halt {{ended 0}} {
     variable signal
+    Poll
     if {$signal ne ""} {
         return -code error -errorcode [list GAITER SIGNAL $signal] \
             "stopped by $signal, which ended [Count $ended {ngspice run}]"
@@ -502,8 +523,7 @@ proc gaiter::bench::Halt {{ended 0}} {
 
 # Ends the ngspice processes of the pool by their ids and waits for each,
 # so that none outlives the command, and returns how many runs were
-# ended. ngspice ends on SIGTERM, and one still there after about a
-# second is killed.
+# ended. They inherit the blocked signals, so SIGKILL ends them.
 proc gaiter::bench::End {} {
     variable channels
     variable running
@@ -514,19 +534,8 @@ proc gaiter::bench::End {} {
         lappend ids {*}[pid $channel]
     }
     if {[llength $ids]} {
-        kill SIGTERM $ids
-    }
-    set living $ids
-    for {set try 0} {$try < 100 && [llength $living]} {incr try} {
-        after 10
-        set living [lmap id $living {
-            if {[catch {wait -nohang $id} status] || [llength $status]} continue
-            set id
-        }]
-    }
-    if {[llength $living]} {
-        kill SIGKILL $living
-        foreach id $living {
+        kill SIGKILL $ids
+        foreach id $ids {
             catch {wait $id}
         }
     }
@@ -814,7 +823,14 @@ proc gaiter::bench::Table {results} {
 proc gaiter::bench::main {here arguments} {
     variable jobs
     variable signal
+    variable signals
     global env
+
+    # the signals, blocked before anything else
+    package require Tclx
+    signal block $signals
+    set signal ""
+    signal trap $signals [list gaiter::bench::Signalled %S]
 
     set root [pwd]
     set options [Options $here $arguments]
@@ -860,20 +876,23 @@ proc gaiter::bench::main {here arguments} {
     if {$out eq ""} {
         set out [file join $root build gaiter run [dict get $datasheet name]]
     }
-    # A signal is trapped while the command holds the lock, so that the
-    # lock and the runs go with it.
-    package require Tclx
-    set lock [Lock $out]
-    set signal ""
-    signal trap {SIGINT SIGTERM} [list gaiter::bench::Signalled %S]
-    try {
-        set verdict [Main $root $path $options $datasheet $all $chosen $kit $benches $netlists $corners $out $arguments]
-    } finally {
-        file delete $lock
-        signal default {SIGINT SIGTERM}
+
+    # A signal stops the command with its lock and its runs. One that came
+    # while CACE ran, or while the command failed, still decides the exit.
+    set failure [catch {
+        set lock [Lock $out]
+        try {
+            Main $root $path $options $datasheet $all $chosen $kit $benches $netlists $corners $out $arguments
+        } finally {
+            file delete $lock
+        }
+    } result options]
+    if {!$failure || [lrange [dict get $options -errorcode] 0 1] ne {GAITER SIGNAL}} {
+        Halt
     }
-    Halt
-    return $verdict
+    signal default $signals
+    signal unblock $signals
+    return -options $options $result
 }
 
 proc gaiter::bench::Main {root path options datasheet all chosen kit benches netlists corners out arguments} {
@@ -888,6 +907,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
     variable jobs
     variable stopped
     variable signal
+    variable watch
 
     file delete -force [file join $out runs] [file join $out results.json]
     file mkdir [file join $out runs]
@@ -949,7 +969,9 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         set spec [dict get $parameter spec]
         set expect [dict keys $spec]
         set own {}
-        catch {set own [dict keys [dict get $datasheet parameters $name conditions]]}
+        catch {set own [lmap condition [dict keys [dict get $datasheet parameters $name conditions]] {
+            gaiter::datasheet::condition_name $condition
+        }]}
         if {[catch {
             if {![file readable $template]} {
                 Fail "its bench [Relative $root $template] does not exist"
@@ -1041,9 +1063,12 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
         foreach index [lrange $waiting 0 [expr {$first - 1}]] {
             Start $index
         }
+        Watch
         if {!$::gaiter::bench::finished} {
             vwait ::gaiter::bench::finished
         }
+        after cancel $watch
+        Poll
         if {$signal ne ""} {
             Halt [End]
         }

@@ -1,7 +1,7 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval gaiter::datasheet {
-    namespace export load limit condition parameters table
+    namespace export load limit condition condition_name parameters table
 
     # The keys that CACE 2.13.0 reads or writes at each level of a datasheet
     # of format 5.x, in its reader, parameter manager, tools, documentation
@@ -120,19 +120,23 @@ proc gaiter::datasheet::load {path} {
     }
     set datasheet [gaiter::files::plain $tree]
 
-    # required keys
-    foreach key {name PDK cace_format parameters} {
+    # the keys that CACE requires, and the parameters that gaiter runs
+    foreach key {name description PDK paths parameters} {
         if {![dict exists $datasheet $key]} {
             Fail "$path: missing key $key"
         }
     }
 
-    # CACE compares the format as a number and fails on text
-    set format [dict get $datasheet cace_format]
-    if {[Type $tree cace_format] ni {int float}} {
+    # CACE reads a datasheet without a format as 5.2, compares the format
+    # as a number and fails on text
+    set format [Text $datasheet cace_format]
+    if {![dict exists $datasheet cace_format]} {
+        dict set datasheet cace_format 5.2
+    } elseif {[Kind $tree cace_format] eq "empty"} {
+        Fail "$path: cace_format has no value"
+    } elseif {[Type $tree cace_format] ni {int float}} {
         Fail "$path: cace_format is the text \"$format\", and CACE 2.13 reads it as a number"
-    }
-    if {![regexp {^5(\.[0-9]+)?$} $format]} {
+    } elseif {![regexp {^5(\.[0-9]+)?$} $format]} {
         Fail "$path: cace_format is \"$format\", not 5.x"
     }
 
@@ -169,6 +173,18 @@ proc gaiter::datasheet::Keys {tree path words what} {
     }
 }
 
+# YAML 1.1 reads an unquoted on, off, yes, no, null or number as a value
+# other than text, so that a parameter on would be true to gaiter and True
+# to CACE. The reader lists such keys of a mapping third.
+proc gaiter::datasheet::Names {tree args} {
+    foreach name [lindex [Node $tree {*}$args] 2] {
+        if {$name eq ""} {
+            set name null
+        }
+        Fail "[join $args] $name is a name that YAML 1.1 does not read as text, so quote it"
+    }
+}
+
 # the keys of each entry of a mapping of named entries
 proc gaiter::datasheet::EntryKeys {tree path words what} {
     if {[Type $tree {*}$path] ne "mapping"} {
@@ -186,9 +202,12 @@ proc gaiter::datasheet::Check {tree datasheet} {
     variable dependencyKeys
     variable pinKeys
 
-    # the levels that gaiter does not use
+    # the levels that gaiter does not use, and paths, which CACE looks in
     Keys $tree {} $topKeys datasheet
     Keys $tree authorship $authorshipKeys authorship
+    if {[Type $tree paths] ne "mapping"} {
+        Fail "paths is not a mapping"
+    }
     Keys $tree paths $pathKeys paths
     EntryKeys $tree pins $pinKeys pin
     switch -- [Type $tree dependencies] {
@@ -208,6 +227,7 @@ proc gaiter::datasheet::Check {tree datasheet} {
             if {[dict size [dict get $datasheet parameters]] == 0} {
                 Fail "parameters is empty"
             }
+            Names $tree parameters
         }
         empty {
             Fail "parameters is empty"
@@ -220,6 +240,7 @@ proc gaiter::datasheet::Check {tree datasheet} {
     if {[dict exists $datasheet default_conditions]} {
         switch -- [Kind $tree default_conditions] {
             mapping {
+                Names $tree default_conditions
                 dict for {name entry} [dict get $datasheet default_conditions] {
                     CheckCondition $tree [list default_conditions $name] $entry
                 }
@@ -292,6 +313,7 @@ proc gaiter::datasheet::CheckParameter {tree name body} {
     if {[dict exists $body conditions]} {
         switch -- [Kind $tree {*}$path conditions] {
             mapping {
+                Names $tree {*}$path conditions
                 dict for {condition entry} [dict get $body conditions] {
                     CheckCondition $tree [list {*}$path conditions $condition] $entry
                 }
@@ -638,8 +660,25 @@ proc gaiter::datasheet::Limit {limits which} {
     list $limit $judged
 }
 
+# CACE keeps the part of a condition's name before a bit slice, so that
+# b[7:0] is the condition b, while b[x] keeps its name.
+proc gaiter::datasheet::condition_name {name} {
+    regexp {^([^\[]+)\[[0-9:]+\]} $name -> name
+    return $name
+}
+
+# Entries by the names that CACE gives them. Of two with the same name, the
+# later replaces the earlier whole, as in CACE.
+proc gaiter::datasheet::Named {entries} {
+    set named [dict create]
+    dict for {name entry} $entries {
+        dict set named [condition_name $name] $entry
+    }
+    return $named
+}
+
 proc gaiter::datasheet::parameters {datasheet} {
-    set defaults [Text $datasheet default_conditions]
+    set defaults [Named [Text $datasheet default_conditions]]
     set result [dict create]
     dict for {name body} [dict get $datasheet parameters] {
         # tool
@@ -664,7 +703,7 @@ proc gaiter::datasheet::parameters {datasheet} {
         # whole. Its unit and description, when it gives none, are the
         # default's, as in CACE.
         set conditions [dict create]
-        set own [Text $body conditions]
+        set own [Named [Text $body conditions]]
         foreach {source entries} [list default_conditions $defaults "parameters $name conditions" $own] {
             dict for {condition entry} $entries {
                 lassign [Values $entry "$source $condition"] values typical
@@ -818,18 +857,21 @@ proc gaiter::datasheet::limit {datasheet parameter figure which} {
     return $value
 }
 
-# The typical value of a condition, or its first value when it has no
-# typical. The parameter's own entry replaces the default one whole.
+# The typical value of a condition by its name in CACE, or its first value
+# when it has no typical. The parameter's own entry replaces the default
+# one whole.
 proc gaiter::datasheet::condition {datasheet parameter name} {
     if {![dict exists $datasheet parameters $parameter]} {
         Fail "condition $name of parameter $parameter: no such parameter"
     }
 
-    if {[dict exists $datasheet parameters $parameter conditions $name]} {
-        set entry [dict get $datasheet parameters $parameter conditions $name]
+    set own [Named [Text [dict get $datasheet parameters $parameter] conditions]]
+    set defaults [Named [Text $datasheet default_conditions]]
+    if {[dict exists $own $name]} {
+        set entry [dict get $own $name]
         set key "parameters $parameter conditions $name"
-    } elseif {[dict exists $datasheet default_conditions $name]} {
-        set entry [dict get $datasheet default_conditions $name]
+    } elseif {[dict exists $defaults $name]} {
+        set entry [dict get $defaults $name]
         set key "default_conditions $name"
     } else {
         Fail "condition $name of parameter $parameter: no typical value in\

@@ -90,7 +90,9 @@ proc gaiter::files::open_text {path access} {
 # The YAML is read by PyYAML's safe_load, which is how CACE reads a
 # datasheet, and comes back as a tagged tree: {mapping {key node ...}},
 # {sequence {node ...}}, or {TYPE text} for a scalar, where TYPE is
-# string, int, float, bool, null or timestamp as PyYAML made it.
+# string, int, float, bool, null or timestamp as PyYAML made it. A mapping
+# with keys that PyYAML did not read as text, such as an unquoted on or 1,
+# lists their text third, as {mapping {true node} true}.
 proc gaiter::files::read_yaml {path} {
     variable folder
     package require json
@@ -131,8 +133,9 @@ proc gaiter::files::node_value {node} {
     lindex $node 1
 }
 
-# The tree without its tags: mappings as dicts, sequences as lists and
-# scalars as their text, null as an empty string.
+# The tree without its tags and its lists of keys that are not text:
+# mappings as dicts, sequences as lists and scalars as their text, null as
+# an empty string.
 proc gaiter::files::plain {node} {
     lassign $node type value
     switch -- $type {

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval gaiter::ngspice {
     namespace export run count prepare judge reading limit
@@ -135,12 +135,14 @@ proc gaiter::ngspice::IsPoints {text} {
 }
 
 # The deck with "stop after COUNT" as the line after each .control line,
-# so that no analysis runs on without end. A deck whose control section
-# has its own "stop after" line gets its own count there in place of
-# COUNT, so that an analysis before that line, or in an earlier section,
-# is held to it too. ngspice takes a malformed count as no limit at all,
-# and a deck without a control section has no place for the line, so
-# both are refused.
+# so that no analysis runs on without end. reset, delete, source,
+# setcirc and remcirc drop the breakpoint that the line sets, so it
+# follows each of them too. A deck whose control section has its own
+# "stop after" line gets its own count in place of COUNT. ngspice takes a
+# malformed count as no limit at all, resume runs an analysis on past its
+# limit, a loop without a count can run for ever whatever the limit, and
+# a deck without a control section has no place for the line, so all of
+# these are refused.
 proc gaiter::ngspice::limit {text {count ""}} {
     variable points
     variable most
@@ -151,33 +153,48 @@ proc gaiter::ngspice::limit {text {count ""}} {
         Fail "the limit $count is not a count of points from 1 to $most"
     }
 
-    # the sections, and each one whose first line is its own limit
+    # where the line goes, and each count the deck gives itself
     set lines [split $text \n]
-    set starts {}
+    set places {}
     set inside 0
+    set sections 0
     set own {}
     for {set number 0} {$number < [llength $lines]} {incr number} {
         set line [lindex $lines $number]
+        set shown "line [expr {$number + 1}] of the deck, \"[string trim $line]\","
         if {[regexp -nocase {^\s*\.control\s*$} $line]} {
-            lappend starts $number
+            lappend places $number
+            incr sections
             set inside 1
             set first 1
-        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.endc\s*$} $line]} {
             set inside 0
-        } elseif {$inside && [regexp -nocase {^\s*stop\s+after\M} $line]} {
+        } elseif {[regexp -nocase {^\s*stop\s+after\M} $line]} {
             if {![regexp -nocase {^\s*stop\s+after\s+([0-9]+)\s*$} $line -> given] || ![IsPoints $given]} {
-                Fail "line [expr {$number + 1}] of the deck, \"[string trim $line]\", is not stop after with a count of points from 1 to $most, and ngspice would run the deck without a limit"
+                Fail "$shown is not stop after with a count of points from 1 to $most, and ngspice would run the deck without a limit"
             }
             lappend own [string trimleft $given 0]
             if {$first} {
-                set starts [lrange $starts 0 end-1]
+                set places [lrange $places 0 end-1]
             }
-            set first 0
-        } elseif {$inside && [string trim $line] ne ""} {
+        } elseif {[regexp -nocase {^\s*(reset|delete|source|setcirc|remcirc)\M} $line]} {
+            lappend places $number
+        } elseif {[regexp -nocase {^\s*resume\M} $line]} {
+            Fail "$shown would run an analysis on past its limit of points"
+        } elseif {[regexp -nocase {^\s*(while|dowhile|goto|label)\M} $line]
+                || [regexp -nocase {^\s*repeat\s*$} $line]} {
+            Fail "$shown is a loop without a count, which no limit of points holds, where repeat N and foreach are held"
+        }
+        if {[string trim $line] ne ""} {
             set first 0
         }
     }
-    if {[llength $starts] == 0 && [llength $own] == 0} {
+    if {$sections == 0} {
         Fail "the deck has no .control section, so it cannot carry the limit of $count accepted points for each analysis (stop after $count)"
     }
     set own [lsort -unique -integer $own]
@@ -187,7 +204,7 @@ proc gaiter::ngspice::limit {text {count ""}} {
     if {[llength $own]} {
         set count [lindex $own 0]
     }
-    foreach number [lreverse $starts] {
+    foreach number [lreverse $places] {
         set lines [linsert $lines [expr {$number + 1}] "stop after $count"]
     }
     join $lines \n

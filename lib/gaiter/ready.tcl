@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval gaiter::ready {
     namespace export read_columns read_waveform periods changes tally count ready_time

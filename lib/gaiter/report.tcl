@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 package require json
 
 namespace eval gaiter::report {

@@ -1,4 +1,4 @@
-source [file join [file dirname [file normalize [info script]]] files.tcl]
+source -encoding utf-8 [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval gaiter::sweep {
     namespace export run fit_reciprocal interpolate search grid

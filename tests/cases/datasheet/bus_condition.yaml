@@ -1,7 +1,10 @@
 name: bus_condition_case
-description: A default condition named after a bus, with binary, octal and hexadecimal values.
+description: Conditions named after a bus, with binary, octal and hexadecimal values.
 PDK: sky130A
 cace_format: 5.2
+
+paths:
+  root: .
 
 default_conditions:
   b[7:0]:
@@ -13,6 +16,9 @@ default_conditions:
     description: supply
     unit: V
     typical: 1.0
+  sel[x]:
+    description: a select whose brackets hold no bit slice
+    enumerate: [0, 1]
 
 parameters:
   trimmed:
@@ -22,6 +28,22 @@ parameters:
         unit: V
         minimum:
           value: 0.1
+    tool:
+      ngspice:
+        template: lpf.sp
+        variables: [out_v]
+
+  narrowed:
+    description: output level at the codes of the lower four bits
+    spec:
+      out_v:
+        unit: V
+        minimum:
+          value: 0.1
+    conditions:
+      b[3:0]:
+        enumerate: [0, 15]
+        typical: 7
     tool:
       ngspice:
         template: lpf.sp

@@ -3,6 +3,9 @@ description: Figures that are measured and held to no limit.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 parameters:
   cutoff:
     description: one figure with a unit and no limits, one with nothing

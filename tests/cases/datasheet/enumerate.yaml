@@ -3,6 +3,9 @@ description: Conditions that list their values.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   vdd:
     unit: V

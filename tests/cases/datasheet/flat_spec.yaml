@@ -3,6 +3,9 @@ description: Limits directly under spec, the shape before named figures.
 PDK: sky130A
 cace_format: 5.0
 
+paths:
+  root: .
+
 parameters:
   hysteresis:
     description: named by its one variable

@@ -3,6 +3,9 @@ description: Limits with the keys that CACE 5 adds to value.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 parameters:
   current:
     spec:

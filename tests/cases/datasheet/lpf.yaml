@@ -3,6 +3,9 @@ description: A small datasheet for the reader's tests.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   vdd:
     unit: V

@@ -3,6 +3,9 @@ description: Numbers quoted and unquoted, in the forms that YAML 1.1 reads as nu
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   temperature:
     description: junction temperature

@@ -3,6 +3,9 @@ description: Parameters of tools that gaiter does not run.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 parameters:
   cutoff:
     spec:

@@ -3,6 +3,9 @@ description: A parameter's own conditions over the defaults.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   vdd:
     description: supply

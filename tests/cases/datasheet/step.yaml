@@ -3,6 +3,9 @@ description: Conditions stepped from their minimum to their maximum.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   vdd:
     unit: V

@@ -3,6 +3,9 @@ description: Conditions whose values are words.
 PDK: sky130A
 cace_format: 5.2
 
+paths:
+  root: .
+
 default_conditions:
   corner:
     description: process corner
