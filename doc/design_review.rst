@@ -1,7 +1,7 @@
 Design review
 =============
 
-These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, the review of the bench runner of the tool, the review of the comparator and the Schmitt trigger, and the review of the divider and the clock bench. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
+These tables follow each finding of the plan's review, the cases of the second review of the plan, the reviews of the filter cell, the bias cell and its start sequence as built, the review of the bench runner of the tool, the review of the comparator and the Schmitt trigger, the review of the divider and the clock bench, and the review of the datasheet reader, the run limit and the signals. A finding is closed by a test or a sign-off item where one exists; where the part is not built yet, the step that builds it is named and the case stands in signoff/pending.
 
 Severity is the review's own: serious findings change the plan or a limit's outcome, minor ones change a rule or a margin.
 
@@ -384,8 +384,8 @@ The headers matched signoff's line for line in the process section, the resistor
    * - No run has a limit, and a stopped command leaves ngspice running
      - A bench with an endless control loop ran on. Killing ngspice failed the run correctly. Killing gaiter left ngspice at full load with parent 1.
      - minor
-     - Open. ngspice has no limit by count on a run. The gaiter manual, section "Runs", says so.
-     - None.
+     - Fixed later. Every run carries a limit of accepted points in its deck, and a stopped command ends its runs and removes its lock, as the review of the reader, the limit and the signals below describes.
+     - tests/ngspice.test 3.x, tests/bench.test 4.x and 5.x.
    * - A condition in words stopped the whole command
      - A parameter with ``mode: enumerate [fast, slow]`` stopped every parameter, with no results.json.
      - minor
@@ -562,3 +562,77 @@ The change under review was flicker_divider at L = 0.5 um, the detector's schema
 The review also ran cases that held. The divider toggled once on each rising edge of the Schmitt trigger at all six corners, its storage nodes stayed within 24 nV of a rail between edges at ff_hot, and it woke cleanly in both states on vdd ramps of 10 us, 1 ms and 10 ms at ss_cold, ff_hot, fs_hot and sf_cold. Its mean current from 50 ms to 210 ms was 0.002 nA at ss_cold, 0.011 nA at ff_hot and 0.004 nA at fs_hot, and each real edge drew a charge of 8 fC to 15 fC. Junction areas, which the schematic netlist lacks, raised the current on an ideal clock at ff_hot from 11.0 pA to 12.3 pA.
 
 The tests of the counter written after the review found four more faults in it, none of which the review had reached. A start in the last full period was refused because its next edge lay in the partial period after it, a window from a period start as bin/clock prints it began one period late, the counter looped without end on a run whose vdd never rose above 0 V, and the procedure took NaN and hexadecimal numbers as the window's start. All four are fixed and held by tests/clock.test.
+
+Review of the datasheet reader, the run limit and the signals
+--------------------------------------------------------------
+
+The change under review read the datasheet with PyYAML's safe_load into CACE 2.13's tree and checked the keys at each level against those that CACE 2.13 reads or writes, opened every file as UTF-8 through one module of file and number helpers, put a limit of accepted points into every deck that gaiter runs, and let ``gaiter run`` end its runs and remove its lock on SIGINT and SIGTERM through a TclX trap. One fresh reviewer saw only the requirements (the issue that asked for the repair) and the change, and ran its own YAML files, decks and signals against the working tree and CACE's own loader. Those files are not in the repository. It did not run the full build, ``signoff run``, ``make check-cace``, the cace back end with CACE itself, the benchmark, or signals to ``gaiter size``.
+
+For this change a serious finding is one where gaiter gives a wrong tree, verdict or figure that a designer would trust, leaves a process or lock behind, or hangs, and a minor one a gap, a message or a margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 8 22 18
+
+   * - Finding
+     - Case and run
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Two signals close together hung the command
+     - Two SIGTERM sent with no gap to ``gaiter run`` on two slow runs hung it in 6 of 10 tries, and SIGINT pairs in 2 of 8, with its lock held and its ngspice running. A debugger showed TclX's handler waiting for the lock of the interpreter's notifier, which the interrupted thread already held inside its wait for events.
+     - serious
+     - Fixed. The signals stay blocked in every thread from the command's start, since the notifier's thread takes the block from the thread that starts it, and are let in only at points of the command's own, every 50 ms while the pool waits. The runs, which inherit the block, are ended with SIGKILL. Forty pairs sent the same way afterwards all ended with exit 130 or 143 and no lock.
+     - tests/bench.test 5.1, 5.2 and 5.5, which also reads the blocked signals of every thread.
+   * - The limit was lost after reset, delete, source and setcirc
+     - A transient of 5,000,008 points after ``reset``, ``delete all`` or ``source`` passed under a limit of 1000, and benches/comparator.sp runs ``reset`` before its delay transient. ``resume`` ran on past the limit.
+     - serious
+     - Fixed. The line follows each of reset, delete, source, setcirc and remcirc, and resume is refused.
+     - tests/ngspice.test 3.12 to 3.14.
+   * - A control section in an included file had no limit
+     - A ``.control`` section brought in with ``.include`` ran 5,000,008 points under a limit of 1000.
+     - serious
+     - None. The limit goes into the deck's own text, and holding an included section would mean reading the included files, which for gaiter run are the netlists and the kit's models.
+     - tests/ngspice.test 3.15, a listed miss.
+   * - A loop of the control language had no limit
+     - A ``while`` loop around ``op`` ran until it was killed, with a log of 39,299 lines.
+     - serious
+     - Fixed. while, dowhile, goto, label and repeat without a count are refused, since no count of points holds them. repeat N and foreach stay, each of their analyses held.
+     - tests/ngspice.test 3.14.
+   * - A module's own degree sign read wrongly with no locale
+     - With no locale the modules were sourced as iso8859-1, so the °C written in the bench runner came out as two characters in results.json and the report.
+     - minor
+     - Fixed. Every module, rule and test is sourced as UTF-8.
+     - The second run of the unit tests with no locale in .ci/run.
+   * - A signal during a CACE run was lost when CACE failed
+     - With a stand-in for CACE, a SIGTERM during its run gave exit 1 after it returned.
+     - minor
+     - Fixed. The command asks for a waiting signal before it passes on any failure, and exits 143.
+     - tests/bench.test 5.6.
+   * - SIGHUP and SIGQUIT left the lock
+     - Exit 129 and 131 left run.lock behind.
+     - minor
+     - Fixed. Both are handled as SIGINT and SIGTERM are.
+     - tests/bench.test 5.4.
+   * - A signal between the lock and the trap would leave the lock
+     - Found by reading the code only.
+     - minor
+     - Fixed. The signals are blocked and trapped before the lock is taken.
+     - tests/bench.test 5.3.
+   * - The signal tests needed two cores
+     - On one core only one ngspice started and bench-5.1 and 5.2 failed.
+     - minor
+     - Fixed. The tests wait for as many runs as the pool may start.
+     - tests/bench.test 5.x.
+   * - Datasheets that CACE and gaiter judged differently
+     - A datasheet without cace_format, which CACE reads as 5.2, was refused, and one without description or paths, which CACE refuses, loaded. A parameter named on became true. A condition b[7:0], which CACE names b, never reached a bench that used {b}. An alias that refers to its own node failed with a Python traceback of 3,002 lines.
+     - minor
+     - Fixed. A missing cace_format reads as 5.2, name, description, PDK and paths are required as CACE requires them, a parameter or condition name that YAML does not read as text is refused with the hint to quote it, a bit slice is taken off a condition's name as CACE does, and the alias fails with one line.
+     - tests/datasheet.test 2.6, 2.15.x, 3.20, 4.50 to 4.55, 6.20.x and 6.27 to 6.30, tests/bench.test 1.19 and 1.20.
+   * - Standard output was not UTF-8 with no locale
+     - In the diff under review, ``gaiter read`` with no locale printed µ as one byte and Ω as a question mark.
+     - minor
+     - Fixed before the review ended. The commands print UTF-8 whatever the locale.
+     - tests/gaiter.test 2.5.
+
+The review also ran cases that held. The tree matched PyYAML's safe_load for anchors, aliases and merge keys, a byte order mark, CRLF line ends, a string of 2 MB, duplicate keys, an empty file, a top-level list, dates, 1.0e+400, .inf and .NaN, sexagesimal, octal, hexadecimal and binary numbers, keys that are numbers or booleans, characters beyond U+FFFF, and both public SKY130 datasheets. A status at any level but a parameter's was refused with its level and key. Files that are not UTF-8 failed with their names. The limit stopped a large .ac, nested dc sweeps, a noise analysis, a foreach of transients, a transient started by run, and a transient after ``destroy all``. A single signal at every moment tried, from before the lock to the writing of results.json, gave exit 130 or 143 and left no process or lock.

@@ -42,6 +42,60 @@ The options of ``gaiter run`` are these.
    * - ``--backend cace``
      - runs the parameters through CACE in place of gaiter's own ngspice runs, as described in the CACE trial note
 
+Datasheets
+----------
+
+gaiter reads a datasheet into the same tree as CACE 2.13.0. The file is parsed by PyYAML's safe_load (Debian's python3-yaml), which is CACE's loader, and PyYAML hands the tree to gaiter as JSON. The tree therefore follows YAML 1.1 as PyYAML reads it, in which 0b00000000 is 0, 017 is 15 and 0x1F is 31, an unquoted 0.90 is 0.9, and 1e-3 without a decimal point stays text, which gaiter still takes as a number. A value that PyYAML refuses, such as a bare ``=``, fails the datasheet as it fails CACE. An alias that refers to its own node, as in ``a: &a [*a]``, fails with a message that says so.
+
+A datasheet must give name, description, PDK and paths, the keys that CACE 2.13 requires, and parameters, without which gaiter has nothing to run. CACE checks only that these keys are there, so an empty description is accepted, but it looks up its root in paths, which must therefore be a mapping. A datasheet without cace_format is read as format 5.2, as CACE 2.13 reads it after a warning. A cace_format that is given must be a number of the form 5.x, since CACE compares it as a number and stops on text or on no value.
+
+At each level gaiter accepts the keys that CACE 2.13.0 reads or writes there in a datasheet of format 5.x, in its reader, parameter manager, tools, documentation writer and editor. A key of the older text format, which CACE reads only to convert such a file, or one that only unreachable code touches, is not among them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Level
+     - Keys
+   * - datasheet
+     - name, description, commit, PDK, PDK_ROOT, cace_format, foundry, authorship, paths, dependencies, pins, default_conditions, parameters
+   * - authorship
+     - designer, company, institution, email, creation_date, modification_date, license
+   * - paths
+     - root, templates, scripts, runs, netlist, schematic, layout, magic, verilog, documentation, testbench, simulation
+   * - dependency
+     - name, path, repository
+   * - pin
+     - display, description, type, direction, Vmin, Vmax, imin, imax, note
+   * - parameter
+     - name, description, display, unit, spec, tool, conditions, variables, plot, status
+   * - figure under spec
+     - display, description, unit, minimum, typical, maximum
+   * - limit
+     - value, fail, calculation, limit
+   * - condition
+     - description, display, unit, minimum, typical, maximum, enumerate, step, stepsize, direction, note
+   * - tool
+     - ngspice, magic_area, magic_drc, magic_antenna_check, netgen_lvs, klayout_drc, klayout_lvs, klayout_antenna_check
+   * - ngspice settings
+     - template, variables, format, suffix, jobs, collate, script, script_variables, spiceinit_path
+   * - other tools' settings
+     - args for each, gds_flatten for the two Magic checks, script for netgen_lvs and klayout_lvs, jobs and drc_script_path for the two KLayout checks
+   * - plot
+     - type, xaxis, yaxis, limits, title, suffix, grid, legend
+   * - variable under a parameter's variables
+     - display, unit
+
+Any other key fails with its level and name, so that a misspelt key cannot pass unnoticed. CACE 2.13 itself warns about no key and ignores those it does not read.
+
+The name of every parameter and condition must be text as PyYAML reads it. YAML 1.1 reads the unquoted keys on, off, yes and no as booleans and a key such as 1 as a number, so a parameter named on would be True to CACE and true to gaiter. gaiter refuses such a name, giving it as it reads it and asking for quotes, as in ``"on":``.
+
+A condition is named as CACE names it. CACE matches ``([^\[]+)\[([0-9:]+)\]`` at the start of a condition's key and, where it matches, keeps only the text before the bracket, which strips a bit slice. The entry ``b[7:0]`` of default_conditions or of a parameter's conditions is therefore the condition b, which a bench names as ``{b}`` and ``gaiter read`` shows as b. A key whose brackets hold anything but digits and colons, such as ``b[x]``, keeps its whole text. When two entries of one mapping give one name, the later replaces the earlier whole, as in CACE.
+
+Two keys depart from CACE on purpose. A figure's description is accepted, although CACE 2.13 reads none, because both public SKY130 datasheets in tests/fixtures/cace give one. CACE 2.13 writes a parameter's status (as active, before a run in its editor) and reads it nowhere, so it runs a parameter whose status is skip. gaiter lists such a parameter with the reason "its status is skip" and does not run it. A parameter with any other status runs.
+
+Every file that gaiter reads or writes, from the datasheet, the TOML limits and the netlists to results.json, the Markdown report and gnuplot's data, is UTF-8 whatever the locale. A file that holds bytes that are not UTF-8 fails with its name. Without a locale Tcl takes its system encoding to be iso8859-1, so .ci/run runs the unit tests a second time with LANG, LC_ALL and LC_CTYPE unset.
+
 Runs
 ----
 
@@ -55,7 +109,11 @@ A run fails when ngspice exits with an error, when its log holds an error or a f
 
 Each figure is held to its minimum and maximum, and a value equal to a limit passes. A typical value is a target and is never judged, so a figure with only a typical, such as iu_pa of bias_sink_current, is measured and printed. The exit status is 0 when every figure of every run meets its limits, and 1 on any miss, failed run or missing figure. The terminal table gives, for each figure, its limits, the count of runs, the least, typical and greatest values and the verdict, and under it every failed run with its causes.
 
-No run has a limit. A run that never ends holds its worker, and the command waits for it. If the command itself is stopped, its ngspice processes run on and its lock stays until a later command finds its process gone.
+Every ngspice run that gaiter starts is held to a count of points, never to a time. gaiter puts the line ``stop after 1000000`` after each ``.control`` line of the deck, so that each analysis stops after one million accepted points, time points of a transient or sweep points of a dc or ac analysis. ngspice then prints ``condition met: stop after 1000000``, and the run fails with the cause "ngspice stopped an analysis at the limit of 1000000 accepted points (stop after 1000000); a bench raises it with its own stop after line". The clock bench, the project's longest run, accepts about a seventh of that, as Speed gives. A bench raises or lowers the limit with its own ``stop after N`` line in a control section, and that count then takes the place of the default. ``reset``, ``delete``, ``source``, ``setcirc`` and ``remcirc`` drop the breakpoint that the line sets, so the line follows each of them too. The same holds for the decks of the sizing rules, whose runs take ``-points N``, and for the templates that the cace back end writes.
+
+Some decks are refused before ngspice starts, since the limit cannot hold them. These are a deck without a control section, a ``stop after`` line without a plain count from 1 to 2147483647, which ngspice would take as no limit at all, two different counts in one deck, ``resume``, which runs an analysis on past its limit, and a loop without a count (``while``, ``dowhile``, ``goto`` and ``label``, or ``repeat`` with no count). ``repeat N`` and ``foreach`` are held, each analysis in them by the limit. A control section in a file that the deck includes with ``.include`` gets no line and runs without a limit, which the test ngspice-3.15 shows as a listed miss.
+
+``gaiter run`` stops on SIGINT, SIGTERM, SIGHUP and SIGQUIT. It ends its own ngspice processes with SIGKILL, found by the process ids of their pipes, waits for each, removes its lock and exits with 128 and the signal's number (130 for SIGINT, 143 for SIGTERM), naming the signal and the count of runs it ended. TclX's handler of a signal can deadlock the threaded Tcl interpreter when the signal lands inside its wait for events, so the command keeps these signals blocked in all its threads from its start and lets them in every 50 ms while the pool waits, and at fixed points before and after it. The ngspice processes inherit the block, which is why they are ended with SIGKILL. CACE inherits it too, so under the cace back end a signal takes effect when CACE returns, and the command then exits as the signal asks, whether CACE passed or failed. The trap needs TclX.
 
 Corners
 -------
@@ -104,5 +162,29 @@ The filter parameters at the six corners of the specification make 12 runs of th
      - 0.89
 
 Eight workers ran the 12 runs 4.5 times faster than one. The runs come in two rounds of at most eight, and the command's own start, 0.16 s to 0.18 s in three runs of ``bin/gaiter run cace/flicker_detector.yaml detector_area``, which runs nothing, is not shared out, so the ratio stays under 8. This is a measurement of the machine at one time and gates nothing.
+
+``gaiter run`` and its cace back end were timed on the two filter parameters at tt, one run each, both with the default worker count of all 8 cores, three times each in turn at commit 7e3a2db with little else running (load average under 0.7), by these commands.
+
+.. code-block:: sh
+
+   /usr/bin/time -f "%e s" bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff lpf_slow_cutoff \
+       --out /tmp/bench15/plain-1
+   /usr/bin/time -f "%e s" bin/gaiter run cace/flicker_detector.yaml lpf_fast_cutoff lpf_slow_cutoff \
+       --backend cace --out /tmp/bench15/cace-1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Back end
+     - Wall time of the three runs (s)
+     - Median (s)
+   * - gaiter's own runs
+     - 0.71, 0.75, 0.72
+     - 0.72
+   * - CACE 2.13.0
+     - 6.00, 6.05, 5.26
+     - 6.00
+
+CACE took 8.3 times as long as gaiter's own runs. Both gave fc_fast_hz = 93.91 Hz and fc_slow_hz = 10.06 Hz. The time of the cace back end includes what gaiter writes for CACE, its templates, run folder and datasheet, before CACE starts. This is a measurement of the machine at one time and gates nothing.
 
 The clock bench is the project's slowest run. The deck that signoff wrote for clock_edges at tt on the schematic netlists in the sign-off run of this release, with ``rusage all`` added, took 41.6 s, 44.6 s and 47.8 s of wall time in three runs of ``ngspice -b`` on one thread with that run's .spiceinit and little else running. Each run accepted 132,459 time points and rejected 6,093 over the 240 ms of the transient, whose step is limited to 2 us. The sign-off run itself, ``signoff run signoff/flicker_clock.toml`` on the 8 cores with the unit tests running beside it for part of the time, took 1490 s, of which 1070 s went to the spec check and 419 s to the faults. The spec check runs the clock bench 66 times (six corners, 30 samples and the 30 conditions of the stretch rows), and the fault no_keepers six times more. These are measurements of the machine at one time and gate nothing.

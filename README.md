@@ -38,9 +38,9 @@ The datasheet itself is read and run with three more commands, which the gaiter 
 
 ## Tools
 
-gaiter needs Tcl 8.6 with tcllib, ngspice 45, xschem, Magic, Netgen, gnuplot and the sky130A kit under $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only the line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is an open item listed in signoff/pending.
+gaiter needs Tcl 8.6 with tcllib and TclX, Python 3 with PyYAML, ngspice 45, xschem, Magic, Netgen, gnuplot and the sky130A kit under $PDK_ROOT. Sign-off is the machine's `signoff` command, which the project needs and does not contain. Its last line is the verdict, and only the line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is an open item listed in signoff/pending.
 
-gaiter reads CACE's datasheet format and runs the benches with plain ngspice from Tcl. CACE 2.13.0, installed by .ci/run into build/cace-venv, is a second back end of `gaiter run` (`--backend cace`), used by `make check-cace`. The note CACE trial in doc/ says what it needed and where it falls short.
+gaiter reads CACE's datasheet format as CACE 2.13.0 reads it, with PyYAML's safe_load, and accepts at each level the keys that CACE 2.13.0 reads or writes there, which the gaiter manual lists. It runs the benches with plain ngspice from Tcl. CACE 2.13.0, installed by .ci/run into build/cace-venv, is a second back end of `gaiter run` (`--backend cace`), used by `make check-cace`. The note CACE trial in doc/ says what it needed and where it falls short.
 
 The TOML reader of lib/gaiter/toml.tcl is the project's own. A version that read the file with Python's tomllib and converted it with tcllib's json package gave the same dicts for the limits file, but failed eight of the reader's tests. tomllib words its errors differently, reports one unterminated array on the line after, and accepts `[spec.row]`, a dotted table that the reader refuses. Each load also started a Python interpreter, at about 170 ms against 12 ms.
 
