@@ -94,7 +94,7 @@ A condition is named as CACE names it. CACE matches ``([^\[]+)\[([0-9:]+)\]`` at
 
 Two keys depart from CACE on purpose. A figure's description is accepted, although CACE 2.13 reads none, because both public SKY130 datasheets in tests/fixtures/cace give one. CACE 2.13 writes a parameter's status (as active, before a run in its editor) and reads it nowhere, so it runs a parameter whose status is skip. gaiter lists such a parameter with the reason "its status is skip" and does not run it. A parameter with any other status runs.
 
-Every file that gaiter reads or writes, from the datasheet, the TOML limits and the netlists to results.json, the Markdown report and gnuplot's data, is UTF-8 whatever the locale. A file that holds bytes that are not UTF-8 fails with its name. Without a locale Tcl takes its system encoding to be iso8859-1, so .ci/run runs the unit tests a second time with LANG, LC_ALL and LC_CTYPE unset.
+Every file that gaiter reads or writes, from the datasheet, the TOML limits and the netlists to results.json, the Markdown report and gnuplot's data, is UTF-8 whatever the locale, and so is what the commands print. A file that holds bytes that are not UTF-8 fails with its name. Without a locale Tcl takes its system encoding to be iso8859-1, so .ci/run runs the unit tests a second time with LANG, LC_ALL and LC_CTYPE unset.
 
 Runs
 ----
