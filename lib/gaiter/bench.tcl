@@ -887,8 +887,10 @@ proc gaiter::bench::main {here arguments} {
             file delete $lock
         }
     } result options]
-    if {!$failure || [lrange [dict get $options -errorcode] 0 1] ne {GAITER SIGNAL}} {
-        Halt
+    if {(!$failure || [lrange [dict get $options -errorcode] 0 1] ne {GAITER SIGNAL})
+            && [catch Halt halted stop]} {
+        set result $halted
+        set options $stop
     }
     signal default $signals
     signal unblock $signals
@@ -1050,7 +1052,7 @@ proc gaiter::bench::Main {root path options datasheet all chosen kit benches net
     set failed $unrun
     set running 0
     if {[llength $waiting]} {
-        set program [gaiter::ngspice::Find ngspice]
+        set program [gaiter::files::find_program ngspice]
         if {$program eq ""} {
             Fail "ngspice is not on PATH"
         }

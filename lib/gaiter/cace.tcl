@@ -42,7 +42,7 @@ proc gaiter::cace::program {root} {
     if {[file isfile $path] && [file executable $path]} {
         return $path
     }
-    set path [gaiter::ngspice::Find cace]
+    set path [gaiter::files::find_program cace]
     if {$path eq ""} {
         Fail "find cace" "cace is neither in [file join $root build cace-venv bin] nor on PATH; $install"
     }

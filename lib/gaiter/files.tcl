@@ -1,5 +1,5 @@
 namespace eval gaiter::files {
-    namespace export read_text write_text open_text read_yaml is_number
+    namespace export read_text write_text open_text read_yaml is_number find_program
 
     variable folder [file dirname [file normalize [info script]]]
 
@@ -97,7 +97,7 @@ proc gaiter::files::read_yaml {path} {
     variable folder
     package require json
 
-    set python [Find python3]
+    set python [find_program python3]
     if {$python eq ""} {
         Fail "$path: the YAML cannot be read, because python3 is not on PATH"
     }
@@ -124,15 +124,6 @@ proc gaiter::files::read_yaml {path} {
     return $tree
 }
 
-# the node's type, and its value: a dict, a list of nodes or the text
-proc gaiter::files::node_type {node} {
-    lindex $node 0
-}
-
-proc gaiter::files::node_value {node} {
-    lindex $node 1
-}
-
 # The tree without its tags and its lists of keys that are not text:
 # mappings as dicts, sequences as lists and scalars as their text, null as
 # an empty string.
@@ -156,7 +147,7 @@ proc gaiter::files::plain {node} {
 }
 
 # auto_execok keeps its answers, so a later change of PATH would go unseen
-proc gaiter::files::Find {program} {
+proc gaiter::files::find_program {program} {
     if {![info exists ::env(PATH)]} {
         return ""
     }

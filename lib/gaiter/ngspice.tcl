@@ -49,20 +49,6 @@ proc gaiter::ngspice::Fail {message} {
     return -code error -errorcode {GAITER NGSPICE} $message
 }
 
-# auto_execok keeps its answers, so a later change of PATH would go unseen
-proc gaiter::ngspice::Find {program} {
-    if {![info exists ::env(PATH)]} {
-        return ""
-    }
-    foreach folder [split $::env(PATH) :] {
-        set candidate [file join $folder $program]
-        if {$folder ne "" && [file isfile $candidate] && [file executable $candidate]} {
-            return $candidate
-        }
-    }
-    return ""
-}
-
 proc gaiter::ngspice::count {} {
     variable runs
     return $runs
@@ -101,7 +87,7 @@ proc gaiter::ngspice::run {text args} {
     incr runs
 
     # run ngspice
-    set program [Find ngspice]
+    set program [gaiter::files::find_program ngspice]
     if {$program eq ""} {
         Fail "$folder: ngspice is not on PATH"
     }
