@@ -92,7 +92,7 @@ parameters:
         variables: [edge_errors]
 
   clock_start:
-    description: first clock edge after vdd ramps from 0 V in 1 ms, with the input and its flicker already present
+    description: first clock edge after vdd ramps from 0 V in 1 ms from a discharged chip (timer at 0 V, filter outputs at the input's level), with the input and its flicker already present. A restart after a supply outage is not held, as the flicker_bias description says in its section Limits of this step.
     display: Clock start
     spec:
       first_edge_ms:

@@ -313,9 +313,9 @@ The second review ran ss_cold, sf_cold and ff_hot at the eight phases, extra pha
      - None apart from the boost. The spread that remains is the flicker ripple on the joined outputs.
      - slow_offset_mv, printed and not judged.
    * - The timer keeps its charge through an outage
-     - With vdd at 0 V for 10 ms the timer fell only from 0.900 V to 0.212 V at the cold corners. When vdd came back the boost was shortened at ss_cold and skipped at sf_cold. t_ready still came 20.2 ms and 10.8 ms after the return, since the outputs had hardly drifted. A longer outage, in which the outputs rise towards 0.5 V while the timer holds its charge, was not run.
+     - With vdd at 0 V for 10 ms the timer fell only from 0.900 V to 0.212 V at the cold corners. When vdd came back the boost was shortened at ss_cold and skipped at sf_cold. t_ready still came 20.2 ms and 10.8 ms after the return, since the outputs had hardly drifted. After about 100 ms without vdd, with the input present, the outputs rise towards the input and the restart fails to bring the clock within 50 ms.
      - minor
-     - Open. The review proposed a long narrow nfet that discharges the timer while the reference is off. No row asks for an outage, and the start bench starts with the timer at 0 V.
+     - Open. The review proposed a long narrow nfet that discharges the timer while the reference is off. clock_start is held only from a discharged chip, and the start bench starts with the timer at 0 V.
      - None yet.
    * - The reference starts slowly at ff_hot
      - start rose at 4.13 ms after the 1 ms ramp, and at 8.81 ms after a 5 ms ramp, against 3.14 ms at tt.

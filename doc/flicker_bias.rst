@@ -451,4 +451,4 @@ Limits of this step
 
 The band of Iu is not met. The schematic draws the mirror fingers as nf, while the layout draws each finger as its own device. In the kit the corner shift of the threshold scales with a device's total width, so the schematic netlist's divider ratio moves 0.88 to 1.12 times over the corners, and the extracted one far less. Sizing and ``make check-bias`` use the schematic.
 
-The boost is timed against the slew model with a margin of two, and not against the level that the slow output has reached when the boost ends. The timer keeps most of its charge through a supply outage of 10 ms, so a restart after one runs with a short boost or none. No bench covers an outage yet (Design review, section "Review of the start sequence").
+The boost is timed against the slew model with a margin of two, and not against the level that the slow output has reached when the boost ends. The timer keeps much of its charge through a supply outage, so a restart runs with a short boost or none. After an outage of about 100 ms with the input present, in which the filter outputs rise towards the input, the clock comes back well after 50 ms. This restart fails, and clock_start holds only for a power-up from a discharged chip (Design review, section "Review of the start sequence").

@@ -33,7 +33,7 @@ Ports
 The clock bench
 ---------------
 
-benches/clock.sp holds the detector from power-up. The input is 0.5 V with the 100 Hz sine of amplitude amp from the start, and vdd ramps from 0 V to the corner's rail in 1 ms. The filter outputs start at the input's level. The run lasts 240 ms, which holds a first edge as late as the 50 ms of clock_start, the eight counted clock cycles from 50 ms, and three flicker periods more, with steps of at most 2 us for the divider's latches (the divider's description, section Bench). The deck prints iu_pa, the current of each of the eleven filter sinks, which is the input's mean current over eight flicker periods from 160 ms divided by eleven. It writes the waveform of in, clk, vdd and the current from vdd, and bin/clock counts the clock from it.
+benches/clock.sp holds the detector from power-up. The input is 0.5 V with the 100 Hz sine of amplitude amp from the start, and vdd ramps from 0 V to the corner's rail in 1 ms. The detector starts from a discharged chip (timer at 0 V, filter outputs at the input's level), which is the only state from which clock_start is held. A restart after a supply outage fails, as the flicker_bias description says in its section "Limits of this step". The run lasts 240 ms, which holds a first edge as late as the 50 ms of clock_start, the eight counted clock cycles from 50 ms, and three flicker periods more, with steps of at most 2 us for the divider's latches (the divider's description, section Bench). The deck prints iu_pa, the current of each of the eleven filter sinks, which is the input's mean current over eight flicker periods from 160 ms divided by eleven. It writes the waveform of in, clk, vdd and the current from vdd, and bin/clock counts the clock from it.
 
 Counting the clock
 ------------------
@@ -94,7 +94,7 @@ The figures below are from the sign-off run of this release, ``signoff run signo
      - 56.61
      - 5.49
 
-Every corner gives the clock without an edge error, starts within 28.3 ms of the ramp against the 50 ms of clock_start, and draws at most 81.8 nA against the 500 nA of detector_current and the plan's budget of 250 nA.
+Every corner gives the clock without an edge error, starts within 28.3 ms of the ramp from a discharged chip (timer at 0 V, filter outputs at the input's level) against the 50 ms of clock_start, and draws at most 81.8 nA against the 500 nA of detector_current and the plan's budget of 250 nA. A restart after a supply outage fails clock_start, as the flicker_bias description says in its section "Limits of this step".
 
 The 30 mismatch samples at tt all gave no edge error. Their starts ranged from 4.01 ms to 37.64 ms, their currents from 18.47 nA to 98.18 nA, and their Iu from 1.95 pA to 9.44 pA, against 3.0 pA to 9.2 pA over the bias cell's own 30 samples.
 
